@@ -1,0 +1,47 @@
+# Revlo: build everything from source into build/ (not committed).
+#   make          netlists of the leaf cells, the logic for d_cosim, the bench stimulus
+#   make test     the measurement scripts' tcltest tests
+#   make sim-macro  the main bench at the typical corner (not a sign-off)
+#   make signoff  the whole sign-off run
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS     := revlo_bitcell revlo_decoder revlo_prewd revlo_sa revlo_timer revlo_ls
+RTL       := rtl/revlo_cosim.sv rtl/revlo_ctrl.sv rtl/revlo_bist.sv
+
+all: cells rtl stim
+
+cells: $(CELLS:%=build/cells/%.spice)
+
+# xschem in batch; a HOME of its own with a .xschem folder, and undo in memory so
+# that parallel runs do not collide
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells build/xhome/.xschem
+	HOME=$(abspath build/xhome) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o $(abspath build/cells) $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
+
+rtl: build/rtl/revlo_cosim.vvp
+
+build/rtl/revlo_cosim.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+stim: build/stim/macro.spice
+
+build/stim/macro.spice: benches/stim.tcl
+	tclsh benches/stim.tcl build/stim
+
+test:
+	tclsh tests/all.tcl
+
+sim-macro: all
+	signoff sim signoff/revlo.toml macro --corner tt
+
+signoff: all
+	signoff run signoff/revlo.toml
+
+clean:
+	rm -rf build
+
+.PHONY: all cells rtl stim test sim-macro signoff clean

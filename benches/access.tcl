@@ -1,0 +1,92 @@
+# access.tcl -- clock-to-Q access time of the reads of a bench
+#
+#   tclsh benches/access.tcl WAVE SCHEDULE VDDL
+#
+# WAVE      wrdata table with columns v(clk), v(q0) .. v(q7)
+# SCHEDULE  blank lines and # comments allowed; one line per access event
+#             access T0_NS T1_NS BIT DIR     (DIR rise|fall)
+#           In [T0,T1]: the first rising 50%-of-VDDL crossing of v(clk),
+#           then the first 50% crossing of v(qBIT) in direction DIR after
+#           it and before T1.  Access time = the difference.
+# VDDL      logic supply (V)
+#
+# Prints t_access_ns (worst, ns), access_events, worst_bit, worst_edge,
+# t_access_rise_ns, t_access_fall_ns.  Both directions must be present:
+# a worst of an empty set is not a figure.
+# Any bad input or a missing edge: message on stderr, exit 1.
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+wave::main access "tclsh access.tcl WAVE SCHEDULE VDDL" 3 {
+    lassign $argv wavefile schedfile vddl_s
+    set vddl [wave::number $vddl_s "VDDL"]
+    if {$vddl <= 0} { error "VDDL must be positive, got $vddl_s" }
+    set half [expr {0.5 * $vddl}]
+
+    set events {}
+    foreach item [wave::lines $schedfile "schedule"] {
+        lassign $item n f
+        set where "$schedfile:$n"
+        if {[lindex $f 0] ne "access"} {
+            error "$where: unknown keyword '[lindex $f 0]' (access)"
+        }
+        if {[llength $f] != 5} {
+            error "$where: want `access T0_NS T1_NS BIT DIR`"
+        }
+        lassign $f - t0_s t1_s bit dir
+        set t0 [wave::number $t0_s "$where: T0_NS"]
+        set t1 [wave::number $t1_s "$where: T1_NS"]
+        if {$t1 <= $t0} { error "$where: window ends before it starts" }
+        if {![regexp {^[0-7]$} $bit]} { error "$where: BIT must be 0..7, got '$bit'" }
+        if {$dir ni {rise fall}} { error "$where: DIR must be rise or fall, got '$dir'" }
+        lappend events [list $n $t0 $t1 $bit $dir]
+    }
+    if {[llength $events] == 0} {
+        error "$schedfile: no access lines"
+    }
+
+    set w [wave::read $wavefile]
+    foreach c {clk q0 q1 q2 q3 q4 q5 q6 q7} {
+        if {"v($c)" ni [wave::columns $w]} { error "$wavefile: no column 'v($c)'" }
+    }
+
+    set worst {}
+    set worst_rise {}
+    set worst_fall {}
+    foreach e $events {
+        lassign $e n t0 t1 bit dir
+        set where "$schedfile:$n"
+        set s0 [expr {$t0 * 1e-9}]
+        set s1 [expr {$t1 * 1e-9}]
+        if {[catch {wave::cross $w v(clk) $half rise $s0 $s1} tclk]} {
+            error "$where: window $t0 .. $t1 ns: $tclk"
+        }
+        if {$tclk eq ""} {
+            error "$where: no rising clock edge in $t0 .. $t1 ns"
+        }
+        set tq [wave::cross $w v(q$bit) $half $dir $tclk $s1]
+        if {$tq eq ""} {
+            set verb [expr {$dir eq "rise" ? "rose" : "fell"}]
+            error [format "%s: bit %d never %s after the clock at %.4f ns" \
+                       $where $bit $verb [expr {$tclk * 1e9}]]
+        }
+        set ta [expr {($tq - $tclk) * 1e9}]
+        set rec [list $ta $bit $dir]
+        if {$worst eq "" || $ta > [lindex $worst 0]} { set worst $rec }
+        set wd worst_$dir
+        if {[set $wd] eq "" || $ta > [lindex [set $wd] 0]} { set $wd $rec }
+    }
+    foreach d {rise fall} {
+        if {[set worst_$d] eq ""} {
+            error "$schedfile: no $d access event: t_access_${d}_ns has no value"
+        }
+    }
+    lassign $worst ta bit dir
+    append out [format "t_access_ns = %.4f\n" $ta]
+    append out "access_events = [llength $events]\n"
+    append out "worst_bit = $bit\n"
+    append out "worst_edge = $dir\n"
+    append out [format "t_access_rise_ns = %.4f\n" [lindex $worst_rise 0]]
+    append out [format "t_access_fall_ns = %.4f\n" [lindex $worst_fall 0]]
+    set out
+}

@@ -1,0 +1,32 @@
+* revlo_column: one bit column of the Revlo macro, on VDDM.
+* Eight revlo_bitcell (row i = word i), the RBL precharge and WBL write driver
+* revlo_prewd, and the sense amplifier revlo_sa.
+*
+* Estimated wire loads, 0.1 fF per um of planned length, as kit MIM capacitors
+* (sky130_fd_pr__cap_mim_m3_1, about 2 fF/um2): RBL and WBL run the 70 um
+* height of the column, 7 fF each. They sit here, never in a leaf, and go
+* away once the column is drawn and its extraction is simulated instead.
+*
+* Once drawn, the strike must still be shown on the schematic: a redrawn cell
+* whose wiring capacitance on QB1 or A slows an upset could pass extracted and
+* fail as schematic. The strike bench therefore keeps a column built from the
+* schematic leaves beside the extracted one, and adds its errors to the same
+* four figures at every corner.
+
+.subckt revlo_column WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0
++ RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0
++ CLK WR D VREF SAE SO SOB VDDM VSS
+xb0 WWL0 RWL0 WBL RBL VDDM VSS revlo_bitcell
+xb1 WWL1 RWL1 WBL RBL VDDM VSS revlo_bitcell
+xb2 WWL2 RWL2 WBL RBL VDDM VSS revlo_bitcell
+xb3 WWL3 RWL3 WBL RBL VDDM VSS revlo_bitcell
+xb4 WWL4 RWL4 WBL RBL VDDM VSS revlo_bitcell
+xb5 WWL5 RWL5 WBL RBL VDDM VSS revlo_bitcell
+xb6 WWL6 RWL6 WBL RBL VDDM VSS revlo_bitcell
+xb7 WWL7 RWL7 WBL RBL VDDM VSS revlo_bitcell
+xpw CLK WR D RBL WBL VDDM VSS revlo_prewd
+xsa RBL VREF SAE SO SOB CLK VDDM VSS revlo_sa
+* wire estimates: 70 um each
+xcrbl RBL VSS sky130_fd_pr__cap_mim_m3_1 W=1.87 L=1.87 MF=1
+xcwbl WBL VSS sky130_fd_pr__cap_mim_m3_1 W=1.87 L=1.87 MF=1
+.ends revlo_column

@@ -1,0 +1,60 @@
+* revlo_macro: the Revlo 64-bit SRAM macro, 8 words x 8 bits.
+* Pins (rails: VDDM array 1.14-1.89 V, VDDL logic 1.62-1.98 V, VSS common):
+*   CLK A2 A1 A0 D7..D0 WE RE TM  inputs on VDDL
+*   VREF                           sense reference from the bench, VDDM - 0.15 V
+*   Q7..Q0                         read data on VDDL, held through writes and idle
+*   DONE FAIL FA2 FA1 FA0          self-test status on VDDL
+*   VDDM VDDL VSS
+* Blocks: revlo_logic (input latches, RD/WR, test mux, March C- in d_cosim),
+* revlo_decoder, revlo_timer, eight revlo_column, eight revlo_ls.
+* CLK enters through a kit buffer; every timed path runs on transistors from
+* the CLK pin: CLK -> decoder's last NAND -> wordline, CLK -> timer -> SAE,
+* CLK -> precharge and VREF sampling. The logic only sets levels that are
+* stable before the rising edge.
+* Estimated wire loads (0.1 fF/um, kit MIM): each wordline runs 48 um across
+* eight 6 um columns: 4.8 fF.
+.include revlo_column.spice
+.include revlo_logic.spice
+
+.subckt revlo_macro CLK A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 WE RE TM VREF
++ Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 DONE FAIL FA2 FA1 FA0 VDDM VDDL VSS
+* clock buffer on VDDL: drives the decoder's 16 last NANDs, the timer, 8 prewd,
+* 8 sense amplifiers and the logic
+xckb CLK VSS VSS VDDL VDDL CLKI sky130_fd_sc_hd__buf_8
+xlogic CLKI TM A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 WE RE Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
++ AI2 AI1 AI0 DI7 DI6 DI5 DI4 DI3 DI2 DI1 DI0 RD WR DONE FAIL FA2 FA1 FA0 VDDL VSS revlo_logic
+xdec AI2 AI1 AI0 CLKI RD WR RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 VDDL VSS revlo_decoder
+xtim CLKI RD SAE VDDL VDDM VSS revlo_timer
+xcr0 RWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcw0 WWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcr1 RWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcw1 WWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcr2 RWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcw2 WWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcr3 RWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcw3 WWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcr4 RWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcw4 WWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcr5 RWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcw5 WWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcr6 RWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcw6 WWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcr7 RWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcw7 WWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+xcol0 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI0 VREF SAE SO0 SOB0 VDDM VSS revlo_column
+xcol1 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI1 VREF SAE SO1 SOB1 VDDM VSS revlo_column
+xcol2 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI2 VREF SAE SO2 SOB2 VDDM VSS revlo_column
+xcol3 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI3 VREF SAE SO3 SOB3 VDDM VSS revlo_column
+xcol4 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI4 VREF SAE SO4 SOB4 VDDM VSS revlo_column
+xcol5 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI5 VREF SAE SO5 SOB5 VDDM VSS revlo_column
+xcol6 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI6 VREF SAE SO6 SOB6 VDDM VSS revlo_column
+xcol7 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI7 VREF SAE SO7 SOB7 VDDM VSS revlo_column
+xls0 SO0 SOB0 Q0 VDDL VSS revlo_ls
+xls1 SO1 SOB1 Q1 VDDL VSS revlo_ls
+xls2 SO2 SOB2 Q2 VDDL VSS revlo_ls
+xls3 SO3 SOB3 Q3 VDDL VSS revlo_ls
+xls4 SO4 SOB4 Q4 VDDL VSS revlo_ls
+xls5 SO5 SOB5 Q5 VDDL VSS revlo_ls
+xls6 SO6 SOB6 Q6 VDDL VSS revlo_ls
+xls7 SO7 SOB7 Q7 VDDL VSS revlo_ls
+.ends revlo_macro
