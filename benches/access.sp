@@ -46,14 +46,19 @@ cq7 q7 0 20f
 xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
 + done fail fa2 fa1 fa0 vddm vddl 0 revlo_macro
 .tran 10p {t_end+12n} 0 0.5n
-.meas tran t_clk3 when v(clk)={vddl/2} rise=4
-.meas tran t_rwl3 when v(xdut.rwl1)={vddl/2} rise=1
-.meas tran t_sae3 when v(xdut.sae)={vdd/2} rise=2
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata access.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+* the read of word 1 in cycle 3: its clock edge, its read wordline and SAE (R4)
+meas tran vl find v(vddl) at=1n
+meas tran vm find v(vddm) at=1n
+let lhalf = vl/2
+let mhalf = vm/2
+meas tran t_clk3 when v(clk)=$&lhalf rise=4
+meas tran t_rwl3 when v(xdut.rwl1)=$&lhalf rise=1
+meas tran t_sae3 when v(xdut.sae)=$&mhalf rise=2
 let t_rwl_ns = (t_rwl3 - t_clk3)*1e9
 let t_sae_ns = (t_sae3 - t_clk3)*1e9
 print t_rwl_ns t_sae_ns

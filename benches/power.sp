@@ -44,13 +44,15 @@ cq7 q7 0 20f
 xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
 + done fail fa2 fa1 fa0 vddm vddl 0 revlo_macro
 .tran 20p {t_end+12n} 0 0.5n
-.meas tran ivddm avg i(vvddm) from=0 to={t_end}
 .control
 set wr_singlescale
 set wr_vecnames
 run
+wrdata reads.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+* 20 cycles of alternating write and read, from t = 0 to the end of the last cycle
+let tstop = time[length(time)-1] - 12n
+meas tran ivddm avg i(vvddm) from=0 to=$&tstop
 let ivddm_avg_ua = -ivddm*1e6
 print ivddm_avg_ua
-wrdata reads.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .endc
 .end

@@ -1,6 +1,6 @@
 Revlo strike bench: 500 fC on QB1, QB2, A and B during hold, in both stored states
-* The macro starts at its hold operating point with a checkerboard set by .nodeset, so
-* that A and B sit at their leakage equilibrium; the operating point reached is printed.
+* The macro starts at its hold operating point with a checkerboard: Q, QB1, QB2 set by .ic,
+* A and B left free so that they sit at their leakage equilibrium; the state reached is printed.
 * All words are read; then eight strikes, one per node and stored state, each on its own
 * word, that word read one cycle after onset; then the clock stops low for 100 us, a
 * hold of many microseconds; then all words are read again. Each strike is a
@@ -58,10 +58,16 @@ xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
 .control
 set wr_singlescale
 set wr_vecnames
-op
-print v(xdut.xcol0.xb0.q) v(xdut.xcol0.xb0.a) v(xdut.xcol0.xb0.b) v(xdut.xcol0.xb0.qb1) v(xdut.xcol0.xb0.qb2)
-print v(xdut.xcol0.xb1.q) v(xdut.xcol0.xb1.a) v(xdut.xcol0.xb1.b) v(xdut.xcol0.xb1.qb1) v(xdut.xcol0.xb1.qb2)
 run
 wrdata reads.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+* the state reached at the start: one cell holding 1 (word 0 bit 0) and one holding 0 (word 1 bit 0)
+meas tran start1_q find v(xdut.xcol0.xb0.q) at=1n
+meas tran start1_a find v(xdut.xcol0.xb0.a) at=1n
+meas tran start1_b find v(xdut.xcol0.xb0.b) at=1n
+meas tran start1_qb1 find v(xdut.xcol0.xb0.qb1) at=1n
+meas tran start0_q find v(xdut.xcol0.xb1.q) at=1n
+meas tran start0_a find v(xdut.xcol0.xb1.a) at=1n
+meas tran start0_b find v(xdut.xcol0.xb1.b) at=1n
+meas tran start0_qb1 find v(xdut.xcol0.xb1.qb1) at=1n
 .endc
 .end

@@ -7,7 +7,25 @@ E {}
 T {revlo_bitcell: 13T dual-driven separated-feedback cell. Q is the stored bit; QB1 and QB2 its inverse,
 each driven from A (p-gate) and B (n-gate); A and B are the weak feedback nodes tied to Q by P5/N5 under QB2.
 Writes reach A and B only through N6/N7 from the unified WBL; reads are single-ended through N8 onto RBL.
-Fight table and hold levels: see the cell notes in doc/bitcell.md.} -700 -600 0 0 0.3 0.3 {}
+
+Fight table (which device must beat which):
+  write 1 (Q 0->1, WBL high, WWL at VDDL): N7 beats N5 (B rises against Q = 0); N6 lifts A, P1/P2 turn off,
+           N1/N2 pull QB1/QB2 down, P3/P4 lift Q. At fs with VDDM 1.89 V and VDDL 1.62 V (no boost) N6 lifts A
+           to about 0.9 V only, P1/P2 stay on and the write fails: open (write assist, R6).
+  write 0 (Q 1->0, WBL low): N6 beats P5 (A falls against Q = 1); N7 pulls B down, P1/P2 raise QB, N3/N4 pull Q.
+  read 0: N3 + N4 beat N8 (Q rises by 0.24-0.32 V in single-cell runs, tt to sf); N5 slow, so B does not follow.
+  read 1: nothing fights; RBL stays at VDDM.
+  strike QB1 up, Q = 1: N1 (gate B) restores QB1; P4 holds Q against N3 meanwhile.
+  strike QB2 up, Q = 1: N5 opens and ties B to Q, so N2 restores QB2; P3 holds Q against N4.
+  strike QB1 down, Q = 0: P1 (gate A) restores QB1; N4 holds Q against P3.
+  strike QB2 down, Q = 0: P5 opens and ties A to Q, so P2 restores QB2; N3 holds Q against P4.
+  strike A down, Q = 1: P5 restores A from Q; N1/N2 hold QB low against P1/P2 meanwhile.
+  strike A up, Q = 0 / B down, either state: P1/P2 or N1/N2 only turn off; QB floats at its level.
+Hold levels (single-cell operating point, WBL at VDDM, gmin 1e-15, first cut):
+  Q = 1: B = 0.20 V (tt), 0.20 (ss), 0.22 (sf), 0.37 (fs 1.89 V); QB = 0.02 (tt) to 0.17 (ss), 0.43 (fs)
+  Q = 0: A = 0.33 V (tt), 0.56 (ss), 0.15 (sf), 0.12 (ff), 0.94 (fs 1.89 V)
+  B in a stored 1 floats low, so N1 restores a struck QB1 only weakly: the strike cases above fail in the
+  first cut (see the failures log); A in a stored 0 floats near mid-rail at ss and fs (R2).} -700 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -650 -450 0 0 {name=p_WWL lab=WWL}
 C {devices/ipin.sym} -650 -420 0 0 {name=p_RWL lab=RWL}
 C {devices/iopin.sym} -650 -390 0 0 {name=p_WBL lab=WBL}
