@@ -20,7 +20,7 @@
 // DONE/FAIL/FA are also gated with TM so they read 0 while TM is low even
 // before the first reset event (power-up). TM must rise while CLK is low
 // (reset recovery to the next CLK rising edge).
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 module revlo_bist (
   input  logic       clk,

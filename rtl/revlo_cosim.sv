@@ -16,7 +16,11 @@
 //
 // d_cosim input list:  CLK TM A2 A1 A0 D7..D0 WE RE Q7..Q0
 // d_cosim output list: AI2 AI1 AI0 DI7..DI0 RD WR DONE FAIL FA2 FA1 FA0
-`timescale 1ns/1ps
+// Time precision 100 ps: when ngspice rejects a time step after the co-simulator has
+// advanced, the shim reports a time reversal if the step back is longer than one tick; the
+// analog solver's step-backs are tens of picoseconds, and nothing in the logic is finer than
+// 100 ps (no delays; d_cosim adds its own 20 ps output delay).
+`timescale 1ns/100ps
 
 module revlo_cosim (
   input  logic [22:0] din,

@@ -12,7 +12,7 @@
 // Known outputs from time 0: with CLK low the latches are transparent, so AI,
 // DI, RD, WR follow the (driven) pins when TM is low; DONE/FAIL/FA are gated
 // with TM inside revlo_bist. No initial values are used.
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 module revlo_ctrl (
   input  logic       CLK,
