@@ -229,4 +229,4 @@ gen_macro $dir
 gen_access $dir
 gen_power $dir
 gen_march $dir
-gen_strike $dir 100000.0
+gen_strike $dir 20000.0

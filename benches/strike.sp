@@ -2,8 +2,10 @@ Revlo strike bench: 500 fC on QB1, QB2, A and B during hold, in both stored stat
 * The macro starts at its hold operating point with a checkerboard: Q, QB1, QB2 set by .ic,
 * A and B left free so that they sit at their leakage equilibrium; the state reached is printed.
 * All words are read; then eight strikes, one per node and stored state, each on its own
-* word, that word read one cycle after onset; then the clock stops low for 100 us, a
-* hold of many microseconds; then all words are read again. Each strike is a
+* word, that word read one cycle after onset; then the clock stops low for 20 us; then all
+* words are read again. 20 us is several leakage time constants of A and B at 70 C (about a
+* microsecond) but not at 0 C, where they are milliseconds: the long hold at the cold corners
+* is not reached by this bench. Each strike is a
 * double-exponential current of 500 fC (50 ps rise, 164 ps fall) collected by the struck
 * node's own junction: out of a node holding 1 at its n+ drain, into a node holding 0 at
 * its p+ drain (B, with only n+ drains, is struck out of the node in both states). The
@@ -54,7 +56,7 @@ xlq7 q7 0 0 vddl vddl ql7 sky130_fd_sc_hd__buf_2
 cq7 q7 0 20f
 xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
 + done fail fa2 fa1 fa0 vddm vddl 0 revlo_macro
-.tran 20p {t_end+12n} 0 2n
+.tran 20p {t_end+12n} 0 20n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -10,12 +10,15 @@ nfet_01v8_lvt W=0.42 L=0.5 and N7 nfet_01v8 W=0.84 L=0.15, B rose to 0.56 V (ss)
 fight (R10). Fix: N5 standard Vt at L=1.0, N7 lvt W=0.84; write-1 then completes at tt, ss, sf, ff
 (B 0.98 V at ss).
 
-## Bitcell write-1 fails at fs, VDDM 1.89 V, VDDL 1.62 V (open)
-Same run, fs corner: B reaches 0.65 V and Q stays 0. Cause: with VDDM above VDDL there is no
-wordline boost; N6 lifts A only to about VDDL - Vt, so P1/P2 (fast p at fs) stay on and hold QB
-high (R6). Plan: the row-supply write assist of the plan (a header per row beside its wordline
-driver that weakens the written row's VDDM), or N6/P1/P2 resizing, checked against the strike rows.
-Listed in signoff/pending under the function and pattern rows.
+## Bitcell write-1 fails at fs, VDDM 1.89 V and 1.14 V, VDDL 1.62 V
+Single-cell transient (scratch run, schematic, fs 0 C): B reached 0.65 V (VDDM 1.89 V) and 0.75 V
+(1.14 V) and Q stayed 0; the preliminary whole run of the sign-off configuration (macro bench,
+fs) counted 48 and 72 wrong bits, and the self-test failed at fs. Cause: with VDDM at or above
+VDDL there is little or no wordline boost (R6); N5's gate sits at VDDM while N7's sits at VDDL,
+so N5 held B down, and N6 lifts A only to about VDDL - Vt, so P1/P2 (fast p at fs) stayed on and
+held QB high. Fix: N5 at L = 2.0, N7 lvt at W = 1.26, N1/N2 at W = 0.84, P1/P2 at L = 0.35; the
+single-cell write-1 then completes at tt, ss, sf, ff, fs (1.89 and 1.14 V) and ss at 1.08 V. The
+row-supply write assist of the plan was not needed for this.
 
 ## Floating B in a stored 1 settles near 0.2 V, and strikes upset the cell (open)
 Single-cell operating point and transient (scratch runs, schematic, gmin 1e-15): in Q = 1, B sits
@@ -74,3 +77,37 @@ following nodes (fix: %vd(PIN VSS) on every node); only one Icarus simulation ca
 ngspice process (fix: one revlo_logic per deck, no reset of a deck that holds it); two d_cosim
 models with the default irreversible=1 crash ngspice 45 (fix: another value on any second model);
 d_cosim delays its outputs by 1 ns unless told (fix: delay=20p).
+
+## A .nodeset on every cell node lands on the metastable solution
+Leakage, margin and strike benches (first drafts, schematic): with .nodeset on Q, QB1, QB2, A and
+B, and the floating node set at its rail (B in a stored 1), the operating point put every cell at
+Q near 0.65 V (leakage bench, ff), or word 0 at Q = 0 (margin bench), or Q = 0.58 V (strike bench,
+tt 1.14 V). Cause: Newton wanders on the femtoamp nodes A and B, and gmin stepping drops a
+nodeset. Fix: .ic (without uic) on Q, QB1 and QB2, which holds them during the operating point and
+releases them at t = 0, with A and B left free (or nodeset low), so that the operating point puts
+A and B at their leakage equilibrium for the stored state.
+
+## .meas cards keep no vectors in batch mode
+Access, march and power benches (first drafts): `let x = (t_rwl3 - t_clk3)*1e9` after `run` failed
+with "RHS invalid": ngspice 45 in batch mode prints the results of .meas cards but keeps no vectors
+of them; a .meas param card is printed a second time as failed. Fix: measures in .control (`meas`
+with `$&` values), arithmetic with `let`.
+
+## Loop variables lost across transients in the offset search
+Margin bench (draft): `let` stores in the current plot, which each new `tran` replaces. Fix: the
+search carries its results as `set` strings, with `setplot const` and `destroy all` between steps.
+
+## Undecided sense decisions in the offset search
+Margin bench (draft): 3 ns after SAE the latch had not resolved inputs under about 1 mV. Fix: the
+search decides at 19.5 ns by the sign of SO - SOB.
+
+## d_cosim time reversal voids a macro run
+March bench, tt (first run): "Error: time reversal (3.0266e-08->3.02577e-08) in Icarus Shim VPI!"
+when ngspice rejected a time step after the co-simulator had advanced; the sign-off tool voids a
+run with an error line. Cause: the logic's time precision was 1 ps, so a step back of 9 ps was
+more than one tick. Fix: `timescale 1ns/100ps` in the logic, which has no delays finer than that.
+
+## The self-test started without a reset
+March bench, tt (first run): DONE and FAIL both high. Cause: TM was high from t = 0, so the
+self-test never saw its reset (TM low) and started from unknown state. Fix: the bench holds TM low
+for two cycles, as a tester would, then raises it in a low phase.
