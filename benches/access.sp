@@ -62,5 +62,7 @@ meas tran t_sae3 when v(xdut.sae)=$&mhalf rise=2
 let t_rwl_ns = (t_rwl3 - t_clk3)*1e9
 let t_sae_ns = (t_sae3 - t_clk3)*1e9
 print t_rwl_ns t_sae_ns
+* quit here: in batch mode ngspice would otherwise run the .tran card a second time
+quit
 .endc
 .end

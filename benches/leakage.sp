@@ -674,5 +674,7 @@ let nerr = nerr + abs((q7_7 gt vm/2) - ev)
 let i_all1_na_per_bit = -(icell + ipwd)*1e9/64
 let state_errors_all1 = nerr
 print i_all1_na_per_bit state_errors_all1
+* quit here: in batch mode ngspice would otherwise run the .tran card a second time
+quit
 .endc
 .end

@@ -52,5 +52,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata reads.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+* quit here: in batch mode ngspice would otherwise run the .tran card a second time
+quit
 .endc
 .end

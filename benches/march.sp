@@ -60,5 +60,7 @@ meas tran fa2_v find v(fa2) at=$&tlast
 meas tran fa1_v find v(fa1) at=$&tlast
 meas tran fa0_v find v(fa0) at=$&tlast
 print march_pass done_v fail_v
+* quit here: in batch mode ngspice would otherwise run the .tran card a second time
+quit
 .endc
 .end

@@ -228,5 +228,7 @@ if vos_bracket
 else
   echo "offset search: VREF +0..300 mV does not bracket the flip, no vos"
 end
+* quit here: in batch mode ngspice would otherwise run the .tran card a second time
+quit
 .endc
 .end

@@ -54,5 +54,7 @@ let tstop = time[length(time)-1] - 12n
 meas tran ivddm avg i(vvddm) from=0 to=$&tstop
 let ivddm_avg_ua = -ivddm*1e6
 print ivddm_avg_ua
+* quit here: in batch mode ngspice would otherwise run the .tran card a second time
+quit
 .endc
 .end

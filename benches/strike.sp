@@ -71,5 +71,7 @@ meas tran start0_q find v(xdut.xcol0.xb1.q) at=1n
 meas tran start0_a find v(xdut.xcol0.xb1.a) at=1n
 meas tran start0_b find v(xdut.xcol0.xb1.b) at=1n
 meas tran start0_qb1 find v(xdut.xcol0.xb1.qb1) at=1n
+* quit here: in batch mode ngspice would otherwise run the .tran card a second time
+quit
 .endc
 .end

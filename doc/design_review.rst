@@ -18,8 +18,11 @@ What the design must show: the strikes, and the long hold after them, also from 
 of A and B under continuous write-0 traffic to another word, at every corner, with the cell sized
 to pass both starts.
 
-State: still open. The first-cut cell already lets B settle near 0.2 V with WBL at VDDM (see the
-failures log), so this start is worse again. The second start of the strike bench, and the
+State: still open; the case holds for the first-cut cell. A single-cell operating point (scratch
+run, schematic, ff 1.2 V 70 C, stored 1, WWL low, gmin 1e-15) puts B at 0.24 V with WBL at VDDM and
+at 0.04 V with WBL held at 0 V, the limit that continuous write-0 traffic approaches; QB1 and QB2
+then float up to 0.11 V. The strike rows already fail from the WBL-high start (see the failures
+log), so this start is worse again. The second start of the strike bench, and the
 equilibrium it needs (A and B settle over tens of microseconds, far longer than a bench can clock
 the macro), are not built yet; listed as ``strike-write-traffic``.
 

@@ -111,3 +111,10 @@ more than one tick. Fix: `timescale 1ns/100ps` in the logic, which has no delays
 March bench, tt (first run): DONE and FAIL both high. Cause: TM was high from t = 0, so the
 self-test never saw its reset (TM low) and started from unknown state. Fix: the bench holds TM low
 for two cycles, as a tester would, then raises it in a low phase.
+
+## Every transient ran twice, and some co-simulated runs hung
+Sign-off runs (schematic, tt) took twice the expected time, and a few macro and march runs never
+ended, with ngspice and the Icarus thread of d_cosim waiting on each other. Cause: in batch mode
+ngspice runs the deck's .tran card once for the `run` in .control and once more after .control
+ends; the second run restarted the co-simulation inside the same process. Fix: every bench ends
+its .control with `quit`; the access bench then took 42 s at tt and two margin samples 58 s.

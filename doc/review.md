@@ -13,7 +13,7 @@ whose figures are in build/signoff/revlo/spec/values.csv of that run.
 | R3 | Kickback moves RBL but not VREF | revlo_sa samples VREF onto REF, loaded like RBL, released with the precharge; margin bench measures the signed offset with RBL precharged and released on its real load | margin bench, ss, 60 samples (CI) | built; figure in CI |
 | R4 | Timer and decoder run in parallel; a replica must carry the decoder's last stage | revlo_timer holds a copy of the last NAND and driver into a loaded replica wordline; access bench prints RWL and SAE times from the clock edge | t_rwl_ns = 0.20, t_sae_ns = 0.77 at tt | fixed in the circuit; the model's terms come with the model (not built yet) |
 | R5 | WE and RE both high fired SAE | revlo_ctrl forms RD = RE and not WE, WR = WE; macro bench writes 0x0f with RE high and checks Q held (hold_errors) and the row written (r5_errors) | hold_errors = 0, r5_errors = 0 at tt | fixed at tt; other corners in CI |
-| R6 | No wordline boost with VDDM at or above VDDL: a 1 may not be written at fs | function rows at fs (1.89 V / 1.62 V, 0 C) | single-cell write-1 fails at fs (B reaches 0.65 V) | open: write assist or resizing (failures log, pending) |
+| R6 | No wordline boost with VDDM at or above VDDL: a 1 may not be written at fs | function and march rows at fs (1.89 V / 1.62 V, 0 C); write time printed by the margin bench at ss | first cut: 48 wrong bits at fs (preliminary sign-off run); after resizing N5, N7, N1/N2, P1/P2: 0 wrong bits at fs 1.89 / 1.62 V (`signoff sim signoff/revlo.toml macro --corner fs --at vdd=1.89 --at vddl=1.62`) | fixed by sizing, no write assist; all corners in CI |
 | R7 | Strike on QB with weak p-channel devices at ss cold | strike bench at every corner, each case's Q before onset and the struck node's peak printed | errors_* in CI; single-cell runs flip at tt and ss | open (failures log, pending) |
 | R8 | p-channel overdrive at 1.14 V: each VDDM p-channel chosen between standard and lvt against leakage | device survey in the failures log (on-current at ss 1.14 V 0 C and leakage at ff 1.2 V 70 C per um, both flavours and lengths); the choice is written beside each device in the schematics | pfet_01v8 L=0.2: 10.8 uA, 25 pA; lvt L=0.35: 39 uA, 184 nA | recorded |
 | R9 | Strike direction on B | benches/stim.tcl: charge out of a node holding 1 at its n+ drain, into a node holding 0 at its p+ drain, B out in both states; the strike bench prints qinj_K (charge) and vpk_K (peak) per case | qinj and vpk per case in CI; single-cell peaks run past a diode drop (3.6 V on QB2) | direction fixed; the peak limit open (failures log) |
