@@ -40,17 +40,35 @@ findings and how each is shown), `doc/failures.md` (design failures, cause and f
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by the command named
-beside it on this project's first-cut circuits. The specification's rows and the state of each are
-in `signoff/revlo.limits.toml` and `signoff/pending`.
+Every figure below is from the schematic (no layout is drawn yet): run 1 is the whole sign-off
+run `signoff run signoff/revlo.toml` of 2026-12-23 on the circuits of commit 0f54bee (its figures
+in build/signoff/revlo/spec/values.csv; SIGNOFF OPEN, 2187 s on 8 cores); run 2 is
+`signoff sim signoff/revlo.toml access --corner tt` on the same circuits. Rails are VDDM / VDDL.
+The state of each row is in `signoff/pending`.
 
-| figure | limit | value | run | netlist |
-|---|---|---|---|---|
-| checkerboard and inverse, wrong bits (tt, 1.2 V / 1.8 V, 27 C) | 0 | 0 | `signoff sim signoff/revlo.toml macro --corner tt --at vdd=1.2 --at vddl=1.8` | schematic |
-| Q held through a write with RE high and an idle cycle, wrong bits | 0 | 0 | same run (hold_errors, r5_errors) | schematic |
+| row | figure | limit | value (worst over its corners) | where | run | netlist | state |
+|---|---|---|---|---|---|---|---|
+| function_typical | checkerboard and inverse, wrong bits | 0 | 0 | tt 1.2 / 1.8 V, 27 C | run 1 | schematic | met |
+| function | same, every corner at its rails | 0 | 0 | tt, ss, ff, fs, sf | run 1 | schematic | met |
+| pattern_1v14 | same, VDDM 1.14 V, VDDL 1.62 and 1.98 V | 0 | 0 | all five corners | run 1 | schematic | met |
+| march | March C- self-test passes (DONE high, FAIL low) | 1 | 1 | all five corners | run 1 | schematic | met |
+| strike_qb1 | 500 fC on QB1, both states: wrong bits | 0 | 2 (2 at every corner) | VDDM 1.14 V | run 1 | schematic | not met |
+| strike_qb2 | 500 fC on QB2, both states: wrong bits | 0 | 4 (tt 2, ss 4, ff 2, fs 4, sf 2) | VDDM 1.14 V | run 1 | schematic | not met |
+| strike_a | 500 fC on A, both states: wrong bits | 0 | 2 (2 at every corner) | VDDM 1.14 V | run 1 | schematic | not met |
+| strike_b | 500 fC on B, both states: wrong bits | 0 | 0 | VDDM 1.14 V | run 1 | schematic | met |
+| access | clock edge to valid Q | 8 ns | 3.58 ns (VDDL 1.62 V), 3.34 ns (1.98 V) | ss 1.14 V, 0 C | run 1 | schematic | met |
+| access at tt (not a row) | clock edge to valid Q | | 2.23 ns | tt 1.2 / 1.8 V | run 2 | schematic | printed |
+| read_margin_ratio / _mean | read margin, 60 mismatch samples: sigma/mean, mean | 1/6, 0 mV | 0.082, 182.5 mV | ss 1.14 V, 0 C | run 1 | schematic | met |
+| write_time_ratio / _mean | write slack to 10 ns, 60 samples: sigma/mean, mean | 1/6, 0 ns | 0.150, 3.60 ns | ss 1.14 V, 0 C | run 1 | schematic | met |
+| leakage | array VDDM current in hold, per bit | 4 nA | 0.163 nA | ff 1.2 V, 70 C | run 1 | schematic | met |
+| vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 23.4 uA | tt 1.2 V, 27 C | run 1 | schematic | met |
+| pattern_1v08 (stretch) | checkerboard and inverse at VDDM 1.08 V | 0 | 0 | all five corners | run 1 | schematic | met |
+| model, logic and flow rows | | | not measured | | | | not built yet |
 
-The figures of the other rows at tt, and every row at its corners, are printed by the sign-off
-run in CI and listed, where unmet, in `signoff/pending` with their reasons.
+The strike bench prints, for each of its eight cases (QB1, QB2, A and B, each in both stored
+states), the injected charge (about 505 fC), the struck node's peak (about 2.2 V for charge into a
+node at 0 V, about -1.0 V for charge out of a node at VDDM in run 1 at tt) and the stored state it
+started from. The planted fault (sense-amplifier outputs crossed) is caught by function_typical.
 
 ## Commands
 
