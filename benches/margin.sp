@@ -1,6 +1,8 @@
 Revlo margin bench: read margin at sense enable, sense amplifier offset, write time
 * One bit column built inline from the schematic leaves (eight revlo_bitcell on one
-* WBL/RBL, revlo_prewd, revlo_sa, with the wire loads of spice/revlo_column.spice),
+* WBL/RBL, revlo_prewd, revlo_sa, with the wire loads of spice/revlo_column.spice), not
+* from revlo_column, so that the margin rows stay on the schematic, as they are specified,
+* once the column is drawn and simulated extracted;
 * the decoder and timer of the macro, and one revlo_ls on a kit buffer and 20 fF.
 * Word i is the cell on RWLi/WWLi. Start: hold, word 0 = 1, words 1..7 = 0.
 * Main transient, cycle k starts at 20k ns, inputs change at +1 ns, CLK rises at
