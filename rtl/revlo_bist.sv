@@ -1,25 +1,8 @@
-// revlo_bist: March C- self-test for the 8 x 8 Revlo array.
-//
-//   {up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)}
-//   word backgrounds: "0" = 8'h00, "1" = 8'hFF.
-//
-// One operation per CLK cycle, 10 * 8 = 80 operations, plus one idle cycle
-// after TM rises. The operation held in the state registers is what the
-// input latches pass during the CLK-low phase and what the macro executes in
-// the CLK-high phase that follows the next rising edge. The state advances
-// on that same edge, so the next A/D/WE/RE come up just after the rising
-// edge and are stable through the following low phase.
-//
-// Read check: a read executed in the cycle that starts at edge k has its data
-// on Q by edge k+1; Q is compared at edge k+1 (chk_* pipeline registers).
-// FAIL is sticky, FA holds the first failing word address.
-// DONE rises at the edge that makes the last compare, so FAIL and FA are
-// final when DONE is seen high.
-//
-// Reset: TM low resets every flop (asynchronous, active low). The outputs
-// DONE/FAIL/FA are also gated with TM so they read 0 while TM is low even
-// before the first reset event (power-up). TM must rise while CLK is low
-// (reset recovery to the next CLK rising edge).
+// March C- self-test of the 8 x 8 array: {up(w0); up(r0,w1); up(r1,w0); down(r0,w1);
+// down(r1,w0); up(r0)} on backgrounds 8'h00 and 8'hFF, one operation a cycle. Each
+// operation is presented after a rising edge, passes the input latches in the low phase and
+// runs in the next high phase, and a read's Q is compared at the edge after that. FAIL is
+// sticky with FA the first failing word, and TM low holds every flop in reset.
 `timescale 1ns/100ps
 
 module revlo_bist (

@@ -1,27 +1,10 @@
-// revlo_cosim: co-simulation top of the Revlo logic for ngspice d_cosim.
-//
-// One input vector and one output vector, so no co-simulation flow can
-// reorder the ports. d_cosim maps its node list onto a vector from the
-// left (most significant) index down: the first node of the input list is
-// din[22], the last is din[0]. The bits are placed so that both node lists
-// read in the pin order of spice/revlo_logic.spice:
-//
-//   din[22]     CLK          dout[17:15] AI[2:0]
-//   din[21]     TM           dout[14:7]  DI[7:0]
-//   din[20:18]  A[2:0]       dout[6]     RD
-//   din[17:10]  D[7:0]       dout[5]     WR
-//   din[9]      WE           dout[4]     DONE
-//   din[8]      RE           dout[3]     FAIL
-//   din[7:0]    Q[7:0]       dout[2:0]   FA[2:0]
-//
-// d_cosim input list:  CLK TM A2 A1 A0 D7..D0 WE RE Q7..Q0
-// d_cosim output list: AI2 AI1 AI0 DI7..DI0 RD WR DONE FAIL FA2 FA1 FA0
-// Time precision 100 ps: when ngspice rejects a time step after the co-simulator has
-// advanced, the shim reports a time reversal if the step back is longer than one tick; the
-// analog solver's step-backs are tens of picoseconds, and nothing in the logic is finer than
-// 100 ps (no delays; d_cosim adds its own 20 ps output delay).
+// Co-simulation top of the logic for d_cosim
 `timescale 1ns/100ps
 
+// One input and one output vector, so that no co-simulation flow can reorder ports. d_cosim
+// maps its node lists from the top bit down, so din[22] is CLK and dout[17] is AI2, in the pin
+// order of revlo_logic. The 100 ps precision keeps an analog step-back within one tick, which
+// the Icarus shim would otherwise report as a time reversal.
 module revlo_cosim (
   input  logic [22:0] din,
   output logic [17:0] dout

@@ -1,17 +1,6 @@
-// revlo_ctrl: Revlo input latches, test mux and access decode (VDDL domain).
-//
-// The test mux sits in front of the latches: TM low passes the pins, TM high
-// the self-test's A/D/WE/RE. The latches are transparent while CLK is low and
-// hold while CLK is high, so the array sees stable AI/DI/RD/WR for the whole
-// access (wordline and sense during CLK high). The self-test changes its
-// outputs just after the rising edge, while the latches are closed.
-//
-// Decode: WR = WE; RD = RE & ~WE (a write with RE high is a write). RE is not
-// sent further down.
-//
-// Known outputs from time 0: with CLK low the latches are transparent, so AI,
-// DI, RD, WR follow the (driven) pins when TM is low; DONE/FAIL/FA are gated
-// with TM inside revlo_bist. No initial values are used.
+// Input latches, test mux and access decode of the macro, on VDDL. TM selects the self-test's
+// A, D, WE and RE in front of the latches, which are transparent while CLK is low, so the array
+// sees stable levels through the high phase. A write with RE high is a write (RD = RE & ~WE).
 `timescale 1ns/100ps
 
 module revlo_ctrl (

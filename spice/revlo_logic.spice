@@ -15,8 +15,9 @@
 *                       RD WR DONE FAIL FA2 FA1 FA0
 *
 * Interface to the analog side:
-*   inputs : adc_bridge, one threshold at VDDL/2 (in_low = in_high, so no
-*            unknown band), each pin sensed against VSS.
+*   inputs : adc_bridge, each pin sensed against VSS: the bench pins at one
+*            threshold (VDDL/2), Q7..Q0 with an unknown band from 0.3 to
+*            0.7 VDDL, so that an undecided Q reaches the self-test as x.
 *   outputs: dac_bridge 0/VDDL with 20 ps edges, then a kit
 *            sky130_fd_sc_hd__buf_2 per output (transistor level) on VDDL/VSS,
 *            so every output pin is a real CMOS driver with real edges.
@@ -46,15 +47,21 @@
 .model revlo_dac dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2}
 + t_rise=20p t_fall=20p
 
+* read data: a Q between 0.3 and 0.7 VDDL is unknown, and the self-test's
+* case inequality counts an unknown bit as a miscompare
+.model revlo_adc_q adc_bridge in_low={0.3*vddl} in_high={0.7*vddl}
++ rise_delay=10p fall_delay=10p
+
 * pins -> digital
 aadc [%vd(CLK VSS) %vd(TM VSS) %vd(A2 VSS) %vd(A1 VSS) %vd(A0 VSS)
 + %vd(D7 VSS) %vd(D6 VSS) %vd(D5 VSS) %vd(D4 VSS)
 + %vd(D3 VSS) %vd(D2 VSS) %vd(D1 VSS) %vd(D0 VSS)
-+ %vd(WE VSS) %vd(RE VSS)
-+ %vd(Q7 VSS) %vd(Q6 VSS) %vd(Q5 VSS) %vd(Q4 VSS)
-+ %vd(Q3 VSS) %vd(Q2 VSS) %vd(Q1 VSS) %vd(Q0 VSS)]
++ %vd(WE VSS) %vd(RE VSS)]
 + [clk_d tm_d a2_d a1_d a0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
-+  we_d re_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] revlo_adc
++  we_d re_d] revlo_adc
+aadcq [%vd(Q7 VSS) %vd(Q6 VSS) %vd(Q5 VSS) %vd(Q4 VSS)
++ %vd(Q3 VSS) %vd(Q2 VSS) %vd(Q1 VSS) %vd(Q0 VSS)]
++ [q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] revlo_adc_q
 
 * the logic
 acore [clk_d tm_d a2_d a1_d a0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
