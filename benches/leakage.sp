@@ -45,9 +45,9 @@ xb5 WL WL WBL RBL VDDM VSS revlo_bitcell
 xb6 WL WL WBL RBL VDDM VSS revlo_bitcell
 xb7 WL WL WBL RBL VDDM VSS revlo_bitcell
 xpw CLK WR D RBL WBL VDDP VSS revlo_prewd
-* wire estimates: 70 um each at 0.1 fF/um, about 2 fF/um2 MIM
-xcrbl RBL VSS sky130_fd_pr__cap_mim_m3_1 W=1.87 L=1.87 MF=1
-xcwbl WBL VSS sky130_fd_pr__cap_mim_m3_1 W=1.87 L=1.87 MF=1
+* wire estimates: 70 um each at 0.1 fF/um, 7 fF of kit MIM
+xcrbl RBL VSS sky130_fd_pr__cap_mim_m3_1 W=1.73 L=1.73 MF=1
+xcwbl WBL VSS sky130_fd_pr__cap_mim_m3_1 W=1.73 L=1.73 MF=1
 .nodeset v(xb0.q)={vdd*pe} v(xb0.qb1)={vdd*(1-pe)} v(xb0.qb2)={vdd*(1-pe)} v(xb0.a)={vdd*pe} v(xb0.b)=0
 .nodeset v(xb1.q)={vdd*po} v(xb1.qb1)={vdd*(1-po)} v(xb1.qb2)={vdd*(1-po)} v(xb1.a)={vdd*po} v(xb1.b)=0
 .nodeset v(xb2.q)={vdd*pe} v(xb2.qb1)={vdd*(1-pe)} v(xb2.qb2)={vdd*(1-pe)} v(xb2.a)={vdd*pe} v(xb2.b)=0

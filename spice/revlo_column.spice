@@ -3,8 +3,8 @@
 * revlo_prewd, and the sense amplifier revlo_sa.
 *
 * Estimated wire loads, 0.1 fF per um of planned length, as kit MIM capacitors
-* (sky130_fd_pr__cap_mim_m3_1, about 2 fF/um2): RBL and WBL run the 70 um
-* height of the column, 7 fF each. They sit here, never in a leaf, and go
+* (sky130_fd_pr__cap_mim_m3_1, 2 fF/um2 over (W + 0.15) x (L + 0.15)): RBL and
+* WBL run the 70 um height of the column, 7 fF each. They sit here, never in a leaf, and go
 * away once the column is drawn and its extraction is simulated instead.
 *
 * Once drawn, the strike must still be shown on the schematic: a redrawn cell
@@ -27,6 +27,6 @@ xb7 WWL7 RWL7 WBL RBL VDDM VSS revlo_bitcell
 xpw CLK WR D RBL WBL VDDM VSS revlo_prewd
 xsa RBL VREF SAE SO SOB CLK VDDM VSS revlo_sa
 * wire estimates: 70 um each
-xcrbl RBL VSS sky130_fd_pr__cap_mim_m3_1 W=1.87 L=1.87 MF=1
-xcwbl WBL VSS sky130_fd_pr__cap_mim_m3_1 W=1.87 L=1.87 MF=1
+xcrbl RBL VSS sky130_fd_pr__cap_mim_m3_1 W=1.73 L=1.73 MF=1
+xcwbl WBL VSS sky130_fd_pr__cap_mim_m3_1 W=1.73 L=1.73 MF=1
 .ends revlo_column

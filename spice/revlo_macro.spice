@@ -11,8 +11,11 @@
 * the CLK pin: CLK -> decoder's last NAND -> wordline, CLK -> timer -> SAE,
 * CLK -> precharge and VREF sampling. The logic only sets levels that are
 * stable before the rising edge.
-* Estimated wire loads (0.1 fF/um, kit MIM): each wordline runs 48 um across
-* eight 6 um columns: 4.8 fF.
+* Estimated wire loads at 0.1 fF/um, as kit MIM. The MIM's area is (W + 0.15) x (L + 0.15)
+* at 2 fF/um2, so 1.4 x 1.4 is 4.8 fF and 2.28 x 2.28 is 11.8 fF.
+*   wordlines, SAE, VREF   48 um across eight 6 um columns     4.8 fF
+*   CLKI, WR               48 um along the columns and 70 um
+*                          up the decoder's last NANDs        11.8 fF
 .include revlo_column.spice
 .include revlo_logic.spice
 
@@ -25,22 +28,28 @@ xlogic CLKI TM A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 WE RE Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
 + AI2 AI1 AI0 DI7 DI6 DI5 DI4 DI3 DI2 DI1 DI0 RD WR DONE FAIL FA2 FA1 FA0 VDDL VSS revlo_logic
 xdec AI2 AI1 AI0 CLKI RD WR RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 VDDL VSS revlo_decoder
 xtim CLKI RD SAE VDDL VDDM VSS revlo_timer
-xcr0 RWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcw0 WWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcr1 RWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcw1 WWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcr2 RWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcw2 WWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcr3 RWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcw3 WWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcr4 RWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcw4 WWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcr5 RWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcw5 WWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcr6 RWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcw6 WWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcr7 RWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
-xcw7 WWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1
+
+* wire loads
+xcclk CLKI VSS sky130_fd_pr__cap_mim_m3_1 W=2.28 L=2.28 MF=1
+xcwr WR VSS sky130_fd_pr__cap_mim_m3_1 W=2.28 L=2.28 MF=1
+xcsae SAE VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcvref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcr0 RWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcw0 WWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcr1 RWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcw1 WWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcr2 RWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcw2 WWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcr3 RWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcw3 WWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcr4 RWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcw4 WWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcr5 RWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcw5 WWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcr6 RWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcw6 WWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcr7 RWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcw7 WWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
 xcol0 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI0 VREF SAE SO0 SOB0 VDDM VSS revlo_column
 xcol1 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI1 VREF SAE SO1 SOB1 VDDM VSS revlo_column
 xcol2 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI2 VREF SAE SO2 SOB2 VDDM VSS revlo_column

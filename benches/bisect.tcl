@@ -1,0 +1,102 @@
+# Signed sense-amplifier offset by bisection on the VREF offset
+
+namespace eval bisect {}
+
+# bisect::offset probe lo hi steps -> dict vos step lo hi undecided probes
+#
+# probe is a command prefix called with one VREF offset (V). It returns a dict:
+#   read1    1 when the amplifier read 1, else 0
+#   gap      V(RBL) - V(REF) at the SAE edge (V)
+#   settled  1 when an output had passed VDDM/2 at the decision time
+# At lo the amplifier must read 1 and at hi it must read 0. Raising VREF can only
+# lower the gap, so a gap that does not fall strictly between the two ends of the
+# bracket is an error: the search would be steering on a broken step. vos is the mean
+# of the gaps at the two ends of the last bracket, step their difference.
+proc bisect::offset {probe lo hi steps} {
+    if {![string is double -strict $lo] || ![string is double -strict $hi] || $lo >= $hi} {
+        error "offset search: want lo < hi, got '$lo' and '$hi'"
+    }
+    if {![string is integer -strict $steps] || $steps < 1} {
+        error "offset search: want a step count of at least 1, got '$steps'"
+    }
+    set undecided 0
+    set probes 0
+
+    set r [bisect::Probe $probe $lo]
+    incr probes
+    set g_lo [dict get $r gap]
+    if {![dict get $r settled]} { incr undecided }
+    if {![dict get $r read1]} {
+        error [format "offset search: no bracket, reads 0 at the low end (VREF %+.1f mV, gap %+.2f mV)" \
+                   [expr {$lo * 1e3}] [expr {$g_lo * 1e3}]]
+    }
+    set r [bisect::Probe $probe $hi]
+    incr probes
+    set g_hi [dict get $r gap]
+    if {![dict get $r settled]} { incr undecided }
+    if {[dict get $r read1]} {
+        error [format "offset search: no bracket, reads 1 at the high end (VREF %+.1f mV, gap %+.2f mV)" \
+                   [expr {$hi * 1e3}] [expr {$g_hi * 1e3}]]
+    }
+    if {!($g_lo > $g_hi)} {
+        error [format "offset search: gap does not fall from the low end (%+.2f mV) to the high end (%+.2f mV)" \
+                   [expr {$g_lo * 1e3}] [expr {$g_hi * 1e3}]]
+    }
+
+    for {set k 0} {$k < $steps} {incr k} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        set r [bisect::Probe $probe $mid]
+        incr probes
+        set g [dict get $r gap]
+        if {!($g < $g_lo && $g > $g_hi)} {
+            error [format "offset search: non-monotonic step at VREF %+.3f mV: gap %+.3f mV is not between %+.3f and %+.3f mV" \
+                       [expr {$mid * 1e3}] [expr {$g * 1e3}] [expr {$g_hi * 1e3}] [expr {$g_lo * 1e3}]]
+        }
+        if {![dict get $r settled]} { incr undecided }
+        if {[dict get $r read1]} {
+            set lo $mid
+            set g_lo $g
+        } else {
+            set hi $mid
+            set g_hi $g
+        }
+    }
+    return [dict create vos [expr {($g_lo + $g_hi) / 2.0}] step [expr {$g_lo - $g_hi}] \
+                lo $lo hi $hi undecided $undecided probes $probes]
+}
+
+# bisect::sense table vddm t0 t_decide -> dict read1 gap settled t_sae
+#
+# One read in a wrdata table with v(sae), v(rbl), v(xsa.ref), v(so) and v(sob): the
+# gap V(RBL) - V(REF) where SAE first rises through VDDM/2 after t0, and the latch's
+# decision at t_decide, which SO above SOB reads as 1.
+proc bisect::sense {table vddm t0 t_decide} {
+    foreach c {v(sae) v(rbl) v(xsa.ref) v(so) v(sob)} {
+        if {$c ni [wave::columns $table]} { error "[dict get $table path]: no column '$c'" }
+    }
+    set half [expr {$vddm / 2.0}]
+    set t_sae [wave::cross $table v(sae) $half rise $t0 $t_decide]
+    if {$t_sae eq ""} {
+        error [format "%s: SAE does not rise through %.3f V between %g and %g ns" \
+                   [dict get $table path] $half [expr {$t0 * 1e9}] [expr {$t_decide * 1e9}]]
+    }
+    set gap [expr {[wave::at $table v(rbl) $t_sae] - [wave::at $table v(xsa.ref) $t_sae]}]
+    set so [wave::at $table v(so) $t_decide]
+    set sob [wave::at $table v(sob) $t_decide]
+    return [dict create read1 [expr {$so > $sob}] gap $gap \
+                settled [expr {$so > $half || $sob > $half}] t_sae $t_sae]
+}
+
+proc bisect::Probe {probe voff} {
+    set r [{*}$probe $voff]
+    foreach key {read1 gap settled} {
+        if {![dict exists $r $key]} {
+            error [format "offset search: probe at VREF %+.3f mV gave no '%s'" [expr {$voff * 1e3}] $key]
+        }
+        if {![string is double -strict [dict get $r $key]]} {
+            error [format "offset search: probe at VREF %+.3f mV gave %s '%s', not a number" \
+                       [expr {$voff * 1e3}] $key [dict get $r $key]]
+        }
+    }
+    return $r
+}

@@ -1,0 +1,154 @@
+# Margin bench: drives one ngspice session over benches/margin.sp for one sample
+#
+#   tclsh benches/margin_run.tcl      (a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST,
+#                                      SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDDL are set)
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here wave.tcl]
+source [file join $here bisect.tcl]
+
+namespace eval ng {
+    variable chan ""
+    variable log ""
+}
+
+# Lines of ngspice output that void a run, as the sign-off command reads its own logs
+set ng::fatal {^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|measure .* failed}
+
+proc ng::start {deck logfile} {
+    variable chan
+    variable log
+    set log [open $logfile w]
+    set chan [open |[list ngspice -p $deck 2>@1] r+]
+    fconfigure $chan -buffering line
+    ng::send "set wr_singlescale"
+    ng::send "set wr_vecnames"
+}
+
+# Sends one command and returns its output lines. The echoed marker ends the output;
+# the prompt line that repeats the command is dropped.
+proc ng::send {command} {
+    variable chan
+    variable log
+    variable fatal
+    puts $chan $command
+    puts $chan "echo @@done@@"
+    set out {}
+    while {1} {
+        if {[gets $chan line] < 0} {
+            error "ngspice ended during '$command'"
+        }
+        puts $log $line
+        if {$line eq "@@done@@"} break
+        if {[string match "ngspice * -> *" $line]} continue
+        if {[regexp $fatal $line]} {
+            error "ngspice failed on '$command': [string trim $line]"
+        }
+        lappend out $line
+    }
+    return $out
+}
+
+proc ng::stop {} {
+    variable chan
+    variable log
+    puts $chan quit
+    catch {close $chan}
+    close $log
+}
+
+proc env_number {name} {
+    if {![info exists ::env($name)]} { error "$name is not set" }
+    return [wave::number $::env($name) $name]
+}
+
+proc env_file {name} {
+    if {![info exists ::env($name)]} { error "$name is not set" }
+    if {![file readable $::env($name)]} { error "$name: cannot read '$::env($name)'" }
+    return $::env($name)
+}
+
+# One read of word 0 holding 1 with VREF raised by voff (V): cycle 0 alone. The decision
+# is taken 0.5 ns before CLK falls; 50 ps steps keep vos within 0.05 mV of 20 ps steps.
+proc probe_read1 {vddm voff} {
+    ng::send "alterparam q0=1"
+    ng::send [format "alterparam voff=%.9f" $voff]
+    ng::send "reset"
+    ng::send "tran 20p 14.6n 0 50p"
+    ng::send "wrdata step.txt v(sae) v(rbl) v(xsa.ref) v(so) v(sob)"
+    ng::send "destroy all"
+    return [bisect::sense [wave::read step.txt] $vddm 5e-9 14.5e-9]
+}
+
+wave::main margin_run "tclsh benches/margin_run.tcl (as a command bench)" 0 {
+    set header [env_file SIGNOFF_HEADER]
+    set netlist [env_file SIGNOFF_NETLIST]
+    set vddm [env_number SIGNOFF_VDD]
+    set vddl [env_number SIGNOFF_VDDL]
+    if {![info exists ::env(SIGNOFF_DIR)]} { error "SIGNOFF_DIR is not set" }
+    cd $::env(SIGNOFF_DIR)
+
+    set fh [open margin_run.sp w]
+    puts $fh "Revlo margin bench: read margin at sense enable, sense amplifier offset, write time"
+    puts $fh ".include $header"
+    puts $fh ".include $netlist"
+    puts $fh ".include [file join $::here margin.sp]"
+    puts $fh ".end"
+    close $fh
+    ng::start margin_run.sp margin_ngspice.log
+
+    # read-1, then write-0 and write-1, from the hold state word 0 = 1, others 0
+    ng::send "tran 20p 66n 0 50p"
+    ng::send "wrdata main.txt v(clk) v(sae) v(rbl) v(xsa.ref) v(so) v(sob) v(xb0.a) v(xb0.b) v(xb1.a) v(xb1.b)"
+    ng::send "let q = v(xb0.q)"
+    ng::send "let qb1 = v(xb0.qb1)"
+    ng::send "let qb2 = v(xb0.qb2)"
+    ng::send "wrdata write.txt v(q) v(qb1) v(qb2)"
+    ng::send "destroy all"
+    set main [wave::read main.txt]
+    set read1 [bisect::sense $main $vddm 5e-9 14.5e-9]
+    set t_clk [wave::cross $main v(clk) [expr {$vddl / 2}] rise 0 14e-9]
+    set w0 [wave::cross $main v(clk) [expr {$vddl / 2}] rise 20e-9 30e-9]
+    set w1 [wave::cross $main v(clk) [expr {$vddl / 2}] rise 40e-9 50e-9]
+    foreach t [list $t_clk $w0 $w1] {
+        if {$t eq ""} { error "main.txt: a CLK edge is missing" }
+    }
+
+    # read-0 from the hold state word 0 = 0, others 1
+    ng::send "alterparam q0=0"
+    ng::send "reset"
+    ng::send "tran 20p 14.6n 0 50p"
+    ng::send "wrdata read0.txt v(sae) v(rbl) v(xsa.ref) v(so) v(sob) v(xb0.a) v(xb0.b)"
+    ng::send "destroy all"
+    set rd0 [wave::read read0.txt]
+    set read0 [bisect::sense $rd0 $vddm 5e-9 14.5e-9]
+    if {[dict get $read0 read1]} { error "read-0 of word 0 reads 1" }
+    if {![dict get $read1 read1]} { error "read-1 of word 0 reads 0" }
+
+    # signed offset: VREF raised by 0 to 300 mV, gap from about +150 to -150 mV
+    set search [bisect::offset [list probe_read1 $vddm] 0.0 0.3 10]
+    ng::stop
+
+    set fh [open margin.kv w]
+    puts $fh "rbl1_ref [dict get $read1 gap]"
+    puts $fh "ref_rbl0 [expr {-[dict get $read0 gap]}]"
+    puts $fh "vos [dict get $search vos]"
+    puts $fh "w0_edge [expr {$w0 * 1e9}]"
+    puts $fh "w1_edge [expr {$w1 * 1e9}]"
+    close $fh
+
+    set out ""
+    append out [format "sae_delay_ns = %.4f\n" [expr {([dict get $read1 t_sae] - $t_clk) * 1e9}]]
+    append out [format "rbl0_swing_v = %.4f\n" [expr {[wave::at $rd0 v(rbl) 0] - [wave::at $rd0 v(rbl) [dict get $read0 t_sae]]}]]
+    append out [format "vos_step_mv = %.4f\n" [expr {[dict get $search step] * 1e3}]]
+    append out [format "undecided = %d\n" [dict get $search undecided]]
+    append out [format "offset_runs = %d\n" [dict get $search probes]]
+    append out [format "hold_b_q1_v = %.4f\n" [wave::at $main v(xb0.b) 0]]
+    append out [format "hold_a_q0_v = %.4f\n" [wave::at $main v(xb1.a) 0]]
+    append out [format "hold_a_q0_read0_v = %.4f\n" [wave::at $rd0 v(xb0.a) 0]]
+    if {[catch {exec [info nameofexecutable] [file join $::here margin.tcl] margin.kv write.txt $vddm} figures]} {
+        error "margin.tcl: $figures"
+    }
+    append out $figures\n
+    set out
+}
