@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 280 400 0 0 {name=l_N4_g lab=QB2}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l_N4_u lab=VSS}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l_N4_b lab=VSS}
 T {N4: as N3, from QB2} 360 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=P5 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=P5 L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l_P5_t lab=Q}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l_P5_g lab=QB2}
 C {devices/lab_pin.sym} 920 -170 0 1 {name=l_P5_u lab=A}

@@ -118,3 +118,82 @@ ended, with ngspice and the Icarus thread of d_cosim waiting on each other. Caus
 ngspice runs the deck's .tran card once for the `run` in .control and once more after .control
 ends; the second run restarted the co-simulation inside the same process. Fix: every bench ends
 its .control with `quit`; the access bench then took 42 s at tt and two margin samples 58 s.
+
+## The write driver idled WBL at VDDM
+Single-cell strike deck (scratch, schematic, tt 1.14 V, first-cut cell): A in a stored 0 sat at
+0.30 V and the cell flipped on QB2 struck low. Cause: revlo_prewd drove WBL to VDDM whenever it
+was not writing a 0, so N6 leaked A up (R2, R16). Fix: WBL = CLK and WR and D, held at 0 V
+otherwise (a third VDDM inverter gives D's true level to the NAND3, and the driver takes the
+NAND3 output directly).
+
+## Strike-hard cell, attempt 1 (the first cut)
+Macro strike bench, run 1 of the README (schematic, VDDM 1.14 V): errors_qb1 2 at every corner;
+errors_qb2 2 (tt, ff, sf) and 4 (ss, fs); errors_a 2 at every corner; errors_b 0. Single-cell
+deck (scratch, tt 1.14 V, WBL idling at 0 V): QB1 struck up in a stored 1 left Q at 0.00 V at the
+read, QB2 struck up in a stored 1 0.05 V, A struck down in a stored 1 0.00 V, and QB2 struck low
+in a stored 0 0.65 V. Cause: B floats near 0 V in a stored 1, so N1/N2 restore nothing; N3/N4
+(0.42/0.15) beat P3/P4 (0.84/0.2) once a QB node is stuck high; nothing slows A when it is struck
+or when P5 ties it to a rising Q.
+
+## Strike-hard cell, attempt 2: failures on the way
+Single-cell decks (scratch, schematic, VDDM 1.14 V), in the order met:
+- hvt P1/P2 with a standard N6: in a stored 0 A sat at 0.33 V (ss), where hvt P1/P2 barely
+  conduct, so QB1 struck low was not restored before the read. Cause: the junction leakage of P5
+  lifts A and a standard N6 hardly leaks at 0 C. Fix: N6 lvt (W=2.0), which holds A at 0.002 V.
+- P5 lvt 0.84/0.35 charged the capacitor on A too fast when QB2 was struck low in a stored 0
+  (QB2 stuck at -0.45 V, A at 1.13 V after the hold, ss). Fix: P5 lvt 0.42/0.5, and 0.42/0.6
+  after the crossing of ss devices with low capacitors (below).
+- A struck down in a stored 1 flipped the cell at ff with 0.8 pF and hvt P1/P2 at L=0.15 or 0.18.
+  Cause: the short hvt device rolls off, so at 70 C it conducts 1.4 uA/um with 0.63 V of gate
+  drive while A is recharged through P5 for tens of ns. Survey (scratch DC, W=1): the ratio of
+  current at ss 0 C (|Vgs| 1.09 V) to current at ff 70 C (|Vgs| 0.63 V) is 3.4 for hvt L=0.15,
+  18 for hvt L=0.18, 26 for pfet_01v8 L=0.25 and 50 at L=0.35. Fix: P1/P2 pfet_01v8 2.0/0.25.
+- Write of a 1 failed at every corner once A carried 0.9 pF: A rose to 0.16 V (ss) and Q stayed
+  at 0 V. Cause: the 2 um WBL pull-up charges the capacitor through N6 at about 20 uA, so WBL and
+  with it B never rose. Fix: WBL pull-up 24 um (L=0.2 for its idle leakage), pull-down 10 um,
+  NAND3 resized to drive them; write-0 at ss fell from 7.5 to 4.6 ns.
+- Write of a 1 at fs 1.89 / 1.62 V failed with N5 at L=1.0 (B 0.70 V, Q stayed 0). Fix: N5 back
+  to L=2.0 and N7 lvt 1.26/0.15.
+- Write-1 traffic start: holding WBL at VDDM in the operating point (a bound of 100% duty) put A
+  of a stored 0 at 0.56 V (ss), where no sizing of P1/P2 restores a struck QB. That bound is far
+  from the real start: with WBL high for half of each cycle, N6 at Vgs = 0 sinks more from A in
+  the low half than it leaks into A in the high half, and A settles at 0.05 to 0.09 V. The
+  single-cell bench measures that level with a probe pair (one cell with WBL at 0 V, one at VDDM,
+  A forced by one swept source; the level is where the two currents cancel) and starts the
+  traffic cases from it.
+
+Attempt 2 as committed (cells/revlo_bitcell.sch): P1/P2 pfet_01v8 2.0/0.25, N1/N2 2.0/0.15,
+P3/P4 pfet_01v8_hvt 4.0/0.15, N3/N4 0.42/2.5, P5 lvt 0.42/0.6, N5 0.42/2.0, N6 lvt 2.0/0.15,
+N7 lvt 1.26/0.15, N8 0.42/0.15, 0.86 pF on A (two MIM layers over the cell), 20 fF on B.
+Single-cell bench `signoff sim signoff/revlo.toml cell --corner C --at vdd=1.14` (schematic),
+every case read right one cycle after onset and unchanged after a 1 ms hold at every corner.
+Each entry is RBL at the read (V; VREF is 0.99 V) and the worst Q before it (V): its minimum for a
+stored 1, its maximum for a stored 0. "s" is the hold start, "t" the write-1 traffic start.
+
+| case | ss | tt | ff | fs | sf |
+|---|---|---|---|---|---|
+| QB1 up, 1, s | 1.16, 0.93 | 1.16, 1.04 | 1.17, 1.04 | 1.17, 1.05 | 1.09, 1.05 |
+| QB1 down, 0, s | 0.23, 1.13 | 0.17, 1.13 | 0.17, 1.13 | 0.21, 1.14 | 0.17, 1.13 |
+| QB2 up, 1, s | 1.16, 0.58 | 1.17, 0.89 | 1.17, 0.94 | 1.17, 0.94 | 1.14, 0.92 |
+| QB2 down, 0, s | 0.22, 1.11 | 0.17, 1.11 | 0.17, 1.09 | 0.20, 1.10 | 0.16, 1.11 |
+| A down, 1, s | 1.16, 1.12 | 1.17, 1.12 | 1.17, 1.12 | 1.17, 1.12 | 1.13, 1.13 |
+| A up, 0, s | 0.17, 0.01 | 0.12, 0.01 | 0.13, 0.02 | 0.15, 0.01 | 0.13, 0.01 |
+| B down, 1, s | 1.16, 1.14 | 1.17, 1.14 | 1.17, 1.14 | 1.17, 1.14 | 1.14, 1.14 |
+| B down, 0, s | 0.22, 0.00 | 0.17, 0.00 | 0.17, 0.00 | 0.21, 0.00 | 0.17, 0.00 |
+| QB1 down, 0, t | 0.22, 1.13 | 0.17, 1.13 | 0.17, 1.13 | 0.21, 1.13 | 0.16, 1.13 |
+| QB2 down, 0, t | 0.21, 1.11 | 0.16, 1.11 | 0.16, 1.08 | 0.19, 1.10 | 0.16, 1.11 |
+| A up, 0, t | 0.17, 0.01 | 0.12, 0.01 | 0.12, 0.02 | 0.14, 0.01 | 0.13, 0.01 |
+| B down, 0, t | 0.22, 0.00 | 0.17, 0.00 | 0.17, 0.00 | 0.21, 0.00 | 0.16, 0.00 |
+
+Same runs: write-0 / write-1 times 4.66 / 5.62 ns (ss), 3.19 / 2.81 (tt), 2.58 / 1.48 (ff),
+3.31 / 3.51 (fs), 3.11 / 2.74 (sf); A under write-1 traffic 0.054, 0.064, 0.088, 0.066, 0.066 V.
+Hold leakage of the cell alone at ff 1.2 V 70 C 0.34 nA per bit; write-1 at fs 1.89 / 1.62 V
+5.69 ns.
+
+Crossings of the cell (scratch single-cell deck with the same devices and prewd, schematic,
+VDDM 1.14 V; the sign-off corners cannot take these): slow and cold is the ss corner above; fast
+and hot at low supply is the ff corner above (VDDL 1.62 V). Passives against transistors: ss
+devices with res and cap low (the MIM 11% below nominal) read every case right, the closest being
+QB2 struck low from the traffic start, RBL 0.26 V at the read with P5 at L=0.6 (0.92 V, 70 mV from
+VREF, with P5 at L=0.5, which is why P5 was lengthened); ff devices with res and cap high read
+every case right. Writes there: 4.0 / 4.9 ns (ss, low) at VDDM 1.14 V. The figures of the macro rows with this cell are in the README.
