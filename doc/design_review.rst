@@ -1,42 +1,153 @@
-Design review cases
-===================
+Design review
+=============
 
-Cases found by a second reading of the Revlo architecture (sections Blocks, and Benches and
-rows) against the Revlo specification, which held for that plan. Each names what it asks of the
-design and where the project stands on it; ``signoff/pending`` lists those still open.
+The plan of Revlo was reviewed by reading it against the Revlo specification (R1 to R15), then
+again once the first-cut cell existed (R16 to R20, worked on single-cell decks), and a second
+reading of the plan's blocks and benches gave two more cases (C1, C2). Each row gives the failing
+case, its severity, the fix, and the bench, test or row that shows it. Figures are in the README's
+results table and in the failures log; ``signoff/pending`` lists what is still open.
 
-1. Write traffic drains B in cells that hold 1
-----------------------------------------------
+Severity: *high* breaks a binding row, *medium* hides a failure from a row, *low* costs margin or
+CPU time.
 
-In a stored 1, B floats: N5 is off under QB2 = 0, and only N5 and N7 leak it up, at Vgs = -B.
-While other words are written with 0, WBL is low for half of each cycle, so N7 of every cell on
-that column leaks B down at Vgs = 0, decades more than the leaks up. B then settles near 0 V,
-N1 and N2 stop conducting, and a strike that lifts QB1 is not restored: N3 pulls Q down against
-P4 and the read one cycle later returns 0. A strike bench that holds WBL at VDDM never sees it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 30 22
 
-What the design must show: the strikes, and the long hold after them, also from the equilibrium
-of A and B under continuous write-0 traffic to another word, at every corner, with the cell sized
-to pass both starts.
-
-State: still open; the case holds for the first-cut cell. A single-cell operating point (scratch
-run, schematic, ff 1.2 V 70 C, stored 1, WWL low, gmin 1e-15) puts B at 0.24 V with WBL at VDDM and
-at 0.04 V with WBL held at 0 V, the limit that continuous write-0 traffic approaches; QB1 and QB2
-then float up to 0.11 V. The strike rows already fail from the WBL-high start (see the failures
-log), so this start is worse again. The second start of the strike bench, and the
-equilibrium it needs (A and B settle over tens of microseconds, far longer than a bench can clock
-the macro), are not built yet; listed as ``strike-write-traffic``.
-
-2. Once the column is drawn, no row runs the strike on the schematic
---------------------------------------------------------------------
-
-The specification asks for the strike rows on schematic and extracted layout. Once the column has
-its layout key, the macro strike bench simulates it extracted, and the column's own configuration
-is extracted too; a cell that passes only because of wiring capacitance on QB1 or A would then pass
-every row while its schematic fails.
-
-What the design must show: the strike bench also runs a column built from the schematic leaves,
-and adds its errors to the same four figures at every corner.
-
-State: not built yet (no layout exists, so every strike run is on the schematic today). The rule is
-in the description of the column (``spice/revlo_column.spice``); listed as
-``strike-schematic-column``.
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R1
+     - Sense-amplifier latch nodes reset high; fed to the level shifter they force Q at every low
+       phase, so Q does not hold and March C- fails.
+     - high
+     - SO and SOB come from matched VDDM inverters, both low in reset.
+     - macro bench: a read, a write with RE high and an idle cycle, Q strobed after each
+       (hold_errors); function rows
+   * - R2
+     - A in a stored 0 floats near mid-rail with WBL idling high, so P1/P2 barely hold QB.
+     - high
+     - WBL idles at 0 V; N6 lvt holds A at 0.002 V against P5's junction leakage; benches start
+       from the hold operating point.
+     - strike bench prints A and B at its start; single-cell bench (cell) per corner
+   * - R3
+     - Kickback moves RBL but not VREF; an offset measured with RBL held by a source misses it.
+     - high
+     - The amplifier samples VREF onto a node loaded like RBL; the offset is searched with RBL
+       precharged and released on its real load.
+     - margin bench, signed offset per sample; read_margin rows
+   * - R4
+     - Timer and decoder run in parallel but a replica without the last decoder stage fires SAE
+       before the real RWL at ss.
+     - high
+     - The timer copies the last NAND and driver into a loaded replica wordline and read stack.
+     - access bench prints RWL and SAE times; access row
+   * - R5
+     - WE and RE both high fired SAE and set Q to 0xFF.
+     - high
+     - RD = RE and not WE, WR = WE, formed in the logic.
+     - macro bench case WE = RE = 1 (hold_errors, r5_errors)
+   * - R6
+     - No wordline boost at VDDM 1.89 V, VDDL 1.62 V: a 1 may not be written at fs.
+     - high
+     - fs runs cold at 1.89 / 1.62 V; the cell is sized for it (N7 lvt 1.26/0.15 against N5
+       0.42/2.0, N1/N2 against P1/P2), no write assist.
+     - function and march rows at fs; cell bench at fs, VDDM 1.89 V
+   * - R7
+     - A strike drives QB2 past VDDM and N4 pulls Q down against a weak P3 at ss cold.
+     - high
+     - P3/P4 hvt 4.0/0.15 over N3/N4 0.42/2.5; fight table in the cell schematic.
+     - strike rows at every corner; cell bench prints Q's extremes per case
+   * - R8
+     - Standard p-channel devices have 0.1 to 0.2 V of overdrive at VDDM 1.14 V, ss, 0 C.
+     - medium
+     - Each VDDM p-channel device chosen from a survey of on-current at ss and leakage or
+       subthreshold current at ff 70 C, recorded in the failures log.
+     - failures log (device surveys); leakage and strike rows on the same sizes
+   * - R9
+     - Current injected into B holding 0 has no collector and drives B towards breakdown.
+     - high
+     - Each strike is collected by the node's own junction; the bench prints the charge and the
+       struck node's peak.
+     - strike bench qinj and vpk per case
+   * - R10
+     - A write that never completes, if dropped, leaves mean/sigma passing.
+     - medium
+     - A write not complete by 20 ns counts as 20 ns.
+     - tests/margin.test (never-completing write); write_time rows
+   * - R11
+     - Subtracting abs(Vos) folds the offset and inflates the ratio.
+     - medium
+     - Signed offset per read direction.
+     - tcltest cases with offsets of both signs; read_margin rows
+   * - R12
+     - The plan had the kit's sf and fs files swapped.
+     - medium
+     - Corners relabelled in the lock: fs cold at 1.89 / 1.62 V, sf hot at 1.14 / 1.98 V.
+     - the lock
+   * - R13
+     - Leakage measured with ideal bit-line sources and right after a write misses N7, N8 and the
+       settling of A and B.
+     - medium
+     - The 64-cell array with its eight prewd, from the hold operating point, averaged once
+       settled.
+     - leakage bench (state_errors, per-state current); leakage row
+   * - R14
+     - Model access taken from unloaded block runs, or fitted to the comparison run, is short or
+       circular.
+     - medium
+     - Block runs with the extracted column's loads and real slopes; an independent transistor
+       run to compare.
+     - model bench (not built yet; pending: model)
+   * - R15
+     - About 40 whole-macro transients would not fit CI's time.
+     - low
+     - Benches trimmed to their least cycles; CPU time measured per bench.
+     - CI log totals and per-bench CPU times
+   * - R16
+     - After a long hold B in a stored 1 sits at 0.002 to 0.013 V, so N1/N2 restore nothing; the
+       first cut flipped on QB1 and QB2 struck up, QB2 struck down and A struck down.
+     - high
+     - WBL idles at 0 V; P3/P4 much stronger than N3/N4, so a QB node left high costs Q under
+       0.25 V; 0.86 pF on A and 20 fF on B.
+     - strike rows from the hold and the write-traffic starts; cell bench at each corner
+   * - R17
+     - At fs, 1.89 / 1.62 V, N6 lifts A only to about 0.75 V, so P1/P2 beat N1/N2 and a 1 is not
+       written in strike-hard sizings.
+     - high
+     - N1/N2 2.0/0.15 against P1/P2 2.0/0.25 with A still low; N5 0.42/2.0; a 24 um WBL pull-up,
+       since A must be charged through N6.
+     - function and march rows at fs; cell bench at fs, VDDM 1.89 V (write1_ns)
+   * - R18
+     - Wide standard P3/P4 leak 15.9 nA per bit at ff 1.2 V 70 C; hvt P1 to P4 lose QB1 struck in
+       a stored 0 at ff.
+     - high
+     - hvt only for P3/P4 (7 pA/um); P1/P2 pfet_01v8 at L=0.25; lvt only for P5, which has no
+       voltage across it in hold, and for N6/N7.
+     - leakage row and strike rows on the same sizes
+   * - R19
+     - 2 pF through an lvt 0.84/0.15 N6 took 9.4 ns to write a 0 at ss.
+     - high
+     - 0.86 pF through N6 lvt 2.0/0.15 and a 10 um WBL pull-down.
+     - write_time rows over 60 samples
+   * - R20
+     - Every bit written from 0 to 1 charges the capacitor on A from VDDM, about 120 uA per pF in
+       the power row.
+     - high
+     - 0.86 pF, about 103 uA at 1.2 V with every write flipping its word.
+     - vddm_current row on a power bench whose every write flips its word
+   * - C1
+     - Write traffic to another word moves A and B; a strike bench that starts only from the hold
+       never sees it.
+     - high
+     - Write-0 traffic leaves WBL at 0 V, the hold start; under write-1 traffic A settles at
+       0.05 to 0.09 V, and the affected cases are also struck from that start.
+     - strike bench, second start; cell bench traffic cases
+   * - C2
+     - Once the column is drawn, no row runs the strike on the schematic.
+     - medium
+     - The strike bench keeps a column built from the schematic leaves beside the extracted one
+       and adds its errors to the same four figures.
+     - strike rows
