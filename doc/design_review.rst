@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan of Revlo was reviewed by reading it against the Revlo specification (R1 to R15), then
-again once the first-cut cell existed (R16 to R20, worked on single-cell decks), and a second
-reading of the plan's blocks and benches gave two more cases (C1, C2). Each row gives the failing
+Revlo's blocks, rails, cycle, benches and budgets were reviewed against the Revlo specification
+before the first cut was built (R1 to R15), again once the first-cut cell existed (R16 to R20,
+worked on single-cell decks), and a second reading of the blocks and benches gave two more cases
+(C1, C2). Each row gives the failing
 case, its severity, the fix, and the bench, test or row that shows it. Figures are in the README's
 results table and in the failures log; ``signoff/pending`` lists what is still open.
 
@@ -83,7 +84,8 @@ CPU time.
      - Signed offset per read direction.
      - tcltest cases with offsets of both signs; read_margin rows
    * - R12
-     - The plan had the kit's sf and fs files swapped.
+     - The corner names had the kit's sf and fs files swapped, aiming the write and level-shifter
+       sizing at the easy corner.
      - medium
      - Corners relabelled in the lock: fs cold at 1.89 / 1.62 V, sf hot at 1.14 / 1.98 V.
      - the lock

@@ -1,7 +1,7 @@
 # Design failures
 
 Each design failure met while building Revlo: what failed, its cause, and the fix (or, where it is
-still open, the plan and where it is listed). Figures name the run that made them.
+still open, what comes next and where it is listed). Figures name the run that made them.
 
 ## Bitcell write-1 fails at ss, ff and fs with N5 an lvt device
 Single-cell transient (scratch run, schematic, ss 1.14/1.62 V 0 C; ff and fs 1.89/1.62 V): with N5
@@ -18,7 +18,7 @@ VDDL there is little or no wordline boost (R6); N5's gate sits at VDDM while N7'
 so N5 held B down, and N6 lifts A only to about VDDL - Vt, so P1/P2 (fast p at fs) stayed on and
 held QB high. Fix: N5 at L = 2.0, N7 lvt at W = 1.26, N1/N2 at W = 0.84, P1/P2 at L = 0.35; the
 single-cell write-1 then completes at tt, ss, sf, ff, fs (1.89 and 1.14 V) and ss at 1.08 V. The
-row-supply write assist of the plan was not needed for this.
+row-supply write assist was not needed for this.
 
 ## Floating B in a stored 1 settles near 0.2 V, and strikes upset the cell (open)
 Single-cell operating point and transient (scratch runs, schematic, gmin 1e-15): in Q = 1, B sits
@@ -34,10 +34,13 @@ The strike rows stand in signoff/pending with the bench's figures.
 ## p-channel flavour and length for the VDDM devices (R8)
 Device survey (scratch DC runs, W = 1 um): pfet_01v8 at L = 0.15 conducts 24.5 uA at ss 1.14 V 0 C
 but leaks 6.1 nA at ff 1.2 V 70 C; at L = 0.2, 10.8 uA and 25 pA; pfet_01v8_lvt at L = 0.35,
-39 uA and 184 nA; at L = 1.0, 10 uA and 2.4 nA. Cause: the lvt devices and the shortest standard
-device would spend the 4 nA per bit alone. Fix: the cell's and the prewd's p-channel devices are
-pfet_01v8 at L = 0.2; lvt only where the leakage row does not count them and a device must
-regenerate at 1.14 V (sense-amplifier latch, timer).
+39 uA and 184 nA; at L = 1.0, 10 uA and 2.4 nA; pfet_01v8_hvt at L = 0.15, 7.6 uA and 7 pA.
+Cause: the lvt devices and the shortest standard device would spend the 4 nA per bit alone. Fix:
+a p-channel device with a voltage across it in hold is standard at L >= 0.2 or hvt (cell P1/P2
+pfet_01v8 at L = 0.25, P3/P4 pfet_01v8_hvt at L = 0.15, the prewd's at L = 0.2); lvt only where
+no voltage lies across the device in hold (cell P5, which joins A and Q at one level in both
+states) or where a device must regenerate at 1.14 V and the leakage row does not count it
+(sense-amplifier latch, timer). The precharge device is standard at L = 0.15: it is on in hold.
 
 ## A struck node runs far past a diode drop
 Single-cell strike, tt: 500 fC into QB2 (holding 0) drove it to 3.6 V, and A to 1.8 V. Cause:
