@@ -9,7 +9,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := revlo_bitcell revlo_decoder revlo_prewd revlo_sa revlo_timer revlo_ls
 RTL       := rtl/revlo_cosim.sv rtl/revlo_ctrl.sv rtl/revlo_bist.sv
 
-all: cells rtl stim
+all: cells rtl stim layout
 
 cells: $(CELLS:%=build/cells/%.spice)
 
@@ -20,6 +20,31 @@ build/cells/%.spice: cells/%.sch
 	HOME=$(abspath build/xhome) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(abspath build/cells) $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
+
+# the drawn column and the schematic it is matched against
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/revlo_column.gds build/column/revlo_column.spice build/column/revlo_ls.spice
+
+build/layout/revlo_column.gds: layout/revlo_column.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/revlo_column.tcl > magic.log 2>&1 </dev/null
+	@grep 'revlo_column:' build/layout/magic.log
+	@test -s $@ || { echo "layout script wrote no GDS (build/layout/magic.log)"; exit 1; }
+
+# leaves with their subcircuit lines uncommented, then the hand-written column
+build/column/revlo_column.spice: spice/revlo_column.spice build/cells/revlo_bitcell.spice \
+  build/cells/revlo_prewd.spice build/cells/revlo_sa.spice
+	@mkdir -p build/column
+	{ echo "* revlo_column with its leaves, written by make"; \
+	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    build/cells/revlo_bitcell.spice build/cells/revlo_prewd.spice build/cells/revlo_sa.spice; \
+	  cat spice/revlo_column.spice; } > $@
+
+# the column bench's load, as a subcircuit
+build/column/revlo_ls.spice: build/cells/revlo_ls.spice
+	@mkdir -p build/column
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 rtl: build/rtl/revlo_cosim.vvp
 
@@ -44,4 +69,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all cells rtl stim test sim-macro signoff clean
+.PHONY: all cells rtl stim layout test sim-macro signoff clean

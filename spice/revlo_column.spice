@@ -2,10 +2,8 @@
 * Eight revlo_bitcell (row i = word i), the RBL precharge and WBL write driver
 * revlo_prewd, and the sense amplifier revlo_sa.
 *
-* Estimated wire loads, 0.1 fF per um of planned length, as kit MIM capacitors
-* (sky130_fd_pr__cap_mim_m3_1, about 2 fF/um2): RBL and WBL run the 70 um
-* height of the column, 7 fF each. They sit here, never in a leaf, and go
-* away once the column is drawn and its extraction is simulated instead.
+* No wire loads here: the column is drawn (layout/revlo_column.tcl) and the
+* macro's benches simulate its extraction, which carries the real wiring.
 *
 * Once drawn, the strike must still be shown on the schematic: a redrawn cell
 * whose wiring capacitance on QB1 or A slows an upset could pass extracted and
@@ -26,7 +24,4 @@ xb6 WWL6 RWL6 WBL RBL VDDM VSS revlo_bitcell
 xb7 WWL7 RWL7 WBL RBL VDDM VSS revlo_bitcell
 xpw CLK WR D RBL WBL VDDM VSS revlo_prewd
 xsa RBL VREF SAE SO SOB CLK VDDM VSS revlo_sa
-* wire estimates: 70 um each
-xcrbl RBL VSS sky130_fd_pr__cap_mim_m3_1 W=1.87 L=1.87 MF=1
-xcwbl WBL VSS sky130_fd_pr__cap_mim_m3_1 W=1.87 L=1.87 MF=1
 .ends revlo_column

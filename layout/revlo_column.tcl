@@ -1,0 +1,464 @@
+# Revlo bit column on the kit's own device generators; run by make layout in build/layout
+
+# bitcell sizes, W and L in um
+array set cell {
+    P1 {0.42 0.35}  P2 {0.42 0.35}  P3 {0.84 0.2}   P4 {0.84 0.2}   P5 {0.42 0.5}
+    N1 {0.84 0.15}  N2 {0.84 0.15}  N3 {0.42 0.15}  N4 {0.42 0.15}  N5 {0.42 2.0}
+    N6 {0.42 0.5}   N7 {1.26 0.15}  N8 {0.42 0.15}
+}
+
+units microns
+snap internal
+drc off
+
+# grid and pitches
+set grid 0.005
+set gap 0.45
+set pitch 0.5
+set lane_x {CLK 0.5 WBL 1.3 VSS 2.1 RBL 3.3 VDDM 4.5}
+set row_start 5.4
+set cell_spacing 0.6
+
+proc on_grid {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    paint $layer
+}
+
+# Metals first, cuts last: painting a metal over a cut in Magic can take the cut away.
+proc mcon {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect m4 [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Bounding box of one layer inside a generated cell, in that cell's own coordinates.
+proc layer_box {parent child layer} {
+    load $child
+    select top cell
+    select area $layer
+    set area [select bbox]
+    select clear
+    load $parent
+    return $area
+}
+
+# One generated transistor, gate contact below its diffusion, diffusion from x up and from y = 0.
+# Returns its s/d contact columns, gate column and gate contact height.
+proc device {parent name model w l x} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 0 \
+        topc 0 botc 1 full_metal 0 viasrc 0 viadrn 0 viagate 0
+    set child [instance list celldef $name]
+    set diffusion [expr {[string match nfet* $model] ? "ndiff" : "pdiff"}]
+    lassign [layer_box $parent $child $diffusion] dx1 dy1 dx2 dy2
+    lassign [layer_box $parent $child polycont] px1 py1 px2 py2
+    load $child
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    load $parent
+    select cell $name
+    move to [on_grid [expr {$x - $dx1 + $bx1}]] [on_grid [expr {-$dy1 + $by1}]]
+    lassign [box values] ix1 iy1 ix2 iy2
+    select clear
+    set centre [expr {$x + ($dx2 - $dx1) / 2.0}]
+    set offset [expr {$l / 2.0 + 0.145}]
+    return [dict create left [expr {$centre - $offset}] right [expr {$centre + $offset}] \
+        gate $centre pad [expr {($py1 + $py2) / 2.0 - $dy1}] top [expr {$dy2 - $dy1}] \
+        end [expr {$x + $dx2 - $dx1}] bbox [list $ix1 $iy1 $ix2 $iy2]]
+}
+
+# Well and substrate taps, 0.41 um square, contact at the centre.
+proc tap {kind x} {
+    if {$kind eq "ntap"} {
+        rect nsubdiff $x 0 [expr {$x + 0.41}] 0.41
+    } else {
+        rect psubdiff $x 0 [expr {$x + 0.41}] 0.41
+    }
+    rect li [expr {$x + 0.12}] 0.04 [expr {$x + 0.29}] 0.37
+    rect [expr {$kind eq "ntap" ? "nsc" : "psc"}] [expr {$x + 0.12}] 0.12 [expr {$x + 0.29}] 0.29
+}
+
+# ---- blocks
+# A block is one row of devices with its s/d nets on metal2 tracks above the row and its gate nets
+# on tracks below; a net with both gets a riser on metal1 through the row. Row items:
+#   {NAME MODEL W L GATE S/D-LEFT S/D-RIGHT}, ntap, ptap, {riser NET}, {space UM}.
+# Tracks count outwards from the row. Nets in lane_x reach their column lane by a via at the
+# lane; edge nets run out to x = 0 for their port labels.
+
+set rows(revlo_prewd) {
+    {MPRE pfet_01v8 1.0 0.15 CLKM RBL VDDM}
+    {MPB2 pfet_01v8 2.0 0.2 WBI WBL VDDM}
+    {MPB1 pfet_01v8 0.84 0.2 WBN VDDM WBI}
+    {MPC1 pfet_01v8 0.84 0.2 CLK VDDM CLKB}
+    {MPC2 pfet_01v8 1.68 0.2 CLKB CLKM VDDM}
+    {MPW1 pfet_01v8 0.42 0.2 WR VDDM WRB}
+    {MPW2 pfet_01v8 0.42 0.2 WRB WRM VDDM}
+    {MPD1 pfet_01v8 0.42 0.2 D VDDM DB}
+    {MPN1 pfet_01v8 0.42 0.2 CLKM VDDM WBN}
+    {MPN2 pfet_01v8 0.42 0.2 WRM WBN VDDM}
+    {MPN3 pfet_01v8 0.42 0.2 DB VDDM WBN}
+    ntap
+    {riser CLKB} {riser CLKM} {riser WRB} {riser WRM} {riser DB} {riser WBN} {riser WBI}
+    ptap
+    {MNB2 nfet_01v8 2.0 0.15 WBI WBL VSS}
+    {MNB1 nfet_01v8 0.42 0.15 WBN VSS WBI}
+    {MNC1 nfet_01v8 0.42 0.15 CLK VSS CLKB}
+    {MNC2 nfet_01v8 0.84 0.15 CLKB CLKM VSS}
+    {MNW1 nfet_01v8 0.42 0.15 WR VSS WRB}
+    {MNW2 nfet_01v8 0.42 0.15 WRB WRM VSS}
+    {MND1 nfet_01v8 0.42 0.15 D VSS DB}
+    {MNN1 nfet_01v8 0.84 0.15 CLKM WBN N1}
+    {MNN2 nfet_01v8 0.84 0.15 WRM N1 N2}
+    {MNN3 nfet_01v8 0.84 0.15 DB N2 VSS}
+    ptap
+}
+set tracks(revlo_prewd,top) {RBL WBL WBI CLKB CLKM WRB WRM DB WBN N1 N2 VSS VDDM}
+set tracks(revlo_prewd,bottom) {CLKB CLKM WRB WRM DB WBN WBI CLK WR D}
+set edge(revlo_prewd) {WR D}
+
+# The input pair MN3/MN4 is split in halves, placed A B B A between dummies that are all VSS.
+set rows(revlo_sa) {
+    {MPC1 pfet_01v8 0.42 0.2 CLK VDDM CLKB}
+    {MPC2 pfet_01v8 0.42 0.2 CLKB CLKM VDDM}
+    {MSW pfet_01v8 0.42 0.2 CLKM VREF REF}
+    {MPO1 pfet_01v8 0.84 0.2 X VDDM SO}
+    {MPO2 pfet_01v8 0.84 0.2 XB SOB VDDM}
+    {space 0.3}
+    {MP3 pfet_01v8_lvt 0.42 0.35 SAE VDDM X}
+    {MP1 pfet_01v8_lvt 0.84 0.35 XB X VDDM}
+    {MP2 pfet_01v8_lvt 0.84 0.35 X VDDM XB}
+    {MP4 pfet_01v8_lvt 0.42 0.35 SAE XB VDDM}
+    {space 0.3}
+    ntap
+    {riser CLKB} {riser CLKM} {riser REF} {riser X} {riser XB} {riser VSS}
+    ptap
+    {MNC1 nfet_01v8 0.42 0.15 CLK VSS CLKB}
+    {MNC2 nfet_01v8 0.42 0.15 CLKB CLKM VSS}
+    {MNO1 nfet_01v8 0.42 0.15 X VSS SO}
+    {MNO2 nfet_01v8 0.42 0.15 XB SOB VSS}
+    {MN1 nfet_01v8 0.84 0.3 XB X S1}
+    {MN2 nfet_01v8 0.84 0.3 X S2 XB}
+    {MND1 nfet_01v8 0.5 1.0 VSS VSS VSS}
+    {MN3A nfet_01v8 0.5 1.0 RBL S1 T}
+    {MN4A nfet_01v8 0.5 1.0 REF T S2}
+    {MN4B nfet_01v8 0.5 1.0 REF S2 T}
+    {MN3B nfet_01v8 0.5 1.0 RBL T S1}
+    {MND2 nfet_01v8 0.5 1.0 VSS VSS VSS}
+    {MN5 nfet_01v8 1.0 0.15 SAE T VSS}
+    ptap
+}
+set tracks(revlo_sa,top) {CLKB CLKM X XB S1 S2 T REF VREF SO SOB VSS VDDM}
+set tracks(revlo_sa,bottom) {VSS X XB CLKB CLKM REF RBL SAE CLK}
+set edge(revlo_sa) {VREF SAE SO SOB}
+
+# Read and write devices sit next to the lanes, to keep RBL and WBL short.
+set rows(revlo_bitcell) [list \
+    ptap \
+    [list N8 nfet_01v8 {*}$cell(N8) RWL RBL Q] \
+    {space 0.3} \
+    [list N7 nfet_01v8_lvt {*}$cell(N7) WWL WBL B] \
+    {space 0.3} \
+    [list N6 nfet_01v8 {*}$cell(N6) WWL WBL A] \
+    [list N5 nfet_01v8 {*}$cell(N5) QB2 B Q] \
+    [list N4 nfet_01v8 {*}$cell(N4) QB2 Q VSS] \
+    [list N3 nfet_01v8 {*}$cell(N3) QB1 VSS Q] \
+    [list N2 nfet_01v8 {*}$cell(N2) B QB2 VSS] \
+    [list N1 nfet_01v8 {*}$cell(N1) B VSS QB1] \
+    {riser B} {riser QB2} {riser QB1} {riser A} \
+    ntap \
+    {space 0.3} \
+    [list P5 pfet_01v8_lvt {*}$cell(P5) QB2 A Q] \
+    {space 0.3} \
+    [list P4 pfet_01v8 {*}$cell(P4) QB2 Q VDDM] \
+    [list P3 pfet_01v8 {*}$cell(P3) QB1 VDDM Q] \
+    [list P2 pfet_01v8 {*}$cell(P2) A QB2 VDDM] \
+    [list P1 pfet_01v8 {*}$cell(P1) A VDDM QB1]]
+set tracks(revlo_bitcell,top) {RBL WBL Q B A QB1 QB2 VSS VDDM}
+set tracks(revlo_bitcell,bottom) {RWL WWL B QB2 QB1 A}
+set edge(revlo_bitcell) {WWL RWL}
+
+foreach block {revlo_prewd revlo_sa revlo_bitcell} {
+    load $block
+    set top_points [dict create]
+    set bottom_points [dict create]
+    set risers {}
+    set mcons {}
+    set x $row_start
+    set row_top 0
+    set pad_low 0
+    set well {}
+
+    # row
+    foreach item $rows($block) {
+        switch -- [lindex $item 0] {
+            ntap - ptap {
+                tap $item $x
+                dict lappend top_points [expr {$item eq "ntap" ? "VDDM" : "VSS"}] \
+                    [list [expr {$x + 0.205}] 0.205]
+                if {$item eq "ntap"} {
+                    lappend well [expr {$x - 0.18}] -0.18 [expr {$x + 0.59}] 0.59
+                }
+                set x [expr {$x + 0.41 + $gap}]
+            }
+            riser {
+                lappend risers [lindex $item 1] [expr {$x + 0.13}]
+                set x [expr {$x + 0.5}]
+            }
+            space {
+                set x [expr {$x + [lindex $item 1]}]
+            }
+            default {
+                lassign $item name model w l gate left right
+                set placed [device $block $name $model $w $l $x]
+                set s_y [expr {$w - 0.14}]
+                dict lappend top_points $left [list [dict get $placed left] $s_y]
+                dict lappend top_points $right [list [dict get $placed right] $s_y]
+                dict lappend bottom_points $gate [list [dict get $placed gate] [dict get $placed pad]]
+                set row_top [expr {max($row_top, [dict get $placed top])}]
+                set pad_low [expr {min($pad_low, [dict get $placed pad])}]
+                if {[string match pfet* $model]} {
+                    lappend well {*}[dict get $placed bbox]
+                }
+                set x [expr {[dict get $placed end] + $gap}]
+            }
+        }
+    }
+    set row_end $x
+
+    # nwell over every p-channel device and the well tap
+    set wx1 [tcl::mathfunc::min {*}[lmap {a b c d} $well {set a}]]
+    set wy1 [tcl::mathfunc::min {*}[lmap {a b c d} $well {set b}]]
+    set wx2 [tcl::mathfunc::max {*}[lmap {a b c d} $well {set c}]]
+    set wy2 [tcl::mathfunc::max {*}[lmap {a b c d} $well {set d}]]
+    rect nwell $wx1 $wy1 $wx2 $wy2
+
+    # track heights
+    set index 0
+    foreach net $tracks($block,top) {
+        set track_y($block,top,$net) [on_grid [expr {$row_top + 0.7 + $index * $pitch}]]
+        incr index
+    }
+    set index 0
+    foreach net $tracks($block,bottom) {
+        set track_y($block,bottom,$net) [on_grid [expr {$pad_low - 0.6 - $index * $pitch}]]
+        incr index
+    }
+
+    # stubs up from every s/d contact, down from every gate contact
+    set vias {}
+    foreach {net points} $top_points {
+        set y $track_y($block,top,$net)
+        foreach point $points {
+            lassign $point px py
+            rect m1 [expr {$px - 0.13}] [expr {$py - 0.145}] [expr {$px + 0.13}] [expr {$y + 0.16}]
+            lappend mcons $px $py
+            lappend vias $px $y
+            dict lappend spans top,$net $px
+        }
+    }
+    foreach {net points} $bottom_points {
+        set y $track_y($block,bottom,$net)
+        foreach point $points {
+            lassign $point px py
+            rect m1 [expr {$px - 0.13}] [expr {$y - 0.16}] [expr {$px + 0.13}] [expr {$py + 0.145}]
+            lappend mcons $px $py
+            lappend vias $px $y
+            dict lappend spans bottom,$net $px
+        }
+    }
+    foreach {net rx} $risers {
+        set y1 $track_y($block,bottom,$net)
+        set y2 $track_y($block,top,$net)
+        rect m1 [expr {$rx - 0.13}] [expr {$y1 - 0.16}] [expr {$rx + 0.13}] [expr {$y2 + 0.16}]
+        lappend vias $rx $y1 $rx $y2
+        dict lappend spans bottom,$net $rx
+        dict lappend spans top,$net $rx
+    }
+
+    # lanes and edge ports
+    foreach {net lx} $lane_x {
+        foreach side {top bottom} {
+            if {[info exists track_y($block,$side,$net)]} {
+                lappend vias $lx $track_y($block,$side,$net)
+                dict lappend spans $side,$net $lx
+                set lane_y($block,$net) $track_y($block,$side,$net)
+                break
+            }
+        }
+    }
+    foreach net $edge($block) {
+        foreach side {top bottom} {
+            if {[info exists track_y($block,$side,$net)]} {
+                dict lappend spans $side,$net 0.16
+                set edge_y($block,$net) $track_y($block,$side,$net)
+            }
+        }
+    }
+
+    # sampled reference capacitor right of the row: top plate REF, bottom plate VSS
+    if {$block eq "revlo_sa"} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCREF w 2.1 l 2.1
+        set child [instance list celldef XCREF]
+        lassign [layer_box $block $child m3] mx1 my1 mx2 my2
+        lassign [layer_box $block $child mimcap] cx1 cy1 cx2 cy2
+        load $child
+        select top cell
+        lassign [box values] bx1 by1 bx2 by2
+        load $block
+        set ref_y $track_y($block,top,REF)
+        set vss_y $track_y($block,top,VSS)
+        set plate_x [expr {$row_end + 1.2}]
+        set plate_y [expr {$vss_y - 0.4}]
+        select cell XCREF
+        move to [on_grid [expr {$plate_x - $mx1 + $bx1}]] [on_grid [expr {$plate_y - $my1 + $by1}]]
+        select clear
+        set dx [expr {$plate_x - $mx1}]
+        set dy [expr {$plate_y - $my1}]
+
+        # bottom plate down to the VSS track, clear of the plate's own via3
+        set vss_x [expr {$dx + $cx2 + 0.6}]
+        lappend vias2 $vss_x $vss_y
+        dict lappend spans top,VSS $vss_x
+
+        # top plate out to the left on metal4, down to the REF track
+        set island_x [expr {$plate_x - 1.5}]
+        set top_y [expr {$dy + ($cy1 + $cy2) / 2.0}]
+        rect m4 [expr {$island_x - 0.24}] [expr {$top_y - 0.3}] [expr {$dx + $cx1 + 0.6}] [expr {$top_y + 0.3}]
+        rect m3 [expr {$island_x - 0.22}] [expr {min($ref_y, $top_y) - 0.22}] \
+            [expr {$island_x + 0.22}] [expr {max($ref_y, $top_y) + 0.22}]
+        lappend vias3 $island_x $top_y
+        lappend vias2 $island_x $ref_y
+        dict lappend spans top,REF $island_x
+    }
+
+    # metal2 tracks, at minimum width to keep their coupling down; the vias carry their own pads
+    foreach {key xs} $spans {
+        lassign [split $key ,] side net
+        set y $track_y($block,$side,$net)
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        rect m2 [expr {$x1 - 0.16}] [expr {$y - 0.07}] [expr {$x2 + 0.16}] [expr {$y + 0.07}]
+    }
+
+    # cuts
+    foreach {cx cy} $mcons {
+        mcon $cx $cy
+    }
+    foreach {cx cy} $vias {
+        via1 $cx $cy
+    }
+    if {[info exists vias2]} {
+        foreach {cx cy} $vias2 {
+            via2 $cx $cy
+        }
+        foreach {cx cy} $vias3 {
+            via3 $cx $cy
+        }
+        unset vias2 vias3
+    }
+    unset spans
+}
+
+# ---- column: sense amplifier, precharge and write driver, then words 0 to 7 upwards
+load revlo_column
+set y 0
+set place {}
+foreach block {revlo_sa revlo_prewd} {
+    lappend place $block $block
+}
+for {set word 0} {$word < 8} {incr word} {
+    lappend place revlo_bitcell word$word
+}
+foreach {block name} $place {
+    load $block
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    load revlo_column
+    box 0 0 0 0
+    getcell $block
+    identify $name
+    select cell $name
+    move to $bx1 [on_grid $y]
+    select clear
+    set origin($name) [expr {$y - $by1}]
+    set y [expr {$y + $by2 - $by1 + $cell_spacing}]
+    set kind($name) $block
+}
+
+# lanes
+foreach {net lx} $lane_x {
+    set ys {}
+    foreach {name block} [array get kind] {
+        if {[info exists lane_y($block,$net)]} {
+            lappend ys [expr {$origin($name) + $lane_y($block,$net)}]
+        }
+    }
+    set low($net) [expr {[tcl::mathfunc::min {*}$ys] - 0.16}]
+    rect m1 [expr {$lx - 0.15}] $low($net) [expr {$lx + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+}
+
+# port labels, in the order of the schematic
+set ports {}
+for {set word 7} {$word >= 0} {incr word -1} {
+    lappend ports WWL$word word$word WWL
+}
+for {set word 7} {$word >= 0} {incr word -1} {
+    lappend ports RWL$word word$word RWL
+}
+lappend ports CLK lane CLK WR revlo_prewd WR D revlo_prewd D VREF revlo_sa VREF SAE revlo_sa SAE \
+    SO revlo_sa SO SOB revlo_sa SOB VDDM lane VDDM VSS lane VSS
+set number 1
+foreach {port name net} $ports {
+    if {$name eq "lane"} {
+        set lx [dict get $lane_x $net]
+        set ly [expr {$low($net) + 0.3}]
+        rect m1 [expr {$lx - 0.15}] [expr {$ly - 0.15}] [expr {$lx + 0.15}] [expr {$ly + 0.15}]
+        label $port c metal1
+    } else {
+        set ly [expr {$origin($name) + $edge_y($kind($name),$net)}]
+        rect m2 0 [expr {$ly - 0.13}] 0.3 [expr {$ly + 0.13}]
+        label $port c metal2
+    }
+    port make $number
+    incr number
+}
+
+# ---- write out
+select top cell
+drc on
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc list count total]
+puts "revlo_column: DRC $errors"
+foreach {why boxes} [drc listall why] {
+    puts "  [llength $boxes] x $why: [lrange $boxes 0 1]"
+}
+lassign [box values] x1 y1 x2 y2
+puts "revlo_column: [expr {$x2 - $x1}] x [expr {$y2 - $y1}] um"
+writeall force
+gds write revlo_column.gds
+quit -noprompt
