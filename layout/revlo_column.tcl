@@ -104,74 +104,92 @@ proc tap {kind x} {
 # A block is one row of devices with its s/d nets on metal2 tracks above the row and its gate nets
 # on tracks below; a net with both gets a riser on metal1 through the row. Row items:
 #   {NAME MODEL W L GATE S/D-LEFT S/D-RIGHT}, ntap, ptap, {riser NET}, {space UM}.
-# Tracks count outwards from the row. Nets in lane_x reach their column lane by a via at the
-# lane; edge nets run out to x = 0 for their port labels.
+# Each run of p-channel devices gets its own nwell and needs its own ntap. Tracks count outwards
+# from the row. Nets in lane_x reach their column lane by a via at the lane; ports are labelled
+# at the left end of their track.
 
+# Groups from the left: WBL driver and precharge, clock, WBN NAND, WR and D inputs.
 set rows(revlo_prewd) {
-    {MPRE pfet_01v8 1.0 0.15 CLKM RBL VDDM}
-    {MPB2 pfet_01v8 2.0 0.2 WBI WBL VDDM}
-    {MPB1 pfet_01v8 0.84 0.2 WBN VDDM WBI}
-    {MPC1 pfet_01v8 0.84 0.2 CLK VDDM CLKB}
-    {MPC2 pfet_01v8 1.68 0.2 CLKB CLKM VDDM}
-    {MPW1 pfet_01v8 0.42 0.2 WR VDDM WRB}
-    {MPW2 pfet_01v8 0.42 0.2 WRB WRM VDDM}
-    {MPD1 pfet_01v8 0.42 0.2 D VDDM DB}
-    {MPN1 pfet_01v8 0.42 0.2 CLKM VDDM WBN}
-    {MPN2 pfet_01v8 0.42 0.2 WRM WBN VDDM}
-    {MPN3 pfet_01v8 0.42 0.2 DB VDDM WBN}
-    ntap
-    {riser CLKB} {riser CLKM} {riser WRB} {riser WRM} {riser DB} {riser WBN} {riser WBI}
     ptap
     {MNB2 nfet_01v8 2.0 0.15 WBI WBL VSS}
     {MNB1 nfet_01v8 0.42 0.15 WBN VSS WBI}
+    {riser WBI}
+    ntap
+    {MPB1 pfet_01v8 0.84 0.2 WBN WBI VDDM}
+    {MPB2 pfet_01v8 2.0 0.2 WBI WBL VDDM}
+    {MPRE pfet_01v8 1.0 0.15 CLKM RBL VDDM}
+    {space 0.4}
+    ptap
     {MNC1 nfet_01v8 0.42 0.15 CLK VSS CLKB}
     {MNC2 nfet_01v8 0.84 0.15 CLKB CLKM VSS}
-    {MNW1 nfet_01v8 0.42 0.15 WR VSS WRB}
-    {MNW2 nfet_01v8 0.42 0.15 WRB WRM VSS}
-    {MND1 nfet_01v8 0.42 0.15 D VSS DB}
+    {riser CLKB} {riser CLKM}
+    ntap
+    {MPC1 pfet_01v8 0.84 0.2 CLK CLKB VDDM}
+    {MPC2 pfet_01v8 1.68 0.2 CLKB VDDM CLKM}
+    {space 0.4}
+    ptap
     {MNN1 nfet_01v8 0.84 0.15 CLKM WBN N1}
     {MNN2 nfet_01v8 0.84 0.15 WRM N1 N2}
     {MNN3 nfet_01v8 0.84 0.15 DB N2 VSS}
-    ptap
-}
-set tracks(revlo_prewd,top) {RBL WBL WBI CLKB CLKM WRB WRM DB WBN N1 N2 VSS VDDM}
-set tracks(revlo_prewd,bottom) {CLKB CLKM WRB WRM DB WBN WBI CLK WR D}
-set edge(revlo_prewd) {WR D}
-
-# The input pair MN3/MN4 is split in halves, placed A B B A between dummies that are all VSS.
-set rows(revlo_sa) {
-    {MPC1 pfet_01v8 0.42 0.2 CLK VDDM CLKB}
-    {MPC2 pfet_01v8 0.42 0.2 CLKB CLKM VDDM}
-    {MSW pfet_01v8 0.42 0.2 CLKM VREF REF}
-    {MPO1 pfet_01v8 0.84 0.2 X VDDM SO}
-    {MPO2 pfet_01v8 0.84 0.2 XB SOB VDDM}
-    {space 0.3}
-    {MP3 pfet_01v8_lvt 0.42 0.35 SAE VDDM X}
-    {MP1 pfet_01v8_lvt 0.84 0.35 XB X VDDM}
-    {MP2 pfet_01v8_lvt 0.84 0.35 X VDDM XB}
-    {MP4 pfet_01v8_lvt 0.42 0.35 SAE XB VDDM}
-    {space 0.3}
+    {riser WBN}
     ntap
-    {riser CLKB} {riser CLKM} {riser REF} {riser X} {riser XB} {riser VSS}
+    {MPN1 pfet_01v8 0.42 0.2 CLKM VDDM WBN}
+    {MPN2 pfet_01v8 0.42 0.2 WRM WBN VDDM}
+    {MPN3 pfet_01v8 0.42 0.2 DB VDDM WBN}
+    {space 0.4}
+    ptap
+    {MNW1 nfet_01v8 0.42 0.15 WR VSS WRB}
+    {MNW2 nfet_01v8 0.42 0.15 WRB WRM VSS}
+    {MND1 nfet_01v8 0.42 0.15 D VSS DB}
+    {riser WRB} {riser WRM} {riser DB}
+    ntap
+    {MPW1 pfet_01v8 0.42 0.2 WR WRB VDDM}
+    {MPW2 pfet_01v8 0.42 0.2 WRB VDDM WRM}
+    {MPD1 pfet_01v8 0.42 0.2 D DB VDDM}
+}
+set tracks(revlo_prewd,top) {RBL WBL WBI CLKB CLKM WBN N1 N2 WRB WRM DB VSS VDDM}
+set tracks(revlo_prewd,bottom) {WBI WBN CLKB CLKM WRM DB WRB CLK WR D}
+set port_nets(revlo_prewd) {WR D}
+
+# Groups from the left: clock and VREF switch, then the latch with its input pair, split in halves
+# and placed A B B A between dummies that are all VSS, and its output inverters.
+set rows(revlo_sa) {
     ptap
     {MNC1 nfet_01v8 0.42 0.15 CLK VSS CLKB}
     {MNC2 nfet_01v8 0.42 0.15 CLKB CLKM VSS}
-    {MNO1 nfet_01v8 0.42 0.15 X VSS SO}
-    {MNO2 nfet_01v8 0.42 0.15 XB SOB VSS}
-    {MN1 nfet_01v8 0.84 0.3 XB X S1}
-    {MN2 nfet_01v8 0.84 0.3 X S2 XB}
+    {riser CLKB} {riser CLKM} {riser REF}
+    ntap
+    {MPC1 pfet_01v8 0.42 0.2 CLK CLKB VDDM}
+    {MPC2 pfet_01v8 0.42 0.2 CLKB VDDM CLKM}
+    {MSW pfet_01v8 0.42 0.2 CLKM VREF REF}
+    {space 0.4}
+    ptap
     {MND1 nfet_01v8 0.5 1.0 VSS VSS VSS}
     {MN3A nfet_01v8 0.5 1.0 RBL S1 T}
     {MN4A nfet_01v8 0.5 1.0 REF T S2}
     {MN4B nfet_01v8 0.5 1.0 REF S2 T}
     {MN3B nfet_01v8 0.5 1.0 RBL T S1}
     {MND2 nfet_01v8 0.5 1.0 VSS VSS VSS}
-    {MN5 nfet_01v8 1.0 0.15 SAE T VSS}
+    {MN5 nfet_01v8 1.0 0.15 SAE VSS T}
+    {MN1 nfet_01v8 0.84 0.3 XB S1 X}
+    {MN2 nfet_01v8 0.84 0.3 X XB S2}
+    {MNO1 nfet_01v8 0.42 0.15 X SO VSS}
+    {MNO2 nfet_01v8 0.42 0.15 XB VSS SOB}
     ptap
+    {riser VSS} {riser X} {riser XB}
+    ntap
+    {space 0.3}
+    {MPO1 pfet_01v8 0.84 0.2 X SO VDDM}
+    {MPO2 pfet_01v8 0.84 0.2 XB VDDM SOB}
+    {space 0.3}
+    {MP3 pfet_01v8_lvt 0.42 0.35 SAE VDDM X}
+    {MP1 pfet_01v8_lvt 0.84 0.35 XB X VDDM}
+    {MP2 pfet_01v8_lvt 0.84 0.35 X VDDM XB}
+    {MP4 pfet_01v8_lvt 0.42 0.35 SAE XB VDDM}
 }
-set tracks(revlo_sa,top) {CLKB CLKM X XB S1 S2 T REF VREF SO SOB VSS VDDM}
-set tracks(revlo_sa,bottom) {VSS X XB CLKB CLKM REF RBL SAE CLK}
-set edge(revlo_sa) {VREF SAE SO SOB}
+set tracks(revlo_sa,top) {SO X S1 T S2 XB SOB CLKB CLKM VREF REF VSS VDDM}
+set tracks(revlo_sa,bottom) {X SAE XB VSS RBL REF CLKB CLKM CLK}
+set port_nets(revlo_sa) {VREF SAE SO SOB}
 
 # Read and write devices sit next to the lanes, to keep RBL and WBL short.
 set rows(revlo_bitcell) [list \
@@ -186,18 +204,17 @@ set rows(revlo_bitcell) [list \
     [list N3 nfet_01v8 {*}$cell(N3) QB1 VSS Q] \
     [list N2 nfet_01v8 {*}$cell(N2) B QB2 VSS] \
     [list N1 nfet_01v8 {*}$cell(N1) B VSS QB1] \
-    {riser B} {riser QB2} {riser QB1} {riser A} \
+    {riser QB1} {riser B} {riser QB2} {riser A} \
     ntap \
+    [list P1 pfet_01v8 {*}$cell(P1) A QB1 VDDM] \
+    [list P2 pfet_01v8 {*}$cell(P2) A VDDM QB2] \
+    [list P3 pfet_01v8 {*}$cell(P3) QB1 Q VDDM] \
+    [list P4 pfet_01v8 {*}$cell(P4) QB2 VDDM Q] \
     {space 0.3} \
-    [list P5 pfet_01v8_lvt {*}$cell(P5) QB2 A Q] \
-    {space 0.3} \
-    [list P4 pfet_01v8 {*}$cell(P4) QB2 Q VDDM] \
-    [list P3 pfet_01v8 {*}$cell(P3) QB1 VDDM Q] \
-    [list P2 pfet_01v8 {*}$cell(P2) A QB2 VDDM] \
-    [list P1 pfet_01v8 {*}$cell(P1) A VDDM QB1]]
-set tracks(revlo_bitcell,top) {RBL WBL Q B A QB1 QB2 VSS VDDM}
-set tracks(revlo_bitcell,bottom) {RWL WWL B QB2 QB1 A}
-set edge(revlo_bitcell) {WWL RWL}
+    [list P5 pfet_01v8_lvt {*}$cell(P5) QB2 Q A]]
+set tracks(revlo_bitcell,top) {RBL WBL QB1 Q B QB2 A VSS VDDM}
+set tracks(revlo_bitcell,bottom) {RWL WWL QB1 B QB2 A}
+set port_nets(revlo_bitcell) {WWL RWL}
 
 foreach block {revlo_prewd revlo_sa revlo_bitcell} {
     load $block
@@ -208,6 +225,7 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
     set x $row_start
     set row_top 0
     set pad_low 0
+    set wells {}
     set well {}
 
     # row
@@ -219,6 +237,9 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
                     [list [expr {$x + 0.205}] 0.205]
                 if {$item eq "ntap"} {
                     lappend well [expr {$x - 0.18}] -0.18 [expr {$x + 0.59}] 0.59
+                } elseif {[llength $well]} {
+                    lappend wells $well
+                    set well {}
                 }
                 set x [expr {$x + 0.41 + $gap}]
             }
@@ -240,6 +261,9 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
                 set pad_low [expr {min($pad_low, [dict get $placed pad])}]
                 if {[string match pfet* $model]} {
                     lappend well {*}[dict get $placed bbox]
+                } elseif {[llength $well]} {
+                    lappend wells $well
+                    set well {}
                 }
                 set x [expr {[dict get $placed end] + $gap}]
             }
@@ -247,12 +271,17 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
     }
     set row_end $x
 
-    # nwell over every p-channel device and the well tap
-    set wx1 [tcl::mathfunc::min {*}[lmap {a b c d} $well {set a}]]
-    set wy1 [tcl::mathfunc::min {*}[lmap {a b c d} $well {set b}]]
-    set wx2 [tcl::mathfunc::max {*}[lmap {a b c d} $well {set c}]]
-    set wy2 [tcl::mathfunc::max {*}[lmap {a b c d} $well {set d}]]
-    rect nwell $wx1 $wy1 $wx2 $wy2
+    # one nwell over each run of p-channel devices with its tap
+    if {[llength $well]} {
+        lappend wells $well
+    }
+    foreach well $wells {
+        set wx1 [tcl::mathfunc::min {*}[lmap {a b c d} $well {set a}]]
+        set wy1 [tcl::mathfunc::min {*}[lmap {a b c d} $well {set b}]]
+        set wx2 [tcl::mathfunc::max {*}[lmap {a b c d} $well {set c}]]
+        set wy2 [tcl::mathfunc::max {*}[lmap {a b c d} $well {set d}]]
+        rect nwell $wx1 $wy1 $wx2 $wy2
+    }
 
     # track heights
     set index 0
@@ -297,7 +326,7 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
         dict lappend spans top,$net $rx
     }
 
-    # lanes and edge ports
+    # lanes
     foreach {net lx} $lane_x {
         foreach side {top bottom} {
             if {[info exists track_y($block,$side,$net)]} {
@@ -305,14 +334,6 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
                 dict lappend spans $side,$net $lx
                 set lane_y($block,$net) $track_y($block,$side,$net)
                 break
-            }
-        }
-    }
-    foreach net $edge($block) {
-        foreach side {top bottom} {
-            if {[info exists track_y($block,$side,$net)]} {
-                dict lappend spans $side,$net 0.16
-                set edge_y($block,$net) $track_y($block,$side,$net)
             }
         }
     }
@@ -352,6 +373,16 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
         lappend vias3 $island_x $top_y
         lappend vias2 $island_x $ref_y
         dict lappend spans top,REF $island_x
+    }
+
+    # port label places, at the left end of the track
+    foreach net $port_nets($block) {
+        foreach side {top bottom} {
+            if {[dict exists $spans $side,$net]} {
+                set port_at($block,$net) [list [tcl::mathfunc::min {*}[dict get $spans $side,$net]] \
+                    $track_y($block,$side,$net)]
+            }
+        }
     }
 
     # metal2 tracks, at minimum width to keep their coupling down; the vias carry their own pads
@@ -438,8 +469,9 @@ foreach {port name net} $ports {
         rect m1 [expr {$lx - 0.15}] [expr {$ly - 0.15}] [expr {$lx + 0.15}] [expr {$ly + 0.15}]
         label $port c metal1
     } else {
-        set ly [expr {$origin($name) + $edge_y($kind($name),$net)}]
-        rect m2 0 [expr {$ly - 0.13}] 0.3 [expr {$ly + 0.13}]
+        lassign $port_at($kind($name),$net) lx ly
+        set ly [expr {$origin($name) + $ly}]
+        rect m2 [expr {$lx - 0.16}] [expr {$ly - 0.07}] [expr {$lx + 0.16}] [expr {$ly + 0.07}]
         label $port c metal2
     }
     port make $number
