@@ -3,9 +3,10 @@ Revlo column bench: a 0 and a 1 written into each of the eight cells and read ba
 * high for 10 ns (the access). Cycles 0-7 write word c with D = c mod 2, 8-15 read words 0-7,
 * 16-23 write the inverse, 24-31 read again. Each cell starts by .ic holding the inverse of
 * its first write, so both writes flip it.
-* SAE rises 2.5 ns after CLK in read cycles. The macro's timer fires when a read-0 RBL has
-* fallen by four times VDDM - VREF (0.6 V); on the extracted column at ss 1.14 V 0 C, RBL
-* takes about 1.3 ns from RWL to get there, so 2.5 ns leaves room at the slow end.
+* SAE is timed as the macro's timer times it, once a read-0 RBL has fallen by four times
+* VDDM - VREF (0.6 V). On the extracted column at ss 1.14 V 0 C that takes 1.8 ns from the
+* CLK edge; the SAE tick starts 2.5 ns after CLK and, through the AND on VDDM, SAE crosses
+* VDDM/2 at 3.3 ns there.
 .include build/column/revlo_ls.spice
 .param vdd=1.2 vddl=1.8
 .param t0=20n period=20n half=10n

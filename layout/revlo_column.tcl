@@ -1,10 +1,15 @@
 # Revlo bit column on the kit's own device generators; run by make layout in build/layout
 
-# bitcell sizes, W and L in um
+# bitcell devices (flavour, W, L in um) and capacitors (W, L in um)
 array set cell {
-    P1 {0.42 0.35}  P2 {0.42 0.35}  P3 {0.84 0.2}   P4 {0.84 0.2}   P5 {0.42 0.5}
-    N1 {0.84 0.15}  N2 {0.84 0.15}  N3 {0.42 0.15}  N4 {0.42 0.15}  N5 {0.42 2.0}
-    N6 {0.42 0.5}   N7 {1.26 0.15}  N8 {0.42 0.15}
+    P1 {pfet_01v8 2.0 0.25}      P2 {pfet_01v8 2.0 0.25}
+    P3 {pfet_01v8_hvt 4.0 0.15}  P4 {pfet_01v8_hvt 4.0 0.15}
+    P5 {pfet_01v8_lvt 0.42 0.5}
+    N1 {nfet_01v8 2.0 0.15}      N2 {nfet_01v8 2.0 0.15}
+    N3 {nfet_01v8 0.42 2.5}      N4 {nfet_01v8 0.42 2.5}
+    N5 {nfet_01v8 0.42 2.0}      N6 {nfet_01v8_lvt 2.0 0.15}
+    N7 {nfet_01v8_lvt 1.26 0.15} N8 {nfet_01v8 0.42 0.15}
+    CA1 {15.5 11.5}  CA2 {15.5 15.5}  CB {3.0 3.0}
 }
 
 units microns
@@ -17,7 +22,7 @@ set gap 0.45
 set pitch 0.5
 set lane_x {CLK 0.5 WBL 1.3 VSS 2.1 RBL 3.3 VDDM 4.5}
 set row_start 5.4
-set cell_spacing 0.6
+set cell_spacing 2.0
 
 proc on_grid {value} {
     global grid
@@ -51,6 +56,12 @@ proc via3 {x y} {
     rect m3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
     rect m4 [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc via4 {x y} {
+    rect m4 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
+    rect m5 [expr {$x - 0.71}] [expr {$y - 0.71}] [expr {$x + 0.71}] [expr {$y + 0.71}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
 
 # Bounding box of one layer inside a generated cell, in that cell's own coordinates.
@@ -89,6 +100,36 @@ proc device {parent name model w l x} {
         end [expr {$x + $dx2 - $dx1}] bbox [list $ix1 $iy1 $ix2 $iy2]]
 }
 
+# One generated MIM capacitor with its own origin at x y. Returns the boxes of its dielectric
+# (cap), bottom plate (plate), and the via up from the bottom plate at its right end (strip).
+proc capacitor {parent name model w l x y} {
+    if {[instance list exists $name] ne ""} {
+        select cell $name
+        delete
+    }
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l
+    set child [instance list celldef $name]
+    if {$model eq "cap_mim_m3_1"} {
+        set layers {cap mimcap plate m3 strip via3}
+    } else {
+        set layers {cap mimcap2 plate m4 strip via4}
+    }
+    set boxes [dict create]
+    foreach {key layer} $layers {
+        lassign [layer_box $parent $child $layer] x1 y1 x2 y2
+        dict set boxes $key [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+    }
+    load $child
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    load $parent
+    select cell $name
+    move to [on_grid [expr {$x + $bx1}]] [on_grid [expr {$y + $by1}]]
+    select clear
+    return $boxes
+}
+
 # Well and substrate taps, 0.41 um square, contact at the centre.
 proc tap {kind x} {
     if {$kind eq "ntap"} {
@@ -108,15 +149,14 @@ proc tap {kind x} {
 # from the row. Nets in lane_x reach their column lane by a via at the lane; ports are labelled
 # at the left end of their track.
 
-# Groups from the left: WBL driver and precharge, clock, WBN NAND, WR and D inputs.
+# Groups from the left: WBL driver and precharge, clock, WBN NAND, WR and D inputs. The WBL driver
+# is drawn as one device per finger of the schematic's.
 set rows(revlo_prewd) {
     ptap
-    {MNB2 nfet_01v8 2.0 0.15 WBI WBL VSS}
-    {MNB1 nfet_01v8 0.42 0.15 WBN VSS WBI}
-    {riser WBI}
+    {MNB2 nfet_01v8 2.5 0.15 WBN WBL VSS 4}
+    {space 0.3}
     ntap
-    {MPB1 pfet_01v8 0.84 0.2 WBN WBI VDDM}
-    {MPB2 pfet_01v8 2.0 0.2 WBI WBL VDDM}
+    {MPB2 pfet_01v8 3.0 0.2 WBN WBL VDDM 8}
     {MPRE pfet_01v8 1.0 0.15 CLKM RBL VDDM}
     {space 0.4}
     ptap
@@ -128,27 +168,29 @@ set rows(revlo_prewd) {
     {MPC2 pfet_01v8 1.68 0.2 CLKB VDDM CLKM}
     {space 0.4}
     ptap
-    {MNN1 nfet_01v8 0.84 0.15 CLKM WBN N1}
-    {MNN2 nfet_01v8 0.84 0.15 WRM N1 N2}
-    {MNN3 nfet_01v8 0.84 0.15 DB N2 VSS}
+    {MNN1 nfet_01v8 3.0 0.15 CLKM WBN N1}
+    {MNN2 nfet_01v8 3.0 0.15 WRM N1 N2}
+    {MNN3 nfet_01v8 3.0 0.15 DM N2 VSS}
     {riser WBN}
     ntap
-    {MPN1 pfet_01v8 0.42 0.2 CLKM VDDM WBN}
-    {MPN2 pfet_01v8 0.42 0.2 WRM WBN VDDM}
-    {MPN3 pfet_01v8 0.42 0.2 DB VDDM WBN}
+    {MPN1 pfet_01v8 2.0 0.2 CLKM VDDM WBN}
+    {MPN2 pfet_01v8 2.0 0.2 WRM WBN VDDM}
+    {MPN3 pfet_01v8 2.0 0.2 DM VDDM WBN}
     {space 0.4}
     ptap
     {MNW1 nfet_01v8 0.42 0.15 WR VSS WRB}
     {MNW2 nfet_01v8 0.42 0.15 WRB WRM VSS}
     {MND1 nfet_01v8 0.42 0.15 D VSS DB}
-    {riser WRB} {riser WRM} {riser DB}
+    {MNB1 nfet_01v8 0.42 0.15 DB DM VSS}
+    {riser WRB} {riser WRM} {riser DB} {riser DM}
     ntap
     {MPW1 pfet_01v8 0.42 0.2 WR WRB VDDM}
     {MPW2 pfet_01v8 0.42 0.2 WRB VDDM WRM}
     {MPD1 pfet_01v8 0.42 0.2 D DB VDDM}
+    {MPB1 pfet_01v8 0.42 0.2 DB VDDM DM}
 }
-set tracks(revlo_prewd,top) {RBL WBL WBI CLKB CLKM WBN N1 N2 WRB WRM DB VSS VDDM}
-set tracks(revlo_prewd,bottom) {WBI WBN CLKB CLKM WRM DB WRB CLK WR D}
+set tracks(revlo_prewd,top) {RBL WBL CLKB CLKM WBN N1 N2 WRB WRM DB DM VSS VDDM}
+set tracks(revlo_prewd,bottom) {WBN CLKM CLKB CLK WRM DM WRB DB WR D}
 set port_nets(revlo_prewd) {WR D}
 
 # Groups from the left: clock and VREF switch, then the latch with its input pair, split in halves
@@ -194,25 +236,27 @@ set port_nets(revlo_sa) {VREF SAE SO SOB}
 # Read and write devices sit next to the lanes, to keep RBL and WBL short.
 set rows(revlo_bitcell) [list \
     ptap \
-    [list N8 nfet_01v8 {*}$cell(N8) RWL RBL Q] \
+    [list N8 {*}$cell(N8) RWL RBL Q] \
     {space 0.3} \
-    [list N7 nfet_01v8_lvt {*}$cell(N7) WWL WBL B] \
+    [list N7 {*}$cell(N7) WWL WBL B] \
+    [list N6 {*}$cell(N6) WWL WBL A] \
     {space 0.3} \
-    [list N6 nfet_01v8 {*}$cell(N6) WWL WBL A] \
-    [list N5 nfet_01v8 {*}$cell(N5) QB2 B Q] \
-    [list N4 nfet_01v8 {*}$cell(N4) QB2 Q VSS] \
-    [list N3 nfet_01v8 {*}$cell(N3) QB1 VSS Q] \
-    [list N2 nfet_01v8 {*}$cell(N2) B QB2 VSS] \
-    [list N1 nfet_01v8 {*}$cell(N1) B VSS QB1] \
+    [list N5 {*}$cell(N5) QB2 B Q] \
+    [list N4 {*}$cell(N4) QB2 Q VSS] \
+    [list N3 {*}$cell(N3) QB1 VSS Q] \
+    [list N2 {*}$cell(N2) B QB2 VSS] \
+    [list N1 {*}$cell(N1) B VSS QB1] \
+    ptap \
     {riser QB1} {riser B} {riser QB2} {riser A} \
     ntap \
-    [list P1 pfet_01v8 {*}$cell(P1) A QB1 VDDM] \
-    [list P2 pfet_01v8 {*}$cell(P2) A VDDM QB2] \
-    [list P3 pfet_01v8 {*}$cell(P3) QB1 Q VDDM] \
-    [list P4 pfet_01v8 {*}$cell(P4) QB2 VDDM Q] \
+    [list P1 {*}$cell(P1) A QB1 VDDM] \
+    [list P2 {*}$cell(P2) A VDDM QB2] \
     {space 0.3} \
-    [list P5 pfet_01v8_lvt {*}$cell(P5) QB2 Q A]]
-set tracks(revlo_bitcell,top) {RBL WBL QB1 Q B QB2 A VSS VDDM}
+    [list P3 {*}$cell(P3) QB1 Q VDDM] \
+    [list P4 {*}$cell(P4) QB2 VDDM Q] \
+    {space 0.3} \
+    [list P5 {*}$cell(P5) QB2 Q A]]
+set tracks(revlo_bitcell,top) {VSS VDDM RBL WBL QB1 Q B QB2 A}
 set tracks(revlo_bitcell,bottom) {RWL WWL QB1 B QB2 A}
 set port_nets(revlo_bitcell) {WWL RWL}
 
@@ -251,21 +295,27 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
                 set x [expr {$x + [lindex $item 1]}]
             }
             default {
-                lassign $item name model w l gate left right
-                set placed [device $block $name $model $w $l $x]
-                set s_y [expr {$w - 0.14}]
-                dict lappend top_points $left [list [dict get $placed left] $s_y]
-                dict lappend top_points $right [list [dict get $placed right] $s_y]
-                dict lappend bottom_points $gate [list [dict get $placed gate] [dict get $placed pad]]
-                set row_top [expr {max($row_top, [dict get $placed top])}]
-                set pad_low [expr {min($pad_low, [dict get $placed pad])}]
-                if {[string match pfet* $model]} {
-                    lappend well {*}[dict get $placed bbox]
-                } elseif {[llength $well]} {
-                    lappend wells $well
-                    set well {}
+                lassign $item name model w l gate left right count
+                if {$count eq ""} {
+                    set count 1
                 }
-                set x [expr {[dict get $placed end] + $gap}]
+                for {set copy 1} {$copy <= $count} {incr copy} {
+                    set instance [expr {$count > 1 ? "${name}_$copy" : $name}]
+                    set placed [device $block $instance $model $w $l $x]
+                    set s_y [expr {$w - 0.14}]
+                    dict lappend top_points $left [list [dict get $placed left] $s_y]
+                    dict lappend top_points $right [list [dict get $placed right] $s_y]
+                    dict lappend bottom_points $gate [list [dict get $placed gate] [dict get $placed pad]]
+                    set row_top [expr {max($row_top, [dict get $placed top])}]
+                    set pad_low [expr {min($pad_low, [dict get $placed pad])}]
+                    if {[string match pfet* $model]} {
+                        lappend well {*}[dict get $placed bbox]
+                    } elseif {[llength $well]} {
+                        lappend wells $well
+                        set well {}
+                    }
+                    set x [expr {[dict get $placed end] + $gap}]
+                }
             }
         }
     }
@@ -340,39 +390,91 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
 
     # sampled reference capacitor right of the row: top plate REF, bottom plate VSS
     if {$block eq "revlo_sa"} {
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCREF w 2.1 l 2.1
-        set child [instance list celldef XCREF]
-        lassign [layer_box $block $child m3] mx1 my1 mx2 my2
-        lassign [layer_box $block $child mimcap] cx1 cy1 cx2 cy2
-        load $child
-        select top cell
-        lassign [box values] bx1 by1 bx2 by2
-        load $block
         set ref_y $track_y($block,top,REF)
         set vss_y $track_y($block,top,VSS)
-        set plate_x [expr {$row_end + 1.2}]
-        set plate_y [expr {$vss_y - 0.4}]
-        select cell XCREF
-        move to [on_grid [expr {$plate_x - $mx1 + $bx1}]] [on_grid [expr {$plate_y - $my1 + $by1}]]
-        select clear
-        set dx [expr {$plate_x - $mx1}]
-        set dy [expr {$plate_y - $my1}]
+        set boxes [capacitor $block XCREF cap_mim_m3_1 2.1 2.1 [expr {$row_end + 3.2}] [expr {$vss_y + 0.85}]]
+        lassign [dict get $boxes cap] cx1 cy1 cx2 cy2
+        lassign [dict get $boxes plate] px1 py1 px2 py2
 
         # bottom plate down to the VSS track, clear of the plate's own via3
-        set vss_x [expr {$dx + $cx2 + 0.6}]
+        set vss_x [expr {$cx2 + 0.6}]
         lappend vias2 $vss_x $vss_y
         dict lappend spans top,VSS $vss_x
 
         # top plate out to the left on metal4, down to the REF track
-        set island_x [expr {$plate_x - 1.5}]
-        set top_y [expr {$dy + ($cy1 + $cy2) / 2.0}]
-        rect m4 [expr {$island_x - 0.24}] [expr {$top_y - 0.3}] [expr {$dx + $cx1 + 0.6}] [expr {$top_y + 0.3}]
+        set island_x [expr {$px1 - 1.5}]
+        set top_y [expr {($cy1 + $cy2) / 2.0}]
+        rect m4 [expr {$island_x - 0.24}] [expr {$top_y - 0.3}] [expr {$cx1 + 0.6}] [expr {$top_y + 0.3}]
         rect m3 [expr {$island_x - 0.22}] [expr {min($ref_y, $top_y) - 0.22}] \
             [expr {$island_x + 0.22}] [expr {max($ref_y, $top_y) + 0.22}]
         lappend vias3 $island_x $top_y
         lappend vias2 $island_x $ref_y
         dict lappend spans top,REF $island_x
+    }
+
+    # Capacitors over the cell, side by side from the left: the VSS stack, CA2 (m4 to capm2, bottom
+    # plate A), CA1 (m3 to capm, top plate A), CB (top plate B). The kit forbids a capm2 contact
+    # over a capm contact and via3 under capm2, so CA1 and CA2 cannot be stacked. A comes down
+    # through an m3 island beside CA2's dielectric, B through one above CB's; VSS through the stack
+    # from CA2's m5 and beside CA1's and CB's dielectrics. Foreign m3 and m4 keep 1.34 um from a
+    # dielectric.
+    if {$block eq "revlo_bitcell"} {
+        set a_y $track_y($block,top,A)
+        set b_y $track_y($block,top,B)
+        set vss_y $track_y($block,top,VSS)
+
+        set ca2 [capacitor $block XCA2 cap_mim_m3_2 {*}$cell(CA2) 0 0]
+        lassign [dict get $ca2 cap] c2x1 c2y1 c2x2 c2y2
+        lassign [dict get $ca2 plate] q2x1 q2y1 q2x2 q2y2
+        set move_x [on_grid [expr {$row_start + 3.2 - $q2x1}]]
+        set move_y [on_grid [expr {$a_y + 0.6 - $q2y2}]]
+        set ca2 [capacitor $block XCA2 cap_mim_m3_2 {*}$cell(CA2) $move_x $move_y]
+        lassign [dict get $ca2 cap] c2x1 c2y1 c2x2 c2y2
+        lassign [dict get $ca2 plate] q2x1 q2y1 q2x2 q2y2
+
+        set ca1 [capacitor $block XCA1 cap_mim_m3_1 {*}$cell(CA1) 0 0]
+        lassign [dict get $ca1 plate] p1x1 p1y1 p1x2 p1y2
+        set ca1 [capacitor $block XCA1 cap_mim_m3_1 {*}$cell(CA1) \
+            [on_grid [expr {$q2x2 + 0.5 - $p1x1}]] [on_grid [expr {($q2y1 + $q2y2 - $p1y1 - $p1y2) / 2.0}]]]
+        lassign [dict get $ca1 cap] c1x1 c1y1 c1x2 c1y2
+        lassign [dict get $ca1 plate] p1x1 p1y1 p1x2 p1y2
+        lassign [dict get $ca1 strip] s1x1 s1y1 s1x2 s1y2
+
+        # A: CA2's plate joined to CA1's top metal on m4, down through an island beside capm2
+        set a_x [expr {$c2x2 + 0.9}]
+        rect m4 [expr {$q2x2 - 0.5}] [expr {$c1y1 - 0.14}] [expr {$c1x1 + 1.0}] [expr {$c1y2 + 0.14}]
+        rect m3 [expr {$a_x - 0.25}] [expr {$a_y - 0.25}] [expr {$a_x + 0.25}] [expr {$a_y + 0.25}]
+        lappend vias3 $a_x $a_y
+        lappend vias2 $a_x $a_y
+        dict lappend spans top,A $a_x
+
+        # VSS: CA2's top plate over to a stack on its left, and CA1's plate beside its dielectric
+        set v_x [expr {min($c2x1 - 1.34, $q2x1 - 0.3) - 0.8}]
+        rect m5 [expr {$v_x - 0.8}] [expr {$vss_y - 0.8}] [expr {$c2x1 + 1.0}] [expr {$vss_y + 0.8}]
+        rect m3 [expr {$v_x - 0.25}] [expr {$vss_y - 0.25}] [expr {$v_x + 0.25}] [expr {$vss_y + 0.25}]
+        lappend vias4 $v_x $vss_y
+        lappend vias3 $v_x $vss_y
+        lappend vias2 $v_x $vss_y
+        set plate_x [expr {($c1x2 + $s1x1) / 2.0}]
+        lappend vias2 $plate_x $vss_y
+        dict lappend spans top,VSS $v_x $plate_x
+
+        # B: CB right of CA1, its top plate up on m4 to an m3 island
+        set cb [capacitor $block XCB cap_mim_m3_1 {*}$cell(CB) 0 0]
+        lassign [dict get $cb cap] cbx1 cby1 cbx2 cby2
+        set cb [capacitor $block XCB cap_mim_m3_1 {*}$cell(CB) \
+            [on_grid [expr {$p1x2 + 1.4 - $cbx1}]] [on_grid [expr {$b_y - 1.6 - $cby2}]]]
+        lassign [dict get $cb cap] cbx1 cby1 cbx2 cby2
+        lassign [dict get $cb strip] sbx1 sby1 sbx2 sby2
+        set b_x [expr {($cbx1 + $cbx2) / 2.0}]
+        rect m4 [expr {$b_x - 0.3}] [expr {$cby2 - 0.5}] [expr {$b_x + 0.3}] [expr {$b_y + 0.24}]
+        rect m3 [expr {$b_x - 0.25}] [expr {$b_y - 0.25}] [expr {$b_x + 0.25}] [expr {$b_y + 0.25}]
+        lappend vias3 $b_x $b_y
+        lappend vias2 $b_x $b_y
+        dict lappend spans top,B $b_x
+        set plate_x [expr {($cbx2 + $sbx1) / 2.0}]
+        lappend vias2 $plate_x $vss_y
+        dict lappend spans top,VSS $plate_x
     }
 
     # port label places, at the left end of the track
@@ -401,14 +503,13 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
     foreach {cx cy} $vias {
         via1 $cx $cy
     }
-    if {[info exists vias2]} {
-        foreach {cx cy} $vias2 {
-            via2 $cx $cy
+    foreach cuts {vias2 vias3 vias4} proc {via2 via3 via4} {
+        if {[info exists $cuts]} {
+            foreach {cx cy} [set $cuts] {
+                $proc $cx $cy
+            }
+            unset $cuts
         }
-        foreach {cx cy} $vias3 {
-            via3 $cx $cy
-        }
-        unset vias2 vias3
     }
     unset spans
 }
