@@ -41,6 +41,10 @@ build/column/revlo_column.spice: spice/revlo_column.spice build/cells/revlo_bitc
 	    build/cells/revlo_bitcell.spice build/cells/revlo_prewd.spice build/cells/revlo_sa.spice; \
 	  cat spice/revlo_column.spice; } > $@
 
+# the datasheet's picture of the column; committed, so run by hand after a layout change
+layout-png: build/layout/revlo_column.gds
+	klayout -zz -r layout/revlo_column_png.py -rd gds=build/layout/revlo_column.gds -rd png=doc/revlo_column.png
+
 # the column bench's load, as a subcircuit
 build/column/revlo_ls.spice: build/cells/revlo_ls.spice
 	@mkdir -p build/column
@@ -69,4 +73,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all cells rtl stim layout test sim-macro signoff clean
+.PHONY: all cells rtl stim layout layout-png test sim-macro signoff clean
