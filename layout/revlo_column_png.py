@@ -1,4 +1,4 @@
-# Picture of the drawn column for the datasheet: klayout -zz -r layout/revlo_column_png.py -rd gds=... -rd png=...
+# Generates doc/revlo_column.png, the datasheet picture of the drawn column, from the built GDS (make layout-png)
 import os
 import pya
 
