@@ -3,10 +3,10 @@ Revlo column bench: a 0 and a 1 written into each of the eight cells and read ba
 * high for 10 ns (the access). Cycles 0-7 write word c with D = c mod 2, 8-15 read words 0-7,
 * 16-23 write the inverse, 24-31 read again. Each cell starts by .ic holding the inverse of
 * its first write, so both writes flip it.
-* SAE is timed as the macro's timer times it, once a read-0 RBL has fallen by four times
-* VDDM - VREF (0.6 V). On the extracted column at ss 1.14 V 0 C that takes 1.8 ns from the
-* CLK edge; the SAE tick starts 2.5 ns after CLK and, through the AND on VDDM, SAE crosses
-* VDDM/2 at 3.3 ns there.
+* SAE is meant to rise once a read-0 RBL has fallen by four times VDDM - VREF (0.6 V), the
+* point at which the macro's timer is designed to fire. Here it comes from a fixed tick 2.5 ns
+* after CLK, and the bench prints both times from the CLK edge (rbl_fall_ns, worst read-0,
+* and sae_ns, latest read), so the margin between them is seen at every corner.
 .include build/column/revlo_ls.spice
 .param vdd=1.2 vddl=1.8
 .param t0=20n period=20n half=10n
@@ -96,6 +96,9 @@ run
 * reads: word w of phase p at cycle 8 + w + 16p, strobed 0.5 ns before CLK falls
 let vhalf = v(vddm)[0] / 2
 let pattern_errors = 0
+let rbl_level = v(vddm)[0] - 0.6
+let sae_ns = 0
+let rbl_fall_ns = 0
 let k = 0
 while k < 16
   let phase = floor(k / 8)
@@ -108,10 +111,26 @@ while k < 16
   let zero = (sob_k gt vhalf) * (so_k lt vhalf)
   let right = expect * one + (1 - expect) * zero
   let pattern_errors = pattern_errors + 1 - right
+
+  * SAE and, on a read 0, the RBL fall
+  let t_clk = 20n + (8 + word + 16 * phase) * 20n + 10n
+  let t_end = t_clk + 9.5n
+  meas tran sae_k when v(sae)=$&vhalf rise=1 from=$&t_clk to=$&t_end
+  let delay = (sae_k - t_clk) * 1e9
+  if delay gt sae_ns
+    let sae_ns = delay
+  end
+  if expect eq 0
+    meas tran rbl_k when v(xcol.rbl)=$&rbl_level fall=1 from=$&t_clk to=$&t_end
+    let delay = (rbl_k - t_clk) * 1e9
+    if delay gt rbl_fall_ns
+      let rbl_fall_ns = delay
+    end
+  end
   echo "read word $&word expect $&expect so $&so_k sob $&sob_k"
   let k = k + 1
 end
-print pattern_errors
+print pattern_errors rbl_fall_ns sae_ns
 quit
 .endc
 .end
