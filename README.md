@@ -34,13 +34,13 @@ Sources: leaf cells as xschem schematics in `cells/` (netlisted by `make`); hand
 them in `spice/` (`revlo_column.spice`, `revlo_macro.spice`, `revlo_logic.spice`); the logic in
 `rtl/` (SystemVerilog, run in ngspice through d_cosim with Icarus Verilog); benches in `benches/`
 (plain ngspice decks, Tcl measurement scripts, and `stim.tcl`, which generates the pin stimulus);
-tests of the measurement scripts in `tests/`. Design notes: `doc/review.md` (the plan's review
-findings and how each is shown), `doc/failures.md` (design failures, cause and fix),
-`doc/design_review.rst` (cases from the second review of the plan).
+tests of the measurement scripts in `tests/`; the drawn column in `layout/` (a Magic Tcl script,
+built by `make layout`). Design notes: `doc/design_review.rst` (the review findings and how each
+is shown), `doc/failures.md` (design failures, cause and fix).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet): run 1 is the whole sign-off
+Every figure in this table is from the schematic, before the column was drawn: run 1 is the whole sign-off
 run `signoff run signoff/revlo.toml` of 2026-12-23 on the circuits of commit 0f54bee (its figures
 in build/signoff/revlo/spec/values.csv; SIGNOFF OPEN, 2187 s on 8 cores); run 2 is
 `signoff sim signoff/revlo.toml access --corner tt` on the same circuits. Rails are VDDM / VDDL.
@@ -70,6 +70,50 @@ states), the injected charge (about 505 fC), the struck node's peak (about 2.2 V
 node at 0 V, about -1.0 V for charge out of a node at VDDM in run 1 at tt) and the stored state it
 started from. The planted fault (sense-amplifier outputs crossed) is caught by function_typical.
 
+## Layout
+
+One bit column is drawn (`layout/revlo_column.tcl`) and the macro places it eight times side by
+side. From the bottom it holds the sense amplifier, the precharge and write driver, and words 0 to
+7. Each block is one row of the kit's device generators, with its nets on horizontal metal2
+tracks, and RBL, WBL, CLK, VDDM and VSS run up the left edge on metal1. The sense amplifier's input
+pair is split in halves, placed A B B A between two dummies tied to VSS. In each bitcell the three
+MIM capacitors lie side by side over the devices (CA2 and CA1 on A, CB on B). They cannot be
+stacked, because the kit allows no capm2 contact over a capm contact, so the capacitors set the
+cell's size.
+
+| item | size |
+|---|---|
+| bitcell with its capacitors | 50.37 x 16.31 um |
+| bit pitch in the column | 54.1 x 18.31 um (991 um2) |
+| MIM dielectric per bit | 427 um2 |
+| column | 54.1 x 178.3 um (9646 um2) |
+
+Run 3 is `signoff run signoff/revlo_column.toml` on commit c130670 (extracted, capacitance only):
+SIGNOFF PASS, with no DRC violation, an LVS match of 168 devices and 25 ports, 966 fF of wiring,
+and no wrong bit in the column bench at any corner at VDDM 1.14 and 1.89 V. The planted layout
+fault (one gate of the input pair on RBL instead of REF) is caught by LVS. The column bench
+strobes SAE 2.5 ns after CLK and prints how long a read-0 RBL takes to fall 0.6 V. At VDDM 1.14 V
+that is 2.11 ns at ss against SAE at 3.48 ns, and 2.02 ns against 3.19 ns at fs, the smallest gap.
+
+The drawn RBL carries 41.5 fF of wiring. The timer's dummy RBL stands in for 7 fF, so in the macro
+SAE now comes before the RBL has fallen far. At SAE a read-0 RBL lies 0.30 V below REF on the
+extraction against 0.92 V on the schematic (tt, VDDM 1.14 V, bit 1, from copies of the decks of
+runs 4 and 5 that write RBL, REF and SAE out). Read access at tt grows with it:
+
+| netlist | VDDL 1.62 V | VDDL 1.98 V | CPU time, both runs | run |
+|---|---|---|---|---|
+| schematic | 2.74 ns | 2.58 ns | 90 s | run 5, `signoff sim signoff/revlo.toml access --corner tt --schematic` |
+| column extracted | 4.32 ns | 4.09 ns | 151 s | run 4, `signoff sim signoff/revlo.toml access --corner tt` |
+
+Both runs are at VDDM 1.14 V, 27 C, on commit 585faef. The extracted column adds 506 capacitors
+to each of the eight columns, and the macro bench then takes 1.7 times the CPU time.
+
+![Drawn column](doc/revlo_column.png)
+
+The picture is made by `make layout-png` (`layout/revlo_column_png.py`, KLayout) from the GDS that
+`make layout` writes. It shows wells, diffusion, poly, local interconnect, the metals and the MIM
+layers, with the sense amplifier at the bottom.
+
 ## Commands
 
 From a fresh clone, on a machine with the tools below:
@@ -86,4 +130,5 @@ configuration in `signoff/`, and prints `signoff/pending`.
   line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
   that failed is on the pending list `signoff/pending`.
 - ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (ivlng), Icarus Verilog 13, xschem,
-  Tcl 8.6 with tcllib (tcltest), GNU make; the SKY130 kit (sky130A) under `$PDK_ROOT`.
+  Tcl 8.6 with tcllib (tcltest), GNU make, Magic (the layout) and KLayout (its picture); the
+  SKY130 kit (sky130A) under `$PDK_ROOT`.

@@ -200,3 +200,12 @@ devices with res and cap low (the MIM 11% below nominal) read every case right, 
 QB2 struck low from the traffic start, RBL 0.26 V at the read with P5 at L=0.6 (0.92 V, 70 mV from
 VREF, with P5 at L=0.5, which is why P5 was lengthened); ff devices with res and cap high read
 every case right. Writes there: 4.0 / 4.9 ns (ss, low) at VDDM 1.14 V. The figures of the macro rows with this cell are in the README.
+
+## The timer fires early on the drawn column (open)
+Access bench at tt, VDDM 1.14 V (README runs 4 and 5, with copies of their decks that write RBL,
+REF and SAE out): at SAE a read-0 RBL lies 0.30 V below REF on the extracted column against
+0.92 V on the schematic, a read-1 RBL 0.135 V above it against 0.21 V, and read access grows from
+2.74 to 4.32 ns (VDDL 1.62 V). Cause: the drawn RBL runs the column's full 178 um and carries
+41.5 fF of wiring, while the timer's dummy RBL stands in for 7 fF and its replica RWL for a 4.8 fF
+wire, from before the column was drawn. Next: the timer's RBL and RWL stand-ins sized from the
+extraction, and the macro's wordline wire estimate from the drawn column pitch of 54.1 um.
