@@ -106,7 +106,7 @@ runs 4 and 5 that write RBL, REF and SAE out). Read access at tt grows with it:
 | column extracted | 4.32 ns | 4.09 ns | 151 s | run 4, `signoff sim signoff/revlo.toml access --corner tt` |
 
 Both runs are at VDDM 1.14 V, 27 C, on commit 585faef. The extracted column adds 506 capacitors
-to each of the eight columns, and the macro bench then takes 1.7 times the CPU time.
+to each of the eight columns, and the access bench then takes 1.7 times the CPU time.
 
 ![Drawn column](doc/revlo_column.png)
 
