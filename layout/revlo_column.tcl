@@ -591,7 +591,7 @@ foreach {why boxes} [drc listall why] {
     puts "  [llength $boxes] x $why: [lrange $boxes 0 1]"
 }
 lassign [box values] x1 y1 x2 y2
-puts "revlo_column: [expr {$x2 - $x1}] x [expr {$y2 - $y1}] um"
+puts "revlo_column: [format "%.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]"
 writeall force
 gds write revlo_column.gds
 quit -noprompt
