@@ -3,17 +3,16 @@ Revlo leakage bench: VDDM current of the 64-cell array and its eight revlo_prewd
 * with its revlo_prewd and the column's wire loads (kit MIM, 7 fF on RBL and on WBL), as in
 * spice/revlo_column.spice but without its sense amplifier, which is not part of the array.
 * Hold: every WWL and RWL at 0 V (the decoder holds them low), CLK low (RBL precharged, WBL
-* at VDDM), WR low, D low from kit buffers on VDDL. RBL and WBL are fed only through
+* at 0 V), WR low, D low from kit buffers on VDDL. RBL and WBL are fed only through
 * revlo_prewd. The run starts at the hold operating point of a stored pattern set by
 * .nodeset on every cell's Q, QB1, QB2, A, B: cell (i,j) holds ce when i+j is even and co
 * when odd, so ce=1 co=0 is the checkerboard (0x55 in even words, 0xAA in odd); all 0 and
-* all 1 follow by alterparam and reset. From that point a 2 us transient; the VDDM current
-* (the two VDDM sources, VDDL excluded) is averaged over its second half and divided by 64.
+* all 1 follow by alterparam and reset. From that point a 2 us transient; benches/leakage.tcl
+* averages the VDDM current (the two VDDM sources, VDDL excluded) over its second half and
+* divides it by 64, and the worst pattern is the figure.
 * state_errors counts the cells whose Q at the end is not the stored value, against
 * VDDM/2; the count over the 64 cells is the .control section that benches/stim.tcl
-* generates in build/stim/leakage_check.spice, included after each run. The measures are
-* taken in .control: in batch mode ngspice prints the results of .meas cards but keeps no
-* vectors of them.
+* generates in build/stim/leakage_check.spice, included after each run.
 * defaults for a hand run; the corner's .param lines come later and win
 .param vdd=1.2 vddl=1.62
 * stored pattern: value of the cells with i+j even (ce) and odd (co)
@@ -72,15 +71,13 @@ xcol7 wl wbl7 rbl7 clk wr d vddm vddp 0 leak_column pe={co} po={ce}
 .tran 10n 2u 0 20n
 
 .control
+set wr_singlescale
+set wr_vecnames
 * pattern: checkerboard (ce=1 co=0, as in the netlist)
 run
+wrdata checker.txt i(vvddm) i(vvddp)
 let ev = 1
 let ov = 0
-* VDDM current over the second half, its two quarters (settling), the levels at the end
-meas tran icell avg i(vvddm) from=1u to=2u > /dev/null
-meas tran ipwd avg i(vvddp) from=1u to=2u > /dev/null
-meas tran ia avg i(vvddm) from=1u to=1.5u > /dev/null
-meas tran ib avg i(vvddm) from=1.5u to=2u > /dev/null
 meas tran vm find v(vddm) at=2u > /dev/null
 * levels of one cell holding 1 (word 0 bit 0) and one holding 0 (word 0 bit 1)
 meas tran a1 find v(xcol0.xb0.a) at=2u > /dev/null
@@ -90,49 +87,40 @@ meas tran b0 find v(xcol1.xb0.b) at=2u > /dev/null
 .endc
 .include build/stim/leakage_check.spice
 .control
-let array_na_per_bit = -(icell + ipwd)*1e9/64
-let cell_na_per_bit = -icell*1e9/64
-let prewd_na = -ipwd*1e9
-let settle_pct = 100*(ib - ia)/ia
 let state_errors = nerr
 let a_q1_v = a1
 let b_q1_v = b1
 let a_q0_v = a0
 let b_q0_v = b0
-print array_na_per_bit cell_na_per_bit prewd_na settle_pct state_errors
-print a_q1_v b_q1_v a_q0_v b_q0_v
+print state_errors a_q1_v b_q1_v a_q0_v b_q0_v
 * pattern: all 0
 alterparam ce=0
 alterparam co=0
 reset
 run
+wrdata all0.txt i(vvddm) i(vvddp)
 let ev = 0
 let ov = 0
-meas tran icell avg i(vvddm) from=1u to=2u > /dev/null
-meas tran ipwd avg i(vvddp) from=1u to=2u > /dev/null
 meas tran vm find v(vddm) at=2u > /dev/null
 .endc
 .include build/stim/leakage_check.spice
 .control
-let i_all0_na_per_bit = -(icell + ipwd)*1e9/64
 let state_errors_all0 = nerr
-print i_all0_na_per_bit state_errors_all0
+print state_errors_all0
 * pattern: all 1
 alterparam ce=1
 alterparam co=1
 reset
 run
+wrdata all1.txt i(vvddm) i(vvddp)
 let ev = 1
 let ov = 1
-meas tran icell avg i(vvddm) from=1u to=2u > /dev/null
-meas tran ipwd avg i(vvddp) from=1u to=2u > /dev/null
 meas tran vm find v(vddm) at=2u > /dev/null
 .endc
 .include build/stim/leakage_check.spice
 .control
-let i_all1_na_per_bit = -(icell + ipwd)*1e9/64
 let state_errors_all1 = nerr
-print i_all1_na_per_bit state_errors_all1
+print state_errors_all1
 * quit here: in batch mode ngspice would otherwise run the .tran card a second time
 quit
 .endc
