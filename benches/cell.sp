@@ -1,7 +1,4 @@
 Revlo single-cell bench: the eight strike cases from both starts, write times, hold leakage
-* Run one corner at a time while designing, for example
-*   signoff sim signoff/revlo.toml cell --corner ss --at vdd=1.14
-* Strikes are judged at the VDDM the run is given; leakage is the specification's at 1.2 V, ff, 70 C.
 .param vdd=1.2 vddl=1.8
 .param t_hold=1m aeq=0
 vvddm vddm 0 {vdd}

@@ -1,12 +1,4 @@
 Revlo column bench: a 0 and a 1 written into each of the eight cells and read back, on the column alone
-* Cycle c starts at 20 + 20c ns (50 MHz): CLK low for 10 ns (precharge, VREF sampled), then
-* high for 10 ns (the access). Cycles 0-7 write word c with D = c mod 2, 8-15 read words 0-7,
-* 16-23 write the inverse, 24-31 read again. Each cell starts by .ic holding the inverse of
-* its first write, so both writes flip it.
-* SAE is meant to rise once a read-0 RBL has fallen by four times VDDM - VREF (0.6 V), the
-* point at which the macro's timer is designed to fire. Here it comes from a fixed tick 2.5 ns
-* after CLK, and the bench prints both times from the CLK edge (rbl_fall_ns, worst read-0,
-* and sae_ns, latest read), so the margin between them is seen at every corner.
 .include build/column/revlo_ls.spice
 .param vdd=1.2 vddl=1.8
 .param t0=20n period=20n half=10n
@@ -19,6 +11,7 @@ vvref vref_s 0 {vdd-0.15}
 rvref vref_s vref 1k
 
 * clock, write enable and data on VDDL kit buffers
+* cycles 0-7 write word c with c mod 2, 8-15 read, 16-23 write the inverse, 24-31 read
 vs_clk s_clk 0 pulse(0 {vddl} {t0+half} 100p 100p {half-0.1n} {period})
 vs_wr s_wr 0 pulse(0 {vddl} {t0+1n} 100p 100p {8*period-0.1n} {16*period})
 vs_d s_d 0 pwl(0 0 41n 0 41.1n {vddl} 61n {vddl} 61.1n 0 81n 0 81.1n {vddl} 101n {vddl}
@@ -63,7 +56,9 @@ xbrwl5 s_rwl5 0 0 vddl vddl rwl5 sky130_fd_sc_hd__buf_2
 xbrwl6 s_rwl6 0 0 vddl vddl rwl6 sky130_fd_sc_hd__buf_2
 xbrwl7 s_rwl7 0 0 vddl vddl rwl7 sky130_fd_sc_hd__buf_2
 
-* SAE on VDDM, as the timer drives it: a kit AND of a tick in every cycle and the read phases
+* SAE on VDDM, as the timer drives it: a kit AND of a tick in every cycle and the read phases.
+* The tick is fixed at 2.5 ns after CLK; the timer aims at a read-0 RBL 0.6 V down, so the
+* bench prints that fall time beside SAE's.
 vs_tick s_tick 0 pulse(0 {vdd} {t0+half+2.5n} 100p 100p {half-2.6n} {period})
 vs_rd s_rd 0 pulse(0 {vdd} {t0+8*period+1n} 100p 100p {8*period-0.1n} {16*period})
 xsae s_tick s_rd 0 0 vddm vddm sae sky130_fd_sc_hd__and2_2
@@ -76,7 +71,7 @@ xls so sob q vddl 0 revlo_ls
 xlq q 0 0 vddl vddl qb sky130_fd_sc_hd__buf_2
 cq q 0 20f
 
-* start: even words hold 1, odd words 0
+* start: each cell holds the inverse of its first write
 .ic v(xcol.xb0.q)={vdd} v(xcol.xb0.qb1)=0 v(xcol.xb0.qb2)=0
 .ic v(xcol.xb1.q)=0 v(xcol.xb1.qb1)={vdd} v(xcol.xb1.qb2)={vdd}
 .ic v(xcol.xb2.q)={vdd} v(xcol.xb2.qb1)=0 v(xcol.xb2.qb2)=0

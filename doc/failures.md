@@ -209,3 +209,18 @@ REF and SAE out): at SAE a read-0 RBL lies 0.30 V below REF on the extracted col
 41.5 fF of wiring, while the timer's dummy RBL stands in for 7 fF and its replica RWL for a 4.8 fF
 wire, from before the column was drawn. Next: the timer's RBL and RWL stand-ins sized from the
 extraction, and the macro's wordline wire estimate from the drawn column pitch of 54.1 um.
+
+## Crossings of the drawn column
+Column bench on the extracted column (`signoff sim` of a configuration that includes
+signoff/revlo_column.toml and adds three corners; commit 2b17816), at VDDM 1.14 and 1.89 V. The
+sign-off corners cannot take these crossings, so they were run once, outside CI. No block stopped
+working and none needed a change.
+
+| crossing | devices, VDDM, T, VDDL, passives | wrong bits | read-0 RBL 0.6 V down (ns) | SAE (ns) | CPU |
+|---|---|---|---|---|---|
+| fast and hot at low supply | ff, 1.14 and 1.89 V, 70 C, 1.62 V, res and cap low | 0 | 1.53 / 0.86 | 2.87 / 2.67 | 31 s |
+| passives high, fast devices | ff, 1.14 and 1.89 V, 70 C, 1.62 V, res and cap high | 0 | 1.52 / 0.86 | 2.87 / 2.67 | 30 s |
+| passives low, slow devices | ss, 1.14 and 1.89 V, 0 C, 1.62 V, res and cap low | 0 | 2.14 / 1.12 | 3.48 / 2.72 | 32 s |
+
+Slow and cold is the ss corner of the column's own configuration. The single cell's crossings are
+in the attempt-2 entry above.
