@@ -212,15 +212,15 @@ extraction, and the macro's wordline wire estimate from the drawn column pitch o
 
 ## Crossings of the drawn column
 Column bench on the extracted column (`signoff sim` of a configuration that includes
-signoff/revlo_column.toml and adds three corners; commit 2b17816), at VDDM 1.14 and 1.89 V. The
+signoff/revlo_column.toml and adds three corners; commit 2b17816), at VDDM 1.14 and 1.89 V (figures in that order). The
 sign-off corners cannot take these crossings, so they were run once, outside CI. No block stopped
 working and none needed a change.
 
-| crossing | devices, VDDM, T, VDDL, passives | wrong bits | read-0 RBL 0.6 V down (ns) | SAE (ns) | CPU |
+| crossing | devices, T, passives | wrong bits | read-0 RBL 0.6 V down (ns) | SAE (ns) | CPU |
 |---|---|---|---|---|---|
-| fast and hot at low supply | ff, 1.14 and 1.89 V, 70 C, 1.62 V, res and cap low | 0 | 1.53 / 0.86 | 2.87 / 2.67 | 31 s |
-| passives high, fast devices | ff, 1.14 and 1.89 V, 70 C, 1.62 V, res and cap high | 0 | 1.52 / 0.86 | 2.87 / 2.67 | 30 s |
-| passives low, slow devices | ss, 1.14 and 1.89 V, 0 C, 1.62 V, res and cap low | 0 | 2.14 / 1.12 | 3.48 / 2.72 | 32 s |
+| fast and hot at low supply | ff, 70 C, res and cap low, VDDL 1.62 V | 0 | 1.53 / 0.86 | 2.87 / 2.67 | 31 s |
+| passives high, fast devices | ff, 70 C, res and cap high | 0 | 1.52 / 0.86 | 2.87 / 2.67 | 30 s |
+| passives low, slow devices | ss, 0 C, res and cap low | 0 | 2.14 / 1.12 | 3.48 / 2.72 | 32 s |
 
 Slow and cold is the ss corner of the column's own configuration. The single cell's crossings are
 in the attempt-2 entry above.
