@@ -109,8 +109,9 @@ CPU time.
      - Benches trimmed to their least cycles; CPU time measured per bench.
      - CI log totals and per-bench CPU times
    * - R16
-     - After a long hold B in a stored 1 sits at 0.002 to 0.013 V, so N1/N2 restore nothing; the
-       first cut flipped on QB1 and QB2 struck up, QB2 struck down and A struck down.
+     - After a long hold B in a stored 1 sits at 0.14 V (ss 0 C) to 0.23 V (ff 70 C), so N1/N2
+       restore nothing, and A in a stored 0 at 0.56 V with WBL idling at VDDM; at ss the first cut
+       flipped on QB1 and QB2 struck up in a stored 1, QB2 struck down and A struck down.
      - high
      - WBL idles at 0 V; P3/P4 much stronger than N3/N4, so a QB node left high costs Q under
        0.25 V; 0.86 pF on A and 20 fF on B.
