@@ -1,18 +1,4 @@
-# reads.tcl -- wrong-bit counts of the read schedule of a bench
-#
-#   tclsh benches/reads.tcl WAVE SCHEDULE VDDL
-#
-# WAVE      wrdata table with columns v(q0) .. v(q7) (bit 0 = v(q0))
-# SCHEDULE  written by the bench generator; blank lines and # comments allowed
-#             figure NAME TAG [TAG ...]   printed figure: wrong bits over all
-#                                         reads carrying any of these tags
-#             read T_NS HEX TAG [TAG ...] at T_NS, Q[7:0] must equal HEX
-# VDDL      logic supply (V): a bit >= 0.7*VDDL is 1, <= 0.3*VDDL is 0;
-#           in between is undecided and counts as a wrong bit.
-#
-# Prints, in order:  note: lines for undecided bits, one `NAME = N` line
-# per figure in the order declared, `reads_checked = N`.
-# Any bad input: message on stderr, exit 1, no figures.
+# Wrong bits of a bench's read schedule
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
@@ -20,6 +6,7 @@ wave::main reads "tclsh reads.tcl WAVE SCHEDULE VDDL" 3 {
     lassign $argv wavefile schedfile vddl_s
     set vddl [wave::number $vddl_s "VDDL"]
     if {$vddl <= 0} { error "VDDL must be positive, got $vddl_s" }
+    # 0.3 to 0.7 VDDL undecided, counted wrong
     set vhi [expr {0.7 * $vddl}]
     set vlo [expr {0.3 * $vddl}]
 

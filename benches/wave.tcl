@@ -1,19 +1,4 @@
-# wave.tcl -- waveform tables written by ngspice `wrdata`
-#
-# Sourced by the measurement scripts in benches/.  A table is the text
-# ngspice writes with `set wr_singlescale`, `set wr_vecnames` and
-# `wrdata FILE v(a) v(b) ...`: a header line of names, `time` first, then
-# one row of %e numbers per time point.  Time may repeat (ngspice writes a
-# breakpoint twice) but never decreases.
-#
-# A table is a dict:
-#   path   file it came from (for messages)
-#   names  column names in file order, `time` first
-#   time   list of time points (s)
-#   cols   dict: column name -> list of values, same length as time
-#
-# Every procedure raises a Tcl error with a one-line message on bad input;
-# the scripts turn that into "exit 1, message on stderr".
+# Waveform tables written by ngspice wrdata
 
 package require Tcl 8.6
 
@@ -31,7 +16,8 @@ proc wave::IsNumber {s} {
     return [expr {$x == $x && abs($x) <= 1.7976931348623157e308}]
 }
 
-# wave::read path -> table
+# wave::read path -> dict of path, names (time first), time, cols.
+# Time may repeat, as ngspice writes a breakpoint twice, but never decreases.
 proc wave::read {path} {
     if {[catch {open $path r} fh]} {
         error "cannot open wave '$path': $fh"

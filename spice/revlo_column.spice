@@ -1,15 +1,4 @@
-* revlo_column: one bit column of the Revlo macro, on VDDM.
-* Eight revlo_bitcell (row i = word i), the RBL precharge and WBL write driver
-* revlo_prewd, and the sense amplifier revlo_sa.
-*
-* No wire loads here: the column is drawn (layout/revlo_column.tcl) and the
-* macro's benches simulate its extraction, which carries the real wiring.
-*
-* Once drawn, the strike must still be shown on the schematic: a redrawn cell
-* whose wiring capacitance on QB1 or A slows an upset could pass extracted and
-* fail as schematic. The strike bench therefore keeps a column built from the
-* schematic leaves beside the extracted one, and adds its errors to the same
-* four figures at every corner.
+* revlo_column: one bit column, eight cells, precharge and write driver, sense amplifier
 
 .subckt revlo_column WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0
 + RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0

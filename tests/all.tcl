@@ -1,10 +1,4 @@
-# all.tcl -- run every tests/*.test in this one process
-#
-#   tclsh tests/all.tcl [tcltest options, e.g. -match wave-*]
-#
-# Last line of output: `N passed, N failed`.  A test file that raises an
-# error counts as one failure on top of its tests, and a skipped test counts
-# as failed: a check that did not run is not a pass.  Exit 1 on any failure.
+# Runs every tests/*.test in one process; last line N passed, N failed
 
 package require Tcl 8.6
 package require tcltest 2.5
@@ -35,6 +29,7 @@ proc run_files {here} {
     }
     return $errored
 }
+# A file that raises an error counts as one failure; a skipped test counts as failed.
 set errored [run_files $here]
 
 set passed $::tcltest::numTests(Passed)

@@ -1,11 +1,4 @@
-# reads.test -- benches/reads.tcl: wrong-bit figures of a read schedule
-#
-# tests/cases/reads_q.txt holds Q[7:0] (1.8 V logic) in four flat segments:
-#   0 .. 10 ns     0x55
-#   10.1 .. 20 ns  0xaa with q7 at 0.9 V (undecided)
-#   20.1 .. 30 ns  0x0f
-#   30.1 .. 40 ns  q0 1.27 V, q1 0.53 V, q2 1.25 V, q3 0.55 V, rest 0
-# tests/cases/reads_ok.sched reads them; its comments give each count.
+# Tests of benches/reads.tcl
 
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -56,6 +49,13 @@ proc fails {r pattern} {
 set Q [file join $cases reads_q.txt]
 set S [file join $cases reads_ok.sched]
 
+
+# reads_q.txt, Q[7:0] at 1.8 V in four flat segments:
+#   0 .. 10 ns     0x55
+#   10.1 .. 20 ns  0xaa with q7 at 0.9 V (undecided)
+#   20.1 .. 30 ns  0x0f
+#   30.1 .. 40 ns  q0 1.27 V, q1 0.53 V, q2 1.25 V, q3 0.55 V, rest 0
+# reads_ok.sched gives each count
 test reads-1 {known counts, figures in declared order, undecided bits noted} -body {
     run reads.tcl $Q $S 1.8
 } -result [list 0 {note: undecided bit 7 at 15 ns (0.900 volts)

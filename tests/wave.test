@@ -1,10 +1,4 @@
-# wave.test -- benches/wave.tcl: reading, interpolation, crossings, averages
-#
-# tests/cases/wave_basic.txt (VDD 1.8 V, times in ns):
-#   v(a)  0 until 1, ramp to 1.0 V at 2, flat to 3, ramp down to 0 at 4
-#   v(b)  1.8 V until 2, ramp to 0 at 3, back to 1.8 V at 3 (repeated time
-#         point, as ngspice writes a breakpoint), flat after
-#   i(v1) a current column
+# Tests of benches/wave.tcl
 
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -18,6 +12,11 @@ proc near {x want tol} {
     return ok
 }
 
+# wave_basic.txt, 1.8 V, ns:
+#   v(a)  0 until 1, ramp to 1.0 V at 2, flat to 3, ramp down to 0 at 4
+#   v(b)  1.8 V until 2, ramp to 0 at 3, back to 1.8 V at 3 (repeated time
+#         point, as ngspice writes a breakpoint), flat after
+#   i(v1) a current column
 set W [wave::read [file join $cases wave_basic.txt]]
 
 test wave-read-1 {header names in file order, time first} -body {
