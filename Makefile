@@ -1,8 +1,4 @@
-# Revlo: build everything from source into build/ (not committed).
-#   make          netlists of the leaf cells, the logic for d_cosim, the bench stimulus
-#   make test     the measurement scripts' tcltest tests
-#   make sim-macro  the main bench at the typical corner (not a sign-off)
-#   make signoff  the whole sign-off run
+# Revlo: everything built from source into build/, never committed
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
