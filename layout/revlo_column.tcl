@@ -413,8 +413,9 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
     }
 
     # Capacitors over the cell, side by side from the left: the VSS stack, CA2 (m4 to capm2, bottom
-    # plate A), CA1 (m3 to capm, top plate A), CB (top plate B). The kit forbids a capm2 contact
-    # over a capm contact and via3 under capm2, so CA1 and CA2 cannot be stacked. A comes down
+    # plate A), CA1 (m3 to capm, top plate A), CB (top plate B). The kit keeps a capm2 contact off
+    # a capm contact and via3 clear of capm2 (cap2m.8), so CA1 and CA2 are not stacked here; a
+    # stacked pair with its contacts moved aside has not been drawn. A comes down
     # through an m3 island beside CA2's dielectric, B through one above CB's; VSS through the stack
     # from CA2's m5 and beside CA1's and CB's dielectrics. Foreign m3 and m4 keep 1.34 um from a
     # dielectric.
