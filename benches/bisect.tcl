@@ -8,10 +8,11 @@ namespace eval bisect {}
 #   read1    1 when the amplifier read 1, else 0
 #   gap      V(RBL) - V(REF) at the SAE edge (V)
 #   settled  1 when an output had passed VDDM/2 at the decision time
-# At lo the amplifier must read 1 and at hi it must read 0. Raising VREF can only
-# lower the gap, so a gap that does not fall strictly between the two ends of the
-# bracket is an error: the search would be steering on a broken step. vos is the mean
-# of the gaps at the two ends of the last bracket, step their difference.
+# The amplifier must read 1 at lo and 0 at hi. The ends are probed only when the search
+# never moved off them, because every probe costs a transient. Raising VREF can only
+# lower the gap, so a gap that does not fall strictly between the gaps already seen on
+# either side is an error. vos is the mean of the gaps at the two ends of the last
+# bracket, step their difference.
 proc bisect::offset {probe lo hi steps} {
     if {![string is double -strict $lo] || ![string is double -strict $hi] || $lo >= $hi} {
         error "offset search: want lo < hi, got '$lo' and '$hi'"
@@ -21,37 +22,15 @@ proc bisect::offset {probe lo hi steps} {
     }
     set undecided 0
     set probes 0
-
-    set r [bisect::Probe $probe $lo]
-    incr probes
-    set g_lo [dict get $r gap]
-    if {![dict get $r settled]} { incr undecided }
-    if {![dict get $r read1]} {
-        error [format "offset search: no bracket, reads 0 at the low end (VREF %+.1f mV, gap %+.2f mV)" \
-                   [expr {$lo * 1e3}] [expr {$g_lo * 1e3}]]
-    }
-    set r [bisect::Probe $probe $hi]
-    incr probes
-    set g_hi [dict get $r gap]
-    if {![dict get $r settled]} { incr undecided }
-    if {[dict get $r read1]} {
-        error [format "offset search: no bracket, reads 1 at the high end (VREF %+.1f mV, gap %+.2f mV)" \
-                   [expr {$hi * 1e3}] [expr {$g_hi * 1e3}]]
-    }
-    if {!($g_lo > $g_hi)} {
-        error [format "offset search: gap does not fall from the low end (%+.2f mV) to the high end (%+.2f mV)" \
-                   [expr {$g_lo * 1e3}] [expr {$g_hi * 1e3}]]
-    }
+    set g_lo ""
+    set g_hi ""
 
     for {set k 0} {$k < $steps} {incr k} {
         set mid [expr {($lo + $hi) / 2.0}]
         set r [bisect::Probe $probe $mid]
         incr probes
         set g [dict get $r gap]
-        if {!($g < $g_lo && $g > $g_hi)} {
-            error [format "offset search: non-monotonic step at VREF %+.3f mV: gap %+.3f mV is not between %+.3f and %+.3f mV" \
-                       [expr {$mid * 1e3}] [expr {$g * 1e3}] [expr {$g_hi * 1e3}] [expr {$g_lo * 1e3}]]
-        }
+        bisect::Between $mid $g $g_lo $g_hi
         if {![dict get $r settled]} { incr undecided }
         if {[dict get $r read1]} {
             set lo $mid
@@ -59,6 +38,30 @@ proc bisect::offset {probe lo hi steps} {
         } else {
             set hi $mid
             set g_hi $g
+        }
+    }
+
+    # ends the search never left
+    if {$g_lo eq ""} {
+        set r [bisect::Probe $probe $lo]
+        incr probes
+        set g_lo [dict get $r gap]
+        bisect::Between $lo $g_lo "" $g_hi
+        if {![dict get $r settled]} { incr undecided }
+        if {![dict get $r read1]} {
+            error [format "offset search: no bracket, reads 0 at the low end (VREF %+.1f mV, gap %+.2f mV)" \
+                       [expr {$lo * 1e3}] [expr {$g_lo * 1e3}]]
+        }
+    }
+    if {$g_hi eq ""} {
+        set r [bisect::Probe $probe $hi]
+        incr probes
+        set g_hi [dict get $r gap]
+        bisect::Between $hi $g_hi $g_lo ""
+        if {![dict get $r settled]} { incr undecided }
+        if {[dict get $r read1]} {
+            error [format "offset search: no bracket, reads 1 at the high end (VREF %+.1f mV, gap %+.2f mV)" \
+                       [expr {$hi * 1e3}] [expr {$g_hi * 1e3}]]
         }
     }
     return [dict create vos [expr {($g_lo + $g_hi) / 2.0}] step [expr {$g_lo - $g_hi}] \
@@ -99,4 +102,14 @@ proc bisect::Probe {probe voff} {
         }
     }
     return $r
+}
+
+# a gap must lie below the gap of the read-1 end and above that of the read-0 end
+proc bisect::Between {voff g g_lo g_hi} {
+    if {($g_lo ne "" && !($g < $g_lo)) || ($g_hi ne "" && !($g > $g_hi))} {
+        set lo_s [expr {$g_lo eq "" ? "none" : [format %+.3f [expr {$g_lo * 1e3}]]}]
+        set hi_s [expr {$g_hi eq "" ? "none" : [format %+.3f [expr {$g_hi * 1e3}]]}]
+        error [format "offset search: non-monotonic step at VREF %+.3f mV: gap %+.3f mV is not below %s and above %s mV" \
+                   [expr {$voff * 1e3}] [expr {$g * 1e3}] $lo_s $hi_s]
+    }
 }

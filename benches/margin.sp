@@ -1,18 +1,14 @@
 * Revlo margin bench circuit, simulated by benches/margin_run.tcl
-* The bit column is built from the schematic leaves, not from revlo_column, so that the
-* margin rows stay on the schematic once the column is drawn and simulated extracted.
-* Row 0 carries seven more cells, and SAE seven more sense amplifiers, on a load column of
-* one cell, one revlo_prewd and one revlo_sa per bit, so that WWL0, RWL0, SAE, CLKI, WR and
-* VREF see the loads they have in the macro.
 
 * stored value of row 0 (word 0 and its load cells), the other words hold the inverse
 .param q0=1
-* VREF offset of the offset search, 0 in the main runs
-.param voff=0
+
+* the operating point goes straight to gmin stepping: Newton alone never converges here
+.option noopiter
 
 vvddm vddm 0 {vdd}
 vvddl vddl 0 {vddl}
-vvref vref_s 0 {vdd-0.15+voff}
+vvref vref_s 0 {vdd-0.15}
 rvref vref_s vref 1k
 
 * pins, from sources with 100 ps edges through kit buffers on VDDL
@@ -56,7 +52,8 @@ xcw6 wwl6 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
 xcr7 rwl7 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
 xcw7 wwl7 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
 
-* the measured column
+* the measured column, from the schematic leaves so that the margin rows stay on the
+* schematic while the macro's column is simulated extracted
 xb0 wwl0 rwl0 wbl rbl vddm 0 revlo_bitcell
 xb1 wwl1 rwl1 wbl rbl vddm 0 revlo_bitcell
 xb2 wwl2 rwl2 wbl rbl vddm 0 revlo_bitcell
@@ -73,7 +70,8 @@ xls so sob dout vddl 0 revlo_ls
 xlq dout 0 0 vddl vddl doutb sky130_fd_sc_hd__buf_2
 cdout dout 0 20f
 
-* load column: bits 1 to 7 of row 0 share one bitline pair, written with word 0
+* load column: bits 1 to 7 of row 0 share one bitline pair, so that WWL0 and RWL0 carry
+* eight cells and SAE eight sense amplifiers, as in the macro
 xl1 wwl0 rwl0 wblx rblx vddm 0 revlo_bitcell
 xl2 wwl0 rwl0 wblx rblx vddm 0 revlo_bitcell
 xl3 wwl0 rwl0 wblx rblx vddm 0 revlo_bitcell

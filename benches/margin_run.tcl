@@ -1,7 +1,4 @@
-# Margin bench: drives one ngspice session over benches/margin.sp for one sample
-#
-#   tclsh benches/margin_run.tcl      (a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST,
-#                                      SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDDL are set)
+# Margin bench: one ngspice session over benches/margin.sp for one sample
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here wave.tcl]
@@ -69,16 +66,17 @@ proc env_file {name} {
 }
 
 # One read of word 0 holding 1 with VREF raised by voff (V): cycle 0 alone. The decision
-# is taken 0.5 ns before CLK falls; 50 ps steps keep vos within 0.05 mV of 20 ps steps.
+# is taken 0.5 ns before CLK falls. VREF is set with alter, which needs no reset.
 proc probe_read1 {vddm voff} {
-    ng::send "alterparam q0=1"
-    ng::send [format "alterparam voff=%.9f" $voff]
-    ng::send "reset"
-    ng::send "tran 20p 14.6n 0 50p"
+    ng::send [format "alter vvref = %.9f" [expr {$vddm - 0.15 + $voff}]]
+    ng::send "tran 20p 14.6n 0 $::tmax"
     ng::send "wrdata step.txt v(sae) v(rbl) v(xsa.ref) v(so) v(sob)"
     ng::send "destroy all"
     return [bisect::sense [wave::read step.txt] $vddm 5e-9 14.5e-9]
 }
+
+# Steps of at most 0.1 ns keep the figures of a sample within 0.5 mV and 30 ps of 50 ps steps.
+set tmax 0.1n
 
 wave::main margin_run "tclsh benches/margin_run.tcl (as a command bench)" 0 {
     set header [env_file SIGNOFF_HEADER]
@@ -98,7 +96,7 @@ wave::main margin_run "tclsh benches/margin_run.tcl (as a command bench)" 0 {
     ng::start margin_run.sp margin_ngspice.log
 
     # read-1, then write-0 and write-1, from the hold state word 0 = 1, others 0
-    ng::send "tran 20p 66n 0 50p"
+    ng::send "tran 20p 66n 0 $::tmax"
     ng::send "wrdata main.txt v(clk) v(sae) v(rbl) v(xsa.ref) v(so) v(sob) v(xb0.a) v(xb0.b) v(xb1.a) v(xb1.b)"
     ng::send "let q = v(xb0.q)"
     ng::send "let qb1 = v(xb0.qb1)"
@@ -113,20 +111,23 @@ wave::main margin_run "tclsh benches/margin_run.tcl (as a command bench)" 0 {
     foreach t [list $t_clk $w0 $w1] {
         if {$t eq ""} { error "main.txt: a CLK edge is missing" }
     }
+    if {![dict get $read1 read1]} { error "read-1 of word 0 reads 0" }
+
+    # signed offset, searched over 100 mV either side of zero: the gap at VREF raised by
+    # voff is about the read-1 gap less voff
+    set g1 [dict get $read1 gap]
+    set search [bisect::offset [list probe_read1 $vddm] [expr {$g1 - 0.1}] [expr {$g1 + 0.1}] 8]
 
     # read-0 from the hold state word 0 = 0, others 1
+    ng::send [format "alter vvref = %.9f" [expr {$vddm - 0.15}]]
     ng::send "alterparam q0=0"
     ng::send "reset"
-    ng::send "tran 20p 14.6n 0 50p"
+    ng::send "tran 20p 14.6n 0 $::tmax"
     ng::send "wrdata read0.txt v(sae) v(rbl) v(xsa.ref) v(so) v(sob) v(xb0.a) v(xb0.b)"
     ng::send "destroy all"
     set rd0 [wave::read read0.txt]
     set read0 [bisect::sense $rd0 $vddm 5e-9 14.5e-9]
     if {[dict get $read0 read1]} { error "read-0 of word 0 reads 1" }
-    if {![dict get $read1 read1]} { error "read-1 of word 0 reads 0" }
-
-    # signed offset: VREF raised by 0 to 300 mV, gap from about +150 to -150 mV
-    set search [bisect::offset [list probe_read1 $vddm] 0.0 0.3 10]
     ng::stop
 
     set fh [open margin.kv w]
