@@ -1,21 +1,8 @@
 Revlo leakage bench: VDDM current of the 64-cell array and its eight revlo_prewd in hold
-* Eight columns of eight revlo_bitcell (word i, bit j: xcolJ.xbI on wblJ/rblJ), each column
-* with its revlo_prewd and the column's wire loads (kit MIM, 7 fF on RBL and on WBL), as in
-* spice/revlo_column.spice but without its sense amplifier, which is not part of the array.
-* Hold: every WWL and RWL at 0 V (the decoder holds them low), CLK low (RBL precharged, WBL
-* at 0 V), WR low, D low from kit buffers on VDDL. RBL and WBL are fed only through
-* revlo_prewd. The run starts at the hold operating point of a stored pattern set by
-* .nodeset on every cell's Q, QB1, QB2, A, B: cell (i,j) holds ce when i+j is even and co
-* when odd, so ce=1 co=0 is the checkerboard (0x55 in even words, 0xAA in odd); all 0 and
-* all 1 follow by alterparam and reset. From that point a 2 us transient; benches/leakage.tcl
-* averages the VDDM current (the two VDDM sources, VDDL excluded) over its second half and
-* divides it by 64, and the worst pattern is the figure.
-* state_errors counts the cells whose Q at the end is not the stored value, against
-* VDDM/2; the count over the 64 cells is the .control section that benches/stim.tcl
-* generates in build/stim/leakage_check.spice, included after each run.
 * defaults for a hand run; the corner's .param lines come later and win
 .param vdd=1.2 vddl=1.62
-* stored pattern: value of the cells with i+j even (ce) and odd (co)
+* stored pattern: value of the cells with i+j even (ce) and odd (co); the checkerboard here,
+* all 0 and all 1 by alterparam in the control section
 .param ce=1 co=0
 * VDDM: the cells on vvddm, the eight revlo_prewd on vvddp; both count
 vvddm vddm 0 {vdd}
@@ -30,7 +17,8 @@ vwr wr 0 0
 vd s_d 0 0
 xbd s_d 0 0 vddl vddl d sky130_fd_sc_hd__buf_2
 
-* One column of the array. pe and po: the value stored in its even and odd words.
+* One column of the array, as revlo_column without its sense amplifier, which is not part of
+* the array. pe and po: the value stored in its even and odd words.
 * Stored pattern: Q=1 has QB1=QB2=0, A=Q; Q=0 has QB1=QB2=VDDM, B=Q. The floating node
 * (B in Q=1, A in Q=0) is set low and the operating point finds its level: B set at VDDM
 * in a cell holding 1 throws the operating point onto the metastable point (Q near 0.65 V).

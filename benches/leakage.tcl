@@ -1,12 +1,4 @@
-# leakage.tcl -- array leakage per bit of the leakage bench
-#
-#   tclsh benches/leakage.tcl BITS WAVE [WAVE ...]
-#
-# Each WAVE is one stored pattern's wrdata table with i(vvddm) (the cells) and i(vvddp)
-# (the eight revlo_prewd), ngspice's source currents, negative while they deliver. Each
-# is averaged over the second half of its run, once the floating nodes have settled, and
-# divided by BITS. The figure is the worst pattern. settle_pct compares the last quarter
-# with the third, and the pattern's name is the file's name without its extension.
+# Array leakage per bit of the leakage bench
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
@@ -23,6 +15,7 @@ wave::main leakage "tclsh leakage.tcl BITS WAVE \[WAVE ...\]" [expr {max(2, [lle
         }
         set t0 [wave::tmin $w]
         set t1 [wave::tmax $w]
+        # second half, once the floating nodes have settled; sources deliver negative current
         set half [expr {($t0 + $t1) / 2.0}]
         set three [expr {($half + $t1) / 2.0}]
         set cells [expr {-[wave::avg $w i(vvddm) $half $t1]}]

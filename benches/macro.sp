@@ -1,7 +1,4 @@
-Revlo macro bench: checkerboard and inverse written and read back; Q held through a write with RE high and an idle cycle
-* The whole macro on transistors with the logic in d_cosim. The stimulus and the read
-* schedule come from benches/stim.tcl (build/stim/macro.*); benches/reads.tcl counts
-* the wrong bits: pattern_errors (all reads), hold_errors (R1), r5_errors (R5).
+Revlo macro bench: checkerboard and inverse, written and read back
 .include build/stim/macro.spice
 .include spice/revlo_macro.spice
 * defaults for a hand run; the corner's .param lines come later and win

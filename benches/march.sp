@@ -1,7 +1,4 @@
-Revlo march bench: test mode, March C- driven by the self-test through d_cosim, to DONE
-* TM is low for two cycles, which resets the self-test, then high; the self-test runs once
-* (82 rising edges) and must end with DONE high and FAIL low. march_pass is 1 when it does;
-* the first failing address is printed as fa2_v..fa0_v.
+Revlo march bench: the March C- self-test in test mode, to DONE
 .include build/stim/march.spice
 .include spice/revlo_macro.spice
 * defaults for a hand run; the corner's .param lines come later and win
@@ -46,20 +43,13 @@ xlq7 q7 0 0 vddl vddl ql7 sky130_fd_sc_hd__buf_2
 cq7 q7 0 20f
 xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
 + done fail fa2 fa1 fa0 vddm vddl 0 revlo_macro
+.save v(done) v(fail) v(fa2) v(fa1) v(fa0)
 .tran 50p {t_end} 0 0.5n
 .control
+set wr_singlescale
+set wr_vecnames
 run
-let tlast = time[length(time)-1] - 1n
-meas tran v_rail find v(vddl) at=$&tlast
-meas tran v_done find v(done) at=$&tlast
-meas tran v_fail find v(fail) at=$&tlast
-let march_pass = (v_done gt 0.9*v_rail) & (v_fail lt 0.1*v_rail)
-let done_v = v_done
-let fail_v = v_fail
-meas tran fa2_v find v(fa2) at=$&tlast
-meas tran fa1_v find v(fa1) at=$&tlast
-meas tran fa0_v find v(fa0) at=$&tlast
-print march_pass done_v fail_v
+wrdata march.txt v(done) v(fail) v(fa2) v(fa1) v(fa0)
 * quit here: in batch mode ngspice would otherwise run the .tran card a second time
 quit
 .endc

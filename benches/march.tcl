@@ -1,10 +1,4 @@
-# march.tcl -- outcome of the March C- self-test at the end of the march bench
-#
-#   tclsh benches/march.tcl WAVE VDDL
-#
-# WAVE is a wrdata table with v(done), v(fail), v(fa2), v(fa1) and v(fa0). At its last
-# point DONE must be at least 0.9 VDDL and FAIL at most 0.1 VDDL for march_pass = 1.
-# A pin between 0.1 and 0.9 VDDL is undecided and fails the test too.
+# Outcome of the March C- self-test at the end of the march bench
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 

@@ -1,26 +1,4 @@
-# margin.tcl -- read margin at sense enable and write time of the bitcell
-#
-#   tclsh benches/margin.tcl KVFILE WRITEWAVE VDDM
-#
-# KVFILE     `name value` lines (blank lines and # comments allowed):
-#              rbl1_ref  V(RBL)-V(REF) at the sense-enable edge, stored 1 (V)
-#              ref_rbl0  V(REF)-V(RBL) at the sense-enable edge, stored 0 (V)
-#              vos       sense amplifier input offset, signed (V): it reads 1
-#                        when V(RBL)-V(REF) > vos
-#              w0_edge   clock edge starting the write-0 (ns)
-#              w1_edge   clock edge starting the write-1 (ns), >= w0_edge + 20
-# WRITEWAVE  wrdata table with v(q), v(qb1), v(qb2) of the written cell
-# VDDM       array supply (V)
-#
-# Read margin: a stored 1 gives V(RBL)-V(REF) = rbl1_ref, read right while
-# it exceeds vos: margin rbl1_ref - vos.  A stored 0 gives -ref_rbl0, read
-# right while below vos: margin ref_rbl0 + vos.  The offset stays signed.
-#
-# Write time: the last moment in [edge, edge+20 ns] at which q, qb1, qb2
-# all enter, and then stay inside, 10% of their final rails; minus edge.
-# Not complete by edge+20 ns: 20 ns.  Slack = 10 ns - the slower write.
-#
-# Any bad input: message on stderr, exit 1.
+# Read margin at sense enable and write time of the bitcell
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
@@ -49,7 +27,9 @@ proc band_entry {w name th side s0 s1} {
     return $entry
 }
 
-# Write time (ns) of the write started at edge_ns toward value bit.
+# Write time (ns) of the write started at edge_ns toward value bit: the last moment in
+# [edge, edge + 20 ns] at which Q, QB1 and QB2 all enter, and then stay inside, 10% of their
+# final rails. A write not complete by then counts as 20 ns.
 proc write_time {w edge_ns bit vddm} {
     set s0 [expr {$edge_ns * 1e-9}]
     set s1 [expr {($edge_ns + 20.0) * 1e-9}]
@@ -97,6 +77,7 @@ wave::main margin "tclsh margin.tcl KVFILE WRITEWAVE VDDM" 3 {
     }
     dict with kv {}
 
+    # a stored 1 reads right while its gap exceeds the signed offset, a stored 0 while -ref_rbl0 is below it
     set m1 [expr {$rbl1_ref - $vos}]
     set m0 [expr {$ref_rbl0 + $vos}]
     set m [expr {min($m1, $m0)}]

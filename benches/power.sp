@@ -1,7 +1,4 @@
-Revlo power bench: average VDDM current, alternating write and read at 50 MHz, 20 cycles
-* Every word starts at 0x55 from its hold operating point (build/stim/power.spice), and every
-* write flips its word. benches/power.tcl averages the VDDM current from the end of the first
-* cycle to the end of the last.
+Revlo power bench: average VDDM current, alternating write and read at 50 MHz
 .include build/stim/power.spice
 .include spice/revlo_macro.spice
 * defaults for a hand run; the corner's .param lines come later and win
@@ -47,7 +44,7 @@ cq7 q7 0 20f
 xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
 + done fail fa2 fa1 fa0 vddm vddl 0 revlo_macro
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vvddm)
-.tran 20p {t_end+12n} 0 0.5n
+.tran 20p {t_end} 0 0.5n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,11 +1,4 @@
-# power.tcl -- average VDDM current of the power bench
-#
-#   tclsh benches/power.tcl WAVE FROM_NS TO_NS
-#
-# WAVE is a wrdata table with i(vvddm), the current ngspice gives for the VDDM source
-# (negative while it delivers). The average runs from FROM_NS to TO_NS, which the bench
-# sets from the end of its first cycle, so that the operating point's settling and the
-# first precharge are left out. Prints ivddm_avg_ua, the delivered current in uA.
+# Average VDDM current of the power bench
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
@@ -20,6 +13,7 @@ wave::main power "tclsh power.tcl WAVE FROM_NS TO_NS" 3 {
         error [format "%s: the window %g to %g ns is not inside the wave (%g to %g ns)" $wavefile \
                    $from $to [expr {[wave::tmin $w] * 1e9}] [expr {[wave::tmax $w] * 1e9}]]
     }
+    # ngspice gives a source's current negative while it delivers
     set avg [wave::avg $w i(vvddm) [expr {$from * 1e-9}] [expr {$to * 1e-9}]]
     format "ivddm_avg_ua = %.4f\n" [expr {-$avg * 1e6}]
 }
