@@ -18,7 +18,8 @@ VDDL there is little or no wordline boost (R6); N5's gate sits at VDDM while N7'
 so N5 held B down, and N6 lifts A only to about VDDL - Vt, so P1/P2 (fast p at fs) stayed on and
 held QB high. Fix: N5 at L = 2.0, N7 lvt at W = 1.26, N1/N2 at W = 0.84, P1/P2 at L = 0.35; the
 single-cell write-1 then completes at tt, ss, sf, ff, fs (1.89 and 1.14 V) and ss at 1.08 V. The
-row-supply write assist was not needed for this.
+row-supply write assist was not needed for this. These sizes were changed again in the
+strike-hard attempt 2 (below), which keeps the write of a 1 at fs.
 
 ## Floating B in a stored 1 settles near 0.2 V, and strikes upset the cell (open)
 Single-cell operating point and transient (scratch runs, schematic, gmin 1e-15): in Q = 1, B sits
@@ -42,12 +43,16 @@ no voltage lies across the device in hold (cell P5, which joins A and Q at one l
 states) or where a device must regenerate at 1.14 V and the leakage row does not count it
 (sense-amplifier latch, timer). The precharge device is standard at L = 0.15: it is on in hold.
 
-## A struck node runs far past a diode drop
-Single-cell strike, tt: 500 fC into QB2 (holding 0) drove it to 3.6 V, and A to 1.8 V. Cause:
-the minimum drain junction of P2 carries the 1.8 mA peak only with a volt or more across its series
-resistance; the node's own channel devices conduct too. The strike bench prints each case's peak
-(R9) so that it is seen; the limit of a diode drop is not met in the first cut. Plan: with the cell
-resizing above; listed with the strike rows.
+## A struck node runs far past a diode drop (open)
+Single-cell strike, tt: 500 fC into QB2 (holding 0) drove it to 3.6 V, and A to 1.8 V, in the
+first cut. Cause: the minimum drain junction of P2 carries the 1.8 mA peak only with a volt or more
+across its series resistance, and the node's own channel devices conduct too. With attempt 2 the
+capacitor holds A within 0.58 V of its level, but the QB nodes still run past a diode drop. Cell
+bench at tt, VDDM 1.14 V (`signoff sim signoff/revlo.toml cell --corner tt --at vdd=1.14`,
+schematic, commit d6f5ed7, 27 s CPU): QB1 and QB2 peak at 2.18 and 2.20 V when struck up and at
+-0.97 and -0.98 V when struck down, B at -0.94 V, A moves by 0.57 V. Every case still reads right.
+The strike bench prints each peak (R9). Next: a larger drain junction or a kit diode on each QB
+node, priced in leakage and area; not tried yet.
 
 ## ngspice's default gmin swamps the floating nodes' leakage
 With gmin 1e-12 S across every junction, 1 pA per volt competes with the femto- to picoamp
