@@ -12,13 +12,13 @@ vvref vref_s 0 {vdd-0.15}
 rvref vref_s vref 1k
 
 * pins, from sources with 100 ps edges through kit buffers on VDDL
-* cycle 0 reads word 0 (CLK high 5 to 15 ns), cycle 1 writes it to 0 (25 to 35 ns),
-* cycle 2 writes it to 1 (45 to 55 ns); inputs change 1 ns after CLK falls
-vs_clk s_clk 0 pwl(0 0 5n 0 5.1n {vddl} 15n {vddl} 15.1n 0 25n 0 25.1n {vddl} 35n {vddl}
-+ 35.1n 0 45n 0 45.1n {vddl} 55n {vddl} 55.1n 0)
-vs_rd s_rd 0 pwl(0 {vddl} 16n {vddl} 16.1n 0)
-vs_wr s_wr 0 pwl(0 0 16n 0 16.1n {vddl})
-vs_d s_d 0 pwl(0 0 36n 0 36.1n {vddl})
+* cycle 0 reads word 0 (CLK high 2 to 12 ns), cycle 1 writes it to 0 (22 to 32 ns),
+* cycle 2 writes it to 1 (42 to 52 ns); inputs change 1 ns after CLK falls
+vs_clk s_clk 0 pwl(0 0 2n 0 2.1n {vddl} 12n {vddl} 12.1n 0 22n 0 22.1n {vddl} 32n {vddl}
++ 32.1n 0 42n 0 42.1n {vddl} 52n {vddl} 52.1n 0)
+vs_rd s_rd 0 pwl(0 {vddl} 13n {vddl} 13.1n 0)
+vs_wr s_wr 0 pwl(0 0 13n 0 13.1n {vddl})
+vs_d s_d 0 pwl(0 0 33n 0 33.1n {vddl})
 xbclk s_clk 0 0 vddl vddl clk sky130_fd_sc_hd__buf_4
 xbrd s_rd 0 0 vddl vddl rd sky130_fd_sc_hd__buf_2
 xbwr s_wr 0 0 vddl vddl wr sky130_fd_sc_hd__buf_2

@@ -69,10 +69,10 @@ proc env_file {name} {
 # is taken 0.5 ns before CLK falls. VREF is set with alter, which needs no reset.
 proc probe_read1 {vddm voff} {
     ng::send [format "alter vvref = %.9f" [expr {$vddm - 0.15 + $voff}]]
-    ng::send "tran 20p 14.6n 0 $::tmax"
+    ng::send "tran 20p 11.6n 0 $::tmax"
     ng::send "wrdata step.txt v(sae) v(rbl) v(xsa.ref) v(so) v(sob)"
     ng::send "destroy all"
-    return [bisect::sense [wave::read step.txt] $vddm 5e-9 14.5e-9]
+    return [bisect::sense [wave::read step.txt] $vddm 2e-9 11.5e-9]
 }
 
 # Steps of at most 0.1 ns keep the figures of a sample within 0.5 mV and 30 ps of 50 ps steps.
@@ -96,7 +96,7 @@ wave::main margin_run "tclsh benches/margin_run.tcl (as a command bench)" 0 {
     ng::start margin_run.sp margin_ngspice.log
 
     # read-1, then write-0 and write-1, from the hold state word 0 = 1, others 0
-    ng::send "tran 20p 66n 0 $::tmax"
+    ng::send "tran 20p 63n 0 $::tmax"
     ng::send "wrdata main.txt v(clk) v(sae) v(rbl) v(xsa.ref) v(so) v(sob) v(xb0.a) v(xb0.b) v(xb1.a) v(xb1.b)"
     ng::send "let q = v(xb0.q)"
     ng::send "let qb1 = v(xb0.qb1)"
@@ -104,10 +104,10 @@ wave::main margin_run "tclsh benches/margin_run.tcl (as a command bench)" 0 {
     ng::send "wrdata write.txt v(q) v(qb1) v(qb2)"
     ng::send "destroy all"
     set main [wave::read main.txt]
-    set read1 [bisect::sense $main $vddm 5e-9 14.5e-9]
-    set t_clk [wave::cross $main v(clk) [expr {$vddl / 2}] rise 0 14e-9]
-    set w0 [wave::cross $main v(clk) [expr {$vddl / 2}] rise 20e-9 30e-9]
-    set w1 [wave::cross $main v(clk) [expr {$vddl / 2}] rise 40e-9 50e-9]
+    set read1 [bisect::sense $main $vddm 2e-9 11.5e-9]
+    set t_clk [wave::cross $main v(clk) [expr {$vddl / 2}] rise 0 11e-9]
+    set w0 [wave::cross $main v(clk) [expr {$vddl / 2}] rise 17e-9 27e-9]
+    set w1 [wave::cross $main v(clk) [expr {$vddl / 2}] rise 37e-9 47e-9]
     foreach t [list $t_clk $w0 $w1] {
         if {$t eq ""} { error "main.txt: a CLK edge is missing" }
     }
@@ -122,11 +122,11 @@ wave::main margin_run "tclsh benches/margin_run.tcl (as a command bench)" 0 {
     ng::send [format "alter vvref = %.9f" [expr {$vddm - 0.15}]]
     ng::send "alterparam q0=0"
     ng::send "reset"
-    ng::send "tran 20p 14.6n 0 $::tmax"
+    ng::send "tran 20p 11.6n 0 $::tmax"
     ng::send "wrdata read0.txt v(sae) v(rbl) v(xsa.ref) v(so) v(sob) v(xb0.a) v(xb0.b)"
     ng::send "destroy all"
     set rd0 [wave::read read0.txt]
-    set read0 [bisect::sense $rd0 $vddm 5e-9 14.5e-9]
+    set read0 [bisect::sense $rd0 $vddm 2e-9 11.5e-9]
     if {[dict get $read0 read1]} { error "read-0 of word 0 reads 1" }
     ng::stop
 
