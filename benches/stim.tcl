@@ -164,9 +164,9 @@ proc gen_power {dir} {
 }
 
 # ---- march: one cycle with TM low resets the self-test, TM rises in the low phase of
-# ---- cycle 1, and the run ends with the high phase of the edge that sets DONE. March C-
-# ---- has 80 operations, and DONE comes two edges after the last (an idle edge before the
-# ---- first operation, and the check of the last read).
+# ---- cycle 1, and the run ends with the high phase of the edge that sets DONE. That is
+# ---- edge 82 after TM rises: one idle edge, one for each of the 80 operations of March C-,
+# ---- and one that checks the last read.
 proc gen_march {dir} {
   set operations [expr {8 + 4*16 + 8}]
   set edges [expr {$operations + 2}]
