@@ -43,6 +43,7 @@ xlq7 q7 0 0 vddl vddl ql7 sky130_fd_sc_hd__buf_2
 cq7 q7 0 20f
 xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
 + done fail fa2 fa1 fa0 vddm vddl 0 revlo_macro
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .tran 20p {t_end+12n} 0 0.5n
 .control
 set wr_singlescale
