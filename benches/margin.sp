@@ -3,7 +3,7 @@
 * stored value of row 0 (word 0 and its load cells), the other words hold the inverse
 .param q0=1
 
-* the operating point goes straight to gmin stepping: Newton alone never converges here
+* the operating point goes straight to gmin stepping: plain Newton fails here first and only costs time
 .option noopiter
 
 vvddm vddm 0 {vdd}
