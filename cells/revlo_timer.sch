@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {revlo_timer: replica read path. CLK -> NAND3 copy -> replica RWL -> replica cell -> dummy RBL -> detector -> SAE. SAE low while CLK low and on non-read cycles; high from detection until CLK falls.} -400 -1500 0 0 0.3 0.3 {}
+T {revlo_timer: replica read path. CLK -> NAND3 copy -> replica RWL -> three replica read stacks -> dummy RBL -> SAE driver. SAE fires when a read-0 RBL has swung about 0.6 V (four times VDDM - VREF), is low on non-read cycles, and falls as the dummy RBL precharges after CLK falls.} -400 -1500 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -400 -240 0 0 {name=p2 lab=RD}
 C {devices/opin.sym} -400 -280 0 0 {name=p3 lab=SAE}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} -20 1120 0 0 {name=l30 sig_type=std_logic lab=RRWLB}
 C {devices/lab_pin.sym} 20 1150 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1120 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {0.64: as decoder RWL driver} 130 1100 0 0 0.18 0.18 {}
-T {Replica RWL load: 7 more read-access gates + wire} 660 -80 0 0 0.3 0.3 {}
+T {Replica RWL load: 5 more read-access gates and the wire, 8 gates with the three stacks} 660 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MRG0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l34 sig_type=std_logic lab=RRWL}
@@ -84,20 +84,10 @@ C {devices/lab_pin.sym} 720 610 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l50 sig_type=std_logic lab=RRWL}
 C {devices/lab_pin.sym} 720 670 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 640 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=MRG5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 770 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 800 0 0 {name=l54 sig_type=std_logic lab=RRWL}
-C {devices/lab_pin.sym} 720 830 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 800 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 960 0 0 {name=MRG6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 930 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 960 0 0 {name=l58 sig_type=std_logic lab=RRWL}
-C {devices/lab_pin.sym} 720 990 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 960 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1120 0 0 {name=CRW model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1090 0 0 {name=l61 sig_type=std_logic lab=RRWL}
 C {devices/lab_pin.sym} 700 1150 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {mim 1.4x1.4 = 4.8 fF: RWL wire stand-in} 830 1100 0 0 0.18 0.18 {}
+T {mim 1.4x1.4 = 4.8 fF (area counts W + 0.15 by L + 0.15): RWL wire} 830 1100 0 0 0.18 0.18 {}
 T {VDDM: CLK level entry and precharge} 1360 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPK1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l63 sig_type=std_logic lab=CLKBM}
@@ -153,7 +143,7 @@ C {devices/lab_pin.sym} 2120 450 0 0 {name=l95 sig_type=std_logic lab=DRBL}
 C {devices/lab_pin.sym} 2080 480 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 510 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 480 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {off read-access drain on the RBL, as an unselected cell} 2230 460 0 0 0.18 0.18 {}
+T {off read-access drains: with the three stacks, 8 on the dummy RBL as on RBL} 2230 460 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 640 0 0 {name=MRD1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 610 0 0 {name=l99 sig_type=std_logic lab=DRBL}
 C {devices/lab_pin.sym} 2080 640 0 0 {name=l100 sig_type=std_logic lab=VSS}
@@ -174,16 +164,6 @@ C {devices/lab_pin.sym} 2120 1090 0 0 {name=l111 sig_type=std_logic lab=DRBL}
 C {devices/lab_pin.sym} 2080 1120 0 0 {name=l112 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 1150 0 0 {name=l113 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 1120 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1280 0 0 {name=MRD5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1250 0 0 {name=l115 sig_type=std_logic lab=DRBL}
-C {devices/lab_pin.sym} 2080 1280 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 1310 0 0 {name=l117 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 1280 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1440 0 0 {name=MRD6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1410 0 0 {name=l119 sig_type=std_logic lab=DRBL}
-C {devices/lab_pin.sym} 2080 1440 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 1470 0 0 {name=l121 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 1440 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1600 0 0 {name=MSG L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1570 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2080 1600 0 0 {name=l124 sig_type=std_logic lab=DRBL}
@@ -193,51 +173,48 @@ T {1x1: sense amplifier input gate stand-in} 2230 1580 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1760 0 0 {name=CRB model=cap_mim_m3_1 W=1.73 L=1.73 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1730 0 0 {name=l127 sig_type=std_logic lab=DRBL}
 C {devices/lab_pin.sym} 2100 1790 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {mim 1.73x1.73 = 7 fF: RBL wire stand-in} 2230 1740 0 0 0.18 0.18 {}
-T {VDDM: swing detector and SAE} 2760 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MPDT L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2820 30 0 0 {name=l129 sig_type=std_logic lab=DET}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l130 sig_type=std_logic lab=DRBL}
-C {devices/lab_pin.sym} 2820 -30 0 0 {name=l131 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 2820 0 0 0 {name=l132 sig_type=std_logic lab=VDDM}
-T {pfet_lvt 1/0.35: trip near mid-VDDM; std p trips only near 0 V at 1.14 V ss (no margin)} 2930 -20 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MNDT L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 130 0 0 {name=l133 sig_type=std_logic lab=DET}
-C {devices/lab_pin.sym} 2780 160 0 0 {name=l134 sig_type=std_logic lab=DRBL}
-C {devices/lab_pin.sym} 2820 190 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2820 160 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {0.42: min; holds DET low while the dummy RBL is precharged} 2930 140 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 320 0 0 {name=MPSG0 L=0.35 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2820 350 0 0 {name=l137 sig_type=std_logic lab=SAEB}
-C {devices/lab_pin.sym} 2780 320 0 0 {name=l138 sig_type=std_logic lab=DET}
-C {devices/lab_pin.sym} 2820 290 0 0 {name=l139 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 2820 320 0 0 {name=l140 sig_type=std_logic lab=VDDM}
-T {lvt 0.5/0.35: resets SAEB at CLK fall at 1.14 V} 2930 300 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 480 0 0 {name=MPSG1 L=0.35 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2820 510 0 0 {name=l141 sig_type=std_logic lab=SAEB}
-C {devices/lab_pin.sym} 2780 480 0 0 {name=l142 sig_type=std_logic lab=CLKM}
-C {devices/lab_pin.sym} 2820 450 0 0 {name=l143 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 2820 480 0 0 {name=l144 sig_type=std_logic lab=VDDM}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 640 0 0 {name=MNSG0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 610 0 0 {name=l145 sig_type=std_logic lab=SAEB}
-C {devices/lab_pin.sym} 2780 640 0 0 {name=l146 sig_type=std_logic lab=DET}
-C {devices/lab_pin.sym} 2820 670 0 0 {name=l147 sig_type=std_logic lab=SG_x1}
-C {devices/lab_pin.sym} 2820 640 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {0.84: 2-stack on the timed fall; DET on top (arrives last)} 2930 620 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MNSG1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 770 0 0 {name=l149 sig_type=std_logic lab=SG_x1}
-C {devices/lab_pin.sym} 2780 800 0 0 {name=l150 sig_type=std_logic lab=CLKM}
-C {devices/lab_pin.sym} 2820 830 0 0 {name=l151 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2820 800 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 960 0 0 {name=MPSD L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mim 1.73x1.73 = 7.07 fF: RBL wire} 2230 1740 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MRA1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -30 0 0 {name=l201 sig_type=std_logic lab=DRBL}
+C {devices/lab_pin.sym} 2480 0 0 0 {name=l202 sig_type=std_logic lab=RRWL}
+C {devices/lab_pin.sym} 2520 30 0 0 {name=l203 sig_type=std_logic lab=RX1}
+C {devices/lab_pin.sym} 2520 0 0 0 {name=l204 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 160 0 0 {name=MRQ2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 130 0 0 {name=l205 sig_type=std_logic lab=RX1}
+C {devices/lab_pin.sym} 2480 160 0 0 {name=l206 sig_type=std_logic lab=VDDM}
+C {devices/lab_pin.sym} 2520 190 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 160 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 320 0 0 {name=MRQ3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 290 0 0 {name=l209 sig_type=std_logic lab=RX1}
+C {devices/lab_pin.sym} 2480 320 0 0 {name=l210 sig_type=std_logic lab=VDDM}
+C {devices/lab_pin.sym} 2520 350 0 0 {name=l211 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 320 0 0 {name=l212 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 480 0 0 {name=MRA2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 450 0 0 {name=l213 sig_type=std_logic lab=DRBL}
+C {devices/lab_pin.sym} 2480 480 0 0 {name=l214 sig_type=std_logic lab=RRWL}
+C {devices/lab_pin.sym} 2520 510 0 0 {name=l215 sig_type=std_logic lab=RX2}
+C {devices/lab_pin.sym} 2520 480 0 0 {name=l216 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 640 0 0 {name=MRQ4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 610 0 0 {name=l217 sig_type=std_logic lab=RX2}
+C {devices/lab_pin.sym} 2480 640 0 0 {name=l218 sig_type=std_logic lab=VDDM}
+C {devices/lab_pin.sym} 2520 670 0 0 {name=l219 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 640 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=MRQ5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 770 0 0 {name=l221 sig_type=std_logic lab=RX2}
+C {devices/lab_pin.sym} 2480 800 0 0 {name=l222 sig_type=std_logic lab=VDDM}
+C {devices/lab_pin.sym} 2520 830 0 0 {name=l223 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 800 0 0 {name=l224 sig_type=std_logic lab=VSS}
+T {two more stacks as MRA, MRQ0, MRQ1: the dummy RBL falls three times faster than RBL} 2630 -20 0 0 0.18 0.18 {}
+T {VDDM: SAE driver on the dummy RBL} 2760 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 960 0 0 {name=MPSD L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 990 0 0 {name=l153 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 2780 960 0 0 {name=l154 sig_type=std_logic lab=SAEB}
+C {devices/lab_pin.sym} 2780 960 0 0 {name=l154 sig_type=std_logic lab=DRBL}
 C {devices/lab_pin.sym} 2820 930 0 0 {name=l155 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 2820 960 0 0 {name=l156 sig_type=std_logic lab=VDDM}
-T {lvt 2.0/0.35: timed rise of SAE into ~25 fF (8 sense amplifiers + wire) at 1.14 V} 2930 940 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1120 0 0 {name=MNSD L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt 4.0/0.35: SAE rises once the dummy RBL has fallen about |Vtp| below VDDM, so the trip follows VDDM; it drives 8 sense amplifiers and 4.8 fF} 2930 940 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1120 0 0 {name=MNSD L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1090 0 0 {name=l157 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 2780 1120 0 0 {name=l158 sig_type=std_logic lab=SAEB}
+C {devices/lab_pin.sym} 2780 1120 0 0 {name=l158 sig_type=std_logic lab=DRBL}
 C {devices/lab_pin.sym} 2820 1150 0 0 {name=l159 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2820 1120 0 0 {name=l160 sig_type=std_logic lab=VSS}
-T {1.0: pulls SAE low at CLK fall} 2930 1100 0 0 0.18 0.18 {}
+T {0.42: weak, so that the trip sits high; pulls SAE low as the dummy RBL precharges} 2930 1100 0 0 0.18 0.18 {}
