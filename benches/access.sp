@@ -1,6 +1,7 @@
 Revlo access bench: read 0 after 1 and 1 after 0 on every bit; CLK 50% to each Q bit 50%
 * benches/access.tcl takes the worst over the eight bits and both edges (t_access_ns);
-* the deck prints the selected read wordline and SAE times from the clock edge (R4).
+* the deck prints the selected read wordline and SAE times from the clock edge (R4), and bit 0's
+* RBL at SAE in a read 0 and a read 1, against VDDM and VREF.
 .include build/stim/access.spice
 .include spice/revlo_macro.spice
 * defaults for a hand run; the corner's .param lines come later and win
@@ -62,6 +63,21 @@ meas tran t_sae3 when v(xdut.sae)=$&mhalf rise=2
 let t_rwl_ns = (t_rwl3 - t_clk3)*1e9
 let t_sae_ns = (t_sae3 - t_clk3)*1e9
 print t_rwl_ns t_sae_ns
+
+* bit 0's RBL at SAE: read 0 of word 0 in cycle 4, read 1 of word 1 in cycle 5
+meas tran t_clk4 when v(clk)=$&lhalf rise=5
+meas tran t_sae4 when v(xdut.sae)=$&mhalf rise=3
+meas tran t_sae5 when v(xdut.sae)=$&mhalf rise=4
+meas tran v_rbl4 find v(xdut.xcol0.rbl) at=$&t_sae4
+meas tran v_ref4 find v(vref) at=$&t_sae4
+meas tran v_rbl5 find v(xdut.xcol0.rbl) at=$&t_sae5
+meas tran v_ref5 find v(vref) at=$&t_sae5
+let t_sae_read0_ns = (t_sae4 - t_clk4)*1e9
+let rbl_swing_read0_v = vm - v_rbl4
+let rbl_below_ref_read0_v = v_ref4 - v_rbl4
+let rbl_above_ref_read1_v = v_rbl5 - v_ref5
+let swing_per_ref_gap = rbl_swing_read0_v/(vm - v_ref4)
+print t_sae_read0_ns rbl_swing_read0_v rbl_below_ref_read0_v rbl_above_ref_read1_v swing_per_ref_gap
 * quit here: in batch mode ngspice would otherwise run the .tran card a second time
 quit
 .endc

@@ -11,11 +11,15 @@
 * the CLK pin: CLK -> decoder's last NAND -> wordline, CLK -> timer -> SAE,
 * CLK -> precharge and VREF sampling. The logic only sets levels that are
 * stable before the rising edge.
-* Estimated wire loads at 0.1 fF/um, as kit MIM. The MIM's area is (W + 0.15) x (L + 0.15)
-* at 2 fF/um2, so 1.4 x 1.4 is 4.8 fF and 2.28 x 2.28 is 11.8 fF.
-*   wordlines, SAE, VREF   48 um across eight 6 um columns     4.8 fF
-*   CLKI, WR               48 um along the columns and 70 um
-*                          up the decoder's last NANDs        11.8 fF
+* Wire loads across the eight 54.1 um columns, as kit MIM: 2 fF/um2 on (W + 0.15) x (L + 0.15).
+* Each is a track of the column's own metal2 run the full width in a copy of the drawn column and
+* extracted, less the stub that the column's extraction already holds, times eight.
+*   RWL     8 x (8.97 - 0.33) fF    69.1 fF
+*   WWL     8 x (9.55 - 0.78) fF    70.2 fF
+*   SAE     8 x (7.27 - 3.72) fF    28.4 fF
+*   VREF    8 x (8.15 - 1.19) fF    55.7 fF
+*   WR      8 x (6.47 - 2.62) fF, and 146 um up the decoder's last NANDs at 0.132 fF/um   50.1 fF
+*   CLKI    433 um along the columns and 146 um up the decoder at 0.132 fF/um          76.4 fF
 .include revlo_column.spice
 .include revlo_logic.spice
 
@@ -30,26 +34,26 @@ xdec AI2 AI1 AI0 CLKI RD WR RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL7 WWL6 WW
 xtim CLKI RD SAE VDDL VDDM VSS revlo_timer
 
 * wire loads
-xcclk CLKI VSS sky130_fd_pr__cap_mim_m3_1 W=2.28 L=2.28 MF=1
-xcwr WR VSS sky130_fd_pr__cap_mim_m3_1 W=2.28 L=2.28 MF=1
-xcsae SAE VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcvref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr0 RWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw0 WWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr1 RWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw1 WWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr2 RWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw2 WWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr3 RWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw3 WWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr4 RWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw4 WWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr5 RWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw5 WWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr6 RWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw6 WWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr7 RWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw7 WWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+xcclk CLKI VSS sky130_fd_pr__cap_mim_m3_1 W=6.03 L=6.03 MF=1
+xcwr WR VSS sky130_fd_pr__cap_mim_m3_1 W=4.86 L=4.86 MF=1
+xcsae SAE VSS sky130_fd_pr__cap_mim_m3_1 W=3.62 L=3.62 MF=1
+xcvref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=5.13 L=5.13 MF=1
+xcr0 RWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=5.73 L=5.73 MF=1
+xcw0 WWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=5.77 L=5.77 MF=1
+xcr1 RWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=5.73 L=5.73 MF=1
+xcw1 WWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=5.77 L=5.77 MF=1
+xcr2 RWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=5.73 L=5.73 MF=1
+xcw2 WWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=5.77 L=5.77 MF=1
+xcr3 RWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=5.73 L=5.73 MF=1
+xcw3 WWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=5.77 L=5.77 MF=1
+xcr4 RWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=5.73 L=5.73 MF=1
+xcw4 WWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=5.77 L=5.77 MF=1
+xcr5 RWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=5.73 L=5.73 MF=1
+xcw5 WWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=5.77 L=5.77 MF=1
+xcr6 RWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=5.73 L=5.73 MF=1
+xcw6 WWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=5.77 L=5.77 MF=1
+xcr7 RWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=5.73 L=5.73 MF=1
+xcw7 WWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=5.77 L=5.77 MF=1
 xcol0 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI0 VREF SAE SO0 SOB0 VDDM VSS revlo_column
 xcol1 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI1 VREF SAE SO1 SOB1 VDDM VSS revlo_column
 xcol2 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI2 VREF SAE SO2 SOB2 VDDM VSS revlo_column
