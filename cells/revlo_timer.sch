@@ -211,23 +211,23 @@ C {devices/lab_pin.sym} 2480 1120 0 0 {name=l386 sig_type=std_logic lab=DRBL}
 C {devices/lab_pin.sym} 2520 1150 0 0 {name=l387 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2520 1120 0 0 {name=l388 sig_type=std_logic lab=VSS}
 T {sense amplifier input device} 2630 1100 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1280 0 0 {name=CRB model=cap_mim_m3_1 W=3.91 L=3.91 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1280 0 0 {name=CRB model=cap_mim_m3_1 W=3.73 L=3.73 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 1250 0 0 {name=l389 sig_type=std_logic lab=DRBL}
 C {devices/lab_pin.sym} 2500 1310 0 0 {name=l390 sig_type=std_logic lab=VSS}
-T {RBL wiring 41.5 fF less the detector gate} 2630 1260 0 0 0.18 0.18 {}
+T {30.1 fF: RBL wiring 41.5 fF less the detector gates, so DRBL carries the 46.6 fF of RBL at tt} 2630 1260 0 0 0.18 0.18 {}
 T {VDDM: swing detector and SAE} 2960 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MPDT L=0.25 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MPDT L=0.35 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 0 {name=l391 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l392 sig_type=std_logic lab=DRBL}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l393 sig_type=std_logic lab=DET}
 C {devices/lab_pin.sym} 3020 0 0 0 {name=l394 sig_type=std_logic lab=VDDM}
-T {std 1.0/0.25: trips 0.6 V below VDDM at 1.14 V in every corner} 3130 -20 0 0 0.18 0.18 {}
+T {lvt 2.0/0.35: a few uA once DRBL is 0.5 V down; a standard device needs 0.9 V there} 3130 -20 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 160 0 0 {name=MNDT L=1.0 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 130 0 0 {name=l395 sig_type=std_logic lab=DET}
 C {devices/lab_pin.sym} 2980 160 0 0 {name=l396 sig_type=std_logic lab=DRBL}
 C {devices/lab_pin.sym} 3020 190 0 0 {name=l397 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3020 160 0 0 {name=l398 sig_type=std_logic lab=VSS}
-T {L=1: weak, so the trip sits low; weakens as DRBL falls} 3130 140 0 0 0.18 0.18 {}
+T {L=1: weak, and weaker as DRBL falls} 3130 140 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 320 0 0 {name=MPSG0 L=0.35 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 290 0 0 {name=l399 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 2980 320 0 0 {name=l400 sig_type=std_logic lab=DET}
