@@ -34,27 +34,29 @@ xdec 0 0 0 clki rd wr rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0 vddl 0 revlo_decoder
 xtim clki rd sae vddl vddm 0 revlo_timer
 
-* wire loads as in the macro (1.4 x 1.4 is 4.8 fF, 1.73 x 1.73 7 fF, 2.28 x 2.28 11.8 fF)
-xcclk clki 0 sky130_fd_pr__cap_mim_m3_1 W=2.28 L=2.28 MF=1
-xcwr wr 0 sky130_fd_pr__cap_mim_m3_1 W=2.28 L=2.28 MF=1
-xcsae sae 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr0 rwl0 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw0 wwl0 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr1 rwl1 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw1 wwl1 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr2 rwl2 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw2 wwl2 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr3 rwl3 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw3 wwl3 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr4 rwl4 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw4 wwl4 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr5 rwl5 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw5 wwl5 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr6 rwl6 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw6 wwl6 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcr7 rwl7 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
-xcw7 wwl7 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
+* Wire loads of the macro, plus the wiring that the drawn column's extraction adds there, since
+* these columns are schematic: RWL 71.8 fF, WWL 76.4 fF, SAE 58.2 fF, VREF 65.2 fF, WR 71.1 fF,
+* CLKI 139.3 fF (the macro's 76.4 fF and eight CLK lanes of 7.9 fF)
+xcclk clki 0 sky130_fd_pr__cap_mim_m3_1 W=8.20 L=8.20 MF=1
+xcwr wr 0 sky130_fd_pr__cap_mim_m3_1 W=5.81 L=5.81 MF=1
+xcsae sae 0 sky130_fd_pr__cap_mim_m3_1 W=5.24 L=5.24 MF=1
+xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 W=5.56 L=5.56 MF=1
+xcr0 rwl0 0 sky130_fd_pr__cap_mim_m3_1 W=5.84 L=5.84 MF=1
+xcw0 wwl0 0 sky130_fd_pr__cap_mim_m3_1 W=6.03 L=6.03 MF=1
+xcr1 rwl1 0 sky130_fd_pr__cap_mim_m3_1 W=5.84 L=5.84 MF=1
+xcw1 wwl1 0 sky130_fd_pr__cap_mim_m3_1 W=6.03 L=6.03 MF=1
+xcr2 rwl2 0 sky130_fd_pr__cap_mim_m3_1 W=5.84 L=5.84 MF=1
+xcw2 wwl2 0 sky130_fd_pr__cap_mim_m3_1 W=6.03 L=6.03 MF=1
+xcr3 rwl3 0 sky130_fd_pr__cap_mim_m3_1 W=5.84 L=5.84 MF=1
+xcw3 wwl3 0 sky130_fd_pr__cap_mim_m3_1 W=6.03 L=6.03 MF=1
+xcr4 rwl4 0 sky130_fd_pr__cap_mim_m3_1 W=5.84 L=5.84 MF=1
+xcw4 wwl4 0 sky130_fd_pr__cap_mim_m3_1 W=6.03 L=6.03 MF=1
+xcr5 rwl5 0 sky130_fd_pr__cap_mim_m3_1 W=5.84 L=5.84 MF=1
+xcw5 wwl5 0 sky130_fd_pr__cap_mim_m3_1 W=6.03 L=6.03 MF=1
+xcr6 rwl6 0 sky130_fd_pr__cap_mim_m3_1 W=5.84 L=5.84 MF=1
+xcw6 wwl6 0 sky130_fd_pr__cap_mim_m3_1 W=6.03 L=6.03 MF=1
+xcr7 rwl7 0 sky130_fd_pr__cap_mim_m3_1 W=5.84 L=5.84 MF=1
+xcw7 wwl7 0 sky130_fd_pr__cap_mim_m3_1 W=6.03 L=6.03 MF=1
 
 * the measured column
 xb0 wwl0 rwl0 wbl rbl vddm 0 revlo_bitcell
@@ -67,8 +69,9 @@ xb6 wwl6 rwl6 wbl rbl vddm 0 revlo_bitcell
 xb7 wwl7 rwl7 wbl rbl vddm 0 revlo_bitcell
 xpw clki wr d rbl wbl vddm 0 revlo_prewd
 xsa rbl vref sae so sob clki vddm 0 revlo_sa
-xcrbl rbl 0 sky130_fd_pr__cap_mim_m3_1 W=1.73 L=1.73 MF=1
-xcwbl wbl 0 sky130_fd_pr__cap_mim_m3_1 W=1.73 L=1.73 MF=1
+* RBL and WBL wiring of the drawn column, 41.5 and 56.4 fF
+xcrbl rbl 0 sky130_fd_pr__cap_mim_m3_1 W=4.41 L=4.41 MF=1
+xcwbl wbl 0 sky130_fd_pr__cap_mim_m3_1 W=5.16 L=5.16 MF=1
 xls so sob dout vddl 0 revlo_ls
 xlq dout 0 0 vddl vddl doutb sky130_fd_sc_hd__buf_2
 cdout dout 0 20f
