@@ -101,7 +101,9 @@ wave::main margin "tclsh margin.tcl KVFILE WRITEWAVE VDDM" 3 {
     set m0 [expr {$ref_rbl0 + $vos}]
     set m [expr {min($m1, $m0)}]
 
-    if {$w1_edge < $w0_edge + 20.0} {
+    # The bench's write edges are 20 ns apart; interpolated crossings can miss that by
+    # femtoseconds, so a picosecond is allowed.
+    if {$w1_edge < $w0_edge + 20.0 - 1e-3} {
         error "$kvfile: w1_edge ($w1_edge ns) must be at least 20 ns after w0_edge ($w0_edge ns)"
     }
     set w [wave::read $wavefile]

@@ -131,6 +131,12 @@ test margin-3 {write-1 slower; the last entry into the band counts} -body {
     list $code [lines $out {^(?:t_write|write).*$}]
 } -result {0 {{t_write0_ns = 1.1000} {t_write1_ns = 3.5000} {write_slack_ns = 6.5000}}}
 
+test margin-4a {write edges 20 ns apart less femtoseconds of interpolation are accepted} -body {
+    set k [put k20 "rbl1_ref 0.150\nref_rbl0 0.120\nvos 0.020\nw0_edge 25.17009956775281\nw1_edge 45.170099567411135\n"]
+    lassign [run margin.tcl $k $A 1.8] code out err
+    list $code [lines $out {^read_margin.*$}] $err
+} -result {0 {{read_margin_mv = 130.00}} {}}
+
 test margin-4 {writes that never complete count as 20 ns: slack -10} -body {
     lassign [run margin.tcl $POS $C 1.8] code out err
     list $code $err [lines $out {^(?:note|t_write|write).*$}]
