@@ -74,3 +74,15 @@ entry gives VDDL 1.62 V and then 1.98 V.
 At ss a read spends about 4 ns between SAE and Q. The sense amplifier's standard p-channel output
 inverters have little gate drive at VDDM 1.14 V and 0 C. In a scratch deck of the extracted column
 with this timer, low-Vt output inverters (0.84/0.35) cut SAE to Q at ss from 4.5 to 3.0 ns.
+
+Crossings that the sign-off corners cannot take, run once by hand with the same bench at
+VDDM 1.14 V (VDDL 1.62 V, then 1.98 V). Fast devices at 70 C with passives low and VDDL 1.62 V are
+the ff row above.
+
+| devices, T, passives | SAE (ns) | read-0 RBL swing at SAE (V) | ratio | access (ns) |
+|---|---|---|---|---|
+| ff, 70 C, res and cap high | 1.89 / 1.50 | 0.578 / 0.561 | 3.9 / 3.8 | 4.14 / 3.74 |
+| ss, 0 C, res and cap low | 3.10 / 2.48 | 0.674 / 0.664 | 4.5 / 4.5 | 7.21 / 6.53 |
+
+The macro bench wrote and read the checkerboard and its inverse with no wrong bit at fs and sf,
+each at its own rails, at VDDM 1.14 V with both ends of VDDL, and at VDDM 1.08 V.
