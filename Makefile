@@ -27,10 +27,13 @@ build/rtl/revlo_cosim.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-stim: build/stim/macro.spice
+stim: build/stim/macro.spice build/stim/revlo_macro_strike.spice
 
-build/stim/macro.spice: benches/stim.tcl
+build/stim/macro.spice: benches/stim.tcl signoff/revlo.toml
 	tclsh benches/stim.tcl build/stim
+
+build/stim/revlo_macro_strike.spice: benches/strike_netlist.tcl spice/revlo_column.spice spice/revlo_macro.spice
+	tclsh benches/strike_netlist.tcl $@
 
 test:
 	tclsh tests/all.tcl

@@ -13,7 +13,8 @@ Revlo strike bench: 500 fC on QB1, QB2, A and B during hold, in both stored stat
 * its level and Q before onset; benches/reads.tcl counts wrong bits per node: errors_qb1,
 * errors_qb2, errors_a, errors_b (the first reads count in all four).
 .include build/stim/strike.spice
-.include spice/revlo_macro.spice
+* the macro with columns 4 to 7 built from the schematic leaves, typed out by benches/strike_netlist.tcl
+.include build/stim/revlo_macro_strike.spice
 * defaults for a hand run; the corner's .param lines come later and win
 .param vdd=1.2 vddl=1.8
 vvddm vddm 0 {vdd}
@@ -55,7 +56,7 @@ cq6 q6 0 20f
 xlq7 q7 0 0 vddl vddl ql7 sky130_fd_sc_hd__buf_2
 cq7 q7 0 20f
 xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
-+ done fail fa2 fa1 fa0 vddm vddl 0 revlo_macro
++ done fail fa2 fa1 fa0 vddm vddl 0 revlo_macro_strike
 .tran 20p {t_end+12n} 0 20n
 .control
 set wr_singlescale
