@@ -1,4 +1,4 @@
-Revlo strike bench: 500 fC on QB1, QB2, A and B, from the hold and write-traffic starts
+Revlo strike bench
 .include build/stim/strike.spice
 * columns 4 to 7 on the schematic leaves, typed out by benches/strike_netlist.tcl
 .include build/stim/revlo_macro_strike.spice
@@ -65,8 +65,9 @@ vprobe xprobe0.a xprobe1.a 0
 
 * Gear, because the trapezoidal rule rings on the femtoamp nodes A and B over the hold's long
 * steps. TMAX 0.2 s: ngspice's least step is 1e-11 of TMAX, and 2 ps still resolves the
-* strike's 50 ps rise.
-.option method=gear
+* strike's 50 ps rise. KLU, because Sparse 1.3 spends over half of the run building and
+* ordering this matrix.
+.option method=gear klu
 .tran 20p {t_end+12n} 0 0.2
 
 .control
@@ -78,8 +79,8 @@ let a_traffic = v(xprobe0.a)[0]
 print a_traffic
 .endc
 
-* A and B at the end of the hold
-.include build/stim/strike_drift.spice
+* per case: the read's RBL, and Q, A and B after the hold
+.include build/stim/strike_cases.spice
 
 .control
 * quit here: in batch mode ngspice would otherwise run the .tran card a second time

@@ -68,23 +68,25 @@ test strike-netlist-bad {no output file named fails} -body {
 lassign [stim [file join $root signoff revlo.toml]] code out
 set spice [slurp [file join $out strike.spice]]
 set sched [slurp [file join $out strike.sched]]
-set drift [slurp [file join $out strike_drift.spice]]
+set cases_text [slurp [file join $out strike_cases.spice]]
 
 test strike-stim-1 {every bit of words 1, 3, 5, 7 struck once, 32 cases, each with its measures} -body {
     list $code [regexp -all -line {^istrike\d+ } $spice] [regexp -all -line {^\.meas tran qinj_\d+ } $spice] \
-        [regexp -all -line {^\.meas tran bstart_\d+ } $spice] \
-        [lsort -unique [regexp -all -inline {xb[0-7]\.} [join [regexp -all -inline -line {^istrike.*$} $spice]]]]
-} -result {0 32 32 32 {xb1. xb3. xb5. xb7.}}
+        [regexp -all -line {^\.meas tran bstart_\d+ } $spice] [regexp -all -line {^\.meas tran qworst_\d+ } $spice] \
+        [lsort -unique [regexp -all -inline {xb[0-7][._]} [join [regexp -all -inline -line {^istrike.*$} $spice]]]]
+} -result {0 32 32 32 32 {xb1. xb1_ xb3. xb3_ xb5. xb5_ xb7. xb7_}}
 
 test strike-stim-2 {charge into a node holding 0, out of a node holding 1, out of B in both states} -body {
-    # word 1 is 0xaa: bit 0 holds 0 (QB1 at VDDM, A at 0), bit 1 holds 1
-    list [regexp -line {^istrike0 xdut\.xcol0\.xb1\.qb1 nstrike0 } $spice] \
-        [regexp -line {^istrike1 nstrike1 xdut\.xcol1\.xb1\.qb1 } $spice] \
-        [regexp -line {^istrike16 nstrike16 xdut\.xcol0\.xb5\.a } $spice] \
-        [regexp -line {^istrike17 xdut\.xcol1\.xb5\.a nstrike17 } $spice] \
-        [regexp -line {^istrike24 xdut\.xcol0\.xb7\.b nstrike24 } $spice] \
-        [regexp -line {^istrike25 xdut\.xcol1\.xb7\.b nstrike25 } $spice]
-} -result {1 1 1 1 1 1}
+    # word 1 is 0xaa: bit 0 holds 0 (QB1 at VDDM, A at 0), bit 1 holds 1; columns 0 to 3 drawn
+    list [regexp -line {^istrike0 xdut\.xcol0\.xb1_qb1 nstrike0 } $spice] \
+        [regexp -line {^istrike1 nstrike1 xdut\.xcol1\.xb1_qb1 } $spice] \
+        [regexp -line {^istrike5 nstrike5 xdut\.xcol5\.xb1\.qb1 } $spice] \
+        [regexp -line {^istrike16 nstrike16 xdut\.xcol0\.xb5_a } $spice] \
+        [regexp -line {^istrike17 xdut\.xcol1\.xb5_a nstrike17 } $spice] \
+        [regexp -line {^istrike24 xdut\.xcol0\.xb7_b nstrike24 } $spice] \
+        [regexp -line {^istrike25 xdut\.xcol1\.xb7_b nstrike25 } $spice] \
+        [regexp -line {^istrike28 xdut\.xcol4\.xb7\.b nstrike28 } $spice]
+} -result {1 1 1 1 1 1 1 1}
 
 test strike-stim-3 {500 fC: I0 = 500 fC / (164 ps - 50 ps), 50 ps rise, 164 ps fall} -body {
     list [regexp -line {^\.param q_strike=500f i0_strike=\{q_strike/114p\}$} $spice] \
@@ -93,18 +95,18 @@ test strike-stim-3 {500 fC: I0 = 500 fC / (164 ps - 50 ps), 50 ps rise, 164 ps f
 
 test strike-stim-4 {write-1 traffic start: A of the struck cells in bits 2 and 6 only, from the probe} -body {
     set cells {}
-    foreach {- c} [regexp -all -inline -line {^btraffic_\S+ (\S+)\.a 0 i = \(time > 0 \? 0 : 1m\*\(v\(\1\.a\) - v\(xprobe0\.a\)\)\)$} $spice] {
+    foreach {- c} [regexp -all -inline -line {^btraffic_\S+ (\S+a) 0 i = \(time > 0 \? 0 : 1m\*\(v\(\1\) - v\(xprobe0\.a\)\)\)$} $spice] {
         lappend cells $c
     }
     list [regexp -all -line {^btraffic} $spice] $cells
-} -result {8 {xdut.xcol2.xb1 xdut.xcol6.xb1 xdut.xcol2.xb3 xdut.xcol6.xb3 xdut.xcol2.xb5 xdut.xcol6.xb5 xdut.xcol2.xb7 xdut.xcol6.xb7}}
+} -result {8 {xdut.xcol2.xb1_a xdut.xcol6.xb1.a xdut.xcol2.xb3_a xdut.xcol6.xb3.a xdut.xcol2.xb5_a xdut.xcol6.xb5.a xdut.xcol2.xb7_a xdut.xcol6.xb7.a}}
 
 test strike-stim-5 {start: Q of every cell held, QB1 and QB2 of a stored 0 too, the traffic cells hold 0} -body {
-    list [regexp -all -line {^\.ic v\(xdut\.xcol[26]\.xb[1357]\.q\)=0 v\(\S+\.qb1\)=\{vdd\} v\(\S+\.qb2\)=\{vdd\}$} $spice] \
-        [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb\d\.q\)=0 v\(xdut\.xcol\d\.xb\d\.qb1\)=\{vdd\} v\(xdut\.xcol\d\.xb\d\.qb2\)=\{vdd\}$} $spice] \
-        [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb\d\.q\)=\{vdd\}$} $spice] \
-        [regexp -line {^\.ic v\(xdut\.xcol0\.xb0\.q\)=\{vdd\}$} $spice] \
-        [regexp -line {^\.ic v\(xdut\.xcol0\.xb1\.q\)=0 } $spice]
+    list [regexp -all -line {^\.ic v\(xdut\.xcol[26]\.xb[1357][._]q\)=0 v\(\S+[._]qb1\)=\{vdd\} v\(\S+[._]qb2\)=\{vdd\}$} $spice] \
+        [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb\d[._]q\)=0 v\(xdut\.xcol\d\.xb\d[._]qb1\)=\{vdd\} v\(xdut\.xcol\d\.xb\d[._]qb2\)=\{vdd\}$} $spice] \
+        [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb\d[._]q\)=\{vdd\}$} $spice] \
+        [regexp -line {^\.ic v\(xdut\.xcol0\.xb0_q\)=\{vdd\}$} $spice] \
+        [regexp -line {^\.ic v\(xdut\.xcol0\.xb1_q\)=0 } $spice]
 } -result {8 32 32 1 1}
 
 test strike-stim-6 {bit j struck j ns after bit 0, each word read one cycle on (38.5 - j ns after onset)} -body {
@@ -112,68 +114,149 @@ test strike-stim-6 {bit j struck j ns after bit 0, each word read one cycle on (
     foreach {- w first} [regexp -all -inline -line {^\* word (\d): \S+ struck in bit j at ([0-9.]+) \+ j ns$} $spice] tag {qb1 qb2 a b} {
         regexp -line "^read (\\S+) aa $tag\$" $sched -> t
         set onsets {}
-        foreach {- o} [regexp -all -inline -line "^istrike\\d+ \\S*xb$w\\.\\S+ \\S+ EXP\\(0 \\S+ (\[0-9.\]+)n " $spice] { lappend onsets $o }
-        foreach {- o} [regexp -all -inline -line "^istrike\\d+ \\S+ \\S*xb$w\\.\\S+ EXP\\(0 \\S+ (\[0-9.\]+)n " $spice] { lappend onsets $o }
+        foreach {- o} [regexp -all -inline -line "^istrike\\d+ \\S*xb$w\[._\]\\S+ \\S+ EXP\\(0 \\S+ (\[0-9.\]+)n " $spice] { lappend onsets $o }
+        foreach {- o} [regexp -all -inline -line "^istrike\\d+ \\S+ \\S*xb$w\[._\]\\S+ EXP\\(0 \\S+ (\[0-9.\]+)n " $spice] { lappend onsets $o }
         lappend gaps [format %.1f [expr {$t - $first}]] [format %.1f [expr {$t - [tcl::mathfunc::max {*}$onsets]}]]
     }
     set gaps
 } -result {38.5 31.5 38.5 31.5 38.5 31.5 38.5 31.5}
 
-test strike-stim-7 {reads: the struck words before, each once after its strike, all eight after the hold} -body {
+test strike-stim-7 {reads: each struck word once after its strike, all eight after the hold} -body {
     regexp -line {^\.param t_hold=(\S+)n$} $spice -> hold
+    set before {}
     set after {}
     foreach {- t byte tag} [regexp -all -inline -line {^read (\S+) (\S+) (\S+)$} $sched] {
-        if {$t > $hold} { lappend after $byte $tag }
+        if {$t > $hold} { lappend after $byte $tag } else { lappend before $byte $tag }
     }
-    list [regexp -all -line {^read \S+ aa pre$} $sched] [regexp -all -line {^figure errors_(qb1|qb2|a|b) pre other \1$} $sched] $after
-} -result {4 4 {55 other aa qb1 55 other aa qb2 55 other aa a 55 other aa b}}
+    list [regexp -all -line {^figure errors_(qb1|qb2|a|b) other \1$} $sched] $before $after
+} -result {4 {aa qb1 aa qb2 aa a aa b} {55 other aa qb1 55 other aa qb2 55 other aa a 55 other aa b}}
 
-test strike-stim-8 {the hold: 100 s with the clock stopped, reads after its end} -body {
+test strike-stim-8 {word k + 1 struck in the cycle that reads word k} -body {
+    set firsts {}
+    foreach {- first} [regexp -all -inline -line {^\* word \d: \S+ struck in bit j at ([0-9.]+) \+ j ns$} $spice] {
+        lappend firsts $first
+    }
+    set reads {}
+    foreach {- t} [regexp -all -inline -line {^read (\S+) aa (?:qb1|qb2|a|b)$} $sched] { lappend reads $t }
+    list $firsts [lrange $reads 0 3]
+} -result {{11.0 31.0 51.0 71.0} {49.500 69.500 89.500 109.500}}
+
+test strike-stim-9 {the hold: 100 s with the clock stopped, reads after its end} -body {
     regexp -line {^\.param t_hold=(\S+)n$} $spice -> hold
     set first [lindex [regexp -all -inline -line {^read (\S+) 55 other$} $sched] 1]
-    list [expr {$hold == 1e11}] [format %.1f [expr {$first - $hold}]]
-} -result {1 269.5}
+    regexp -line {^vs_clk s_clk 0 pwl\((.*)\)\s*$} $spice -> clk
+    set inside 0
+    foreach {t v} $clk {
+        set t [string trimright $t n]
+        if {$t > 100.1 && $t < $hold + 100} { incr inside }
+    }
+    list [expr {$hold == 1e11}] [format %.1f [expr {$first - $hold}]] $inside
+} -result {1 129.5 0}
 
-test strike-stim-9 {drift of A and B over the last tenth of the hold, 90 s to 1 ns before its end} -body {
-    set late [lsort -unique [regexp -all -inline {at=\S+} [join [regexp -all -inline -line {^meas tran [ab]_late_\d+ .*$} $drift]]]]
-    set end [lsort -unique [regexp -all -inline {at=\S+} [join [regexp -all -inline -line {^meas tran [ab]_end_\d+ .*$} $drift]]]]
-    list [regexp -all -line {^let drift_[ab]_\d+ = \(([ab])_end_(\d+) - \1_late_\2\)\*1e3$} $drift] $late $end
-} -result {64 at=90000000240.0000n at=100000000239.0000n}
+test strike-stim-10 {drift of A and B over the last tenth of the hold, 90 s to 1 ns before its end} -body {
+    set late [lsort -unique [regexp -all -inline {at=\S+} [join [regexp -all -inline -line {^meas tran [ab]_late_\d+ .*$} $cases_text]]]]
+    set end [lsort -unique [regexp -all -inline {at=\S+} [join [regexp -all -inline -line {^meas tran [abq]_end_\d+ .*$} $cases_text]]]]
+    list [regexp -all -line {^let drift_([ab])_(\d+) = \(\1_end_\2 - \1_late_\2\)\*1e3$} $cases_text] $late $end
+} -result {64 at=90000000100.0000n at=100000000099.0000n}
 
-# the drift lines run in ngspice on sources that stand in for the cells' A and B
-proc drift_run {name steps} {
-    global drift tmp
-    set deck "drift test\n"
+test strike-stim-11 {RBL of each case at the sense edge of its own word's read} -body {
+    set windows {}
+    foreach {- k from to} [regexp -all -inline -line {^meas tran sae_(\d) when v\(xdut\.sae\)=\$&sae_half rise=1 from=(\S+)n to=(\S+)n$} $cases_text] {
+        lappend windows $k $from $to
+    }
+    set wrong {}
+    foreach {- s j k} [regexp -all -inline -line {^meas tran rbl_(\d+) find v\(xdut\.xcol(\d)\.rbl\) at=\$&sae_(\d) > /dev/null$} $cases_text] {
+        if {$j != $s % 8 || $k != $s / 8} { lappend wrong $s }
+    }
+    list $windows [regexp -all -line {^meas tran rbl_\d+ } $cases_text] $wrong
+} -result {{0 30.0000 40.0000 1 50.0000 60.0000 2 70.0000 80.0000 3 90.0000 100.0000} 32 {}}
+
+test strike-stim-12 {worst Q from onset to the read's clock edge: the maximum of a stored 0, the minimum of a stored 1} -body {
+    set wrong {}
+    foreach {- s kind node from to} [regexp -all -inline -line {^\.meas tran qworst_(\d+) (min|max) v\((\S+)\) from=(\S+)n to=(\S+)n$} $spice] {
+        set j [expr {$s % 8}]
+        set want [expr {$j % 2 ? "min" : "max"}]
+        set edge [expr {30 + 20 * ($s / 8)}]
+        if {$kind ne $want || ![string match "*xb*q" $node] || $from != 11 + 20 * ($s / 8) + $j || $to != $edge} {
+            lappend wrong $s
+        }
+    }
+    list [regexp -all -line {^\.meas tran qworst_} $spice] $wrong
+} -result {32 {}}
+
+# The case lines and the worst-Q measures run in ngspice on PWL sources that stand in for the
+# macro's nodes. Every node gets 0.5 V unless waves names it; VDDM is 1.2 V, and SAE rises
+# through 0.6 V 2.5 ns after each read edge and falls 8.5 ns after it.
+set sae_wave {0 0}
+foreach edge {30 50 70 90} {
+    lappend sae_wave [expr {$edge + 2}]n 0 [expr {$edge + 3}]n 1.2 [expr {$edge + 8}]n 1.2 [expr {$edge + 9}]n 0
+}
+proc cases_run {name waves names} {
+    global cases_text spice tmp sae_wave
+    set worst [join [regexp -all -inline -line {^\.meas tran qworst_\d+ .*$} $spice] \n]
+    set deck "cases test\n"
     set k 0
-    foreach node [lsort -unique [regexp -all -inline {xdut\.\S+?\.[ab]\M} $drift]] {
+    foreach {- node} [regexp -all -inline {v\(([^)]+)\)} "$cases_text\n$worst"] {
+        if {[info exists seen($node)]} continue
+        set seen($node) 1
         set wave "0 0.5"
-        if {[dict exists $steps $node]} { set wave [dict get $steps $node] }
+        if {$node eq "vddm"} { set wave "0 1.2" }
+        if {$node eq "xdut.sae"} { set wave $sae_wave }
+        if {[dict exists $waves $node]} { set wave [dict get $waves $node] }
         append deck "vd[incr k] $node 0 pwl($wave)\n"
     }
-    append deck ".tran 1 100.0000003 0 1\n.control\nrun\n.endc\n$drift\n.control\nquit\n.endc\n.end\n"
+    append deck "$worst\n.tran 1 100.0000003 0 1\n.control\nrun\n.endc\n$cases_text\n.control\nquit\n.endc\n.end\n"
     set fh [open [file join $tmp $name.sp] w]
     puts $fh $deck
     close $fh
-    set log [exec ngspice -b [file join $tmp $name.sp] 2>@1]
+    catch {exec ngspice -b [file join $tmp $name.sp] 2>@1} log
     set out {}
-    foreach v {drift_a_5 drift_b_5 drift_a_20 drift_b_20 drift_max_mv} {
-        if {![regexp -line "^$v = (\\S+)" $log -> x]} { error "$v not printed" }
-        lappend out [format %.2f $x]
+    foreach v $names {
+        if {[regexp -line "^$v\\s*=\\s*(\\S+)" $log -> x]} { lappend out [format %.3f $x] } else { lappend out - }
     }
-    set out
+    list $out [regexp -nocase -line {^\s*error|failed} $log]
 }
 
 # A of case 5 (xcol5.xb1) and B of case 20 (xcol4.xb5): a step before the window, one inside
 # it, one after the hold
-set steps5 {0 0.5 80 0.5 80.001 0.51 95 0.51 95.001 0.513 100.000000245 0.513 100.000000246 0.6}
-set steps20 {0 0.5 80 0.5 80.001 0.49 95 0.49 95.001 0.483 100.000000245 0.483 100.000000246 0.4}
+set steps5 {0 0.5 80 0.5 80.001 0.51 95 0.51 95.001 0.513 100.0000000995 0.513 100.0000000996 0.6}
+set steps20 {0 0.5 80 0.5 80.001 0.49 95 0.49 95.001 0.483 100.0000000995 0.483 100.0000000996 0.4}
+set drift_names {drift_a_5 drift_b_5 drift_a_20 drift_b_20 drift_max_mv}
 test strike-drift-1 {known drifts, +3 mV on A and -7 mV on B, the larger magnitude as the worst} -body {
-    drift_run drift1 [dict create xdut.xcol5.xb1.a $steps5 xdut.xcol4.xb5.b $steps20]
-} -result {3.00 0.00 0.00 -7.00 7.00}
+    cases_run drift1 [dict create xdut.xcol5.xb1.a $steps5 xdut.xcol4.xb5.b $steps20] $drift_names
+} -result {{3.000 0.000 0.000 -7.000 7.000} 0}
 
 test strike-drift-2 {the same two drifts the other way round} -body {
-    drift_run drift2 [dict create xdut.xcol4.xb5.b $steps5 xdut.xcol5.xb1.a $steps20]
-} -result {-7.00 0.00 0.00 3.00 7.00}
+    cases_run drift2 [dict create xdut.xcol4.xb5.b $steps5 xdut.xcol5.xb1.a $steps20] $drift_names
+} -result {{-7.000 0.000 0.000 3.000 7.000} 0}
+
+# RBL of column 0 falls 0.1 V/ns from 1.2 V at 30 ns and rises again from 0.2 V at 50 ns: case 0
+# (word 1) is read on the first SAE edge (32.5 ns), case 8 (word 3) on the second (52.5 ns). On
+# SAE's falling edge case 0 would read 0.35 V.
+set rbl0 {0 1.2 30n 1.2 40n 0.2 50n 0.2 60n 1.2}
+test strike-rbl-1 {RBL at the rising sense edge of each word's read, Q at the end of the hold} -body {
+    cases_run rbl1 [dict create xdut.xcol0.rbl $rbl0 xdut.xcol0.xb1_q {0 0.3 100.0000000995 0.3 100.0000000996 0.9}] \
+        {rbl_0 rbl_8 rbl_1 q_end_0}
+} -result {{0.950 0.450 0.500 0.300} 0}
+
+test strike-rbl-2 {no sense edge in a read: the measure fails and ngspice reports it} -body {
+    lassign [cases_run rbl2 [dict create xdut.sae {0 0} xdut.xcol0.rbl $rbl0] {rbl_0}] values failed
+    list $values $failed
+} -result {- 1}
+
+# Q of case 0 (bit 0, a stored 0, struck at 11 ns) and case 1 (bit 1, a stored 1, at 12 ns):
+# a bump and a dip inside the window, in both orders, and a larger excursion after the read edge
+set up_down {0 0 14n 0 15n 0.4 16n 0 19n 0 20n -0.1 21n 0 34n 0 35n 0.9 36n 0}
+set down_up {0 0 14n 0 15n -0.1 16n 0 19n 0 20n 0.4 21n 0 34n 0 35n 0.9 36n 0}
+set one_down_up {0 1.2 14n 1.2 15n 0.7 16n 1.2 19n 1.2 20n 1.5 21n 1.2 34n 1.2 35n 0.2 36n 1.2}
+set one_up_down {0 1.2 14n 1.2 15n 1.5 16n 1.2 19n 1.2 20n 0.7 21n 1.2 34n 1.2 35n 0.2 36n 1.2}
+test strike-worst-1 {worst Q before the read: 0.4 V in a stored 0, 0.7 V in a stored 1} -body {
+    cases_run worst1 [dict create xdut.xcol0.xb1_q $up_down xdut.xcol1.xb1_q $one_down_up] {qworst_0 qworst_1}
+} -result {{0.400 0.700} 0}
+
+test strike-worst-2 {the same excursions in the other order} -body {
+    cases_run worst2 [dict create xdut.xcol0.xb1_q $down_up xdut.xcol1.xb1_q $one_up_down] {qworst_0 qworst_1}
+} -result {{0.400 0.700} 0}
 
 # the configuration: columns 0 to 3 drawn or not
 proc probes {config} {
@@ -197,9 +280,9 @@ test strike-drawn-3 {drawn, with its layout key ahead of its name and another ce
     probes [file join $cases strike_drawn_first.toml]
 } -result {0 1 1 0 0}
 
-test strike-drawn-4 {not drawn: the project's own configuration} -body {
-    lrange [probes [file join $root signoff revlo.toml]] 0 1
-} -result {0 0}
+test strike-drawn-4 {drawn: the project's own configuration} -body {
+    probes [file join $root signoff revlo.toml]
+} -result {0 1 1 0 0}
 
 test strike-drawn-5 {not drawn: an empty layout key takes the library's default away} -body {
     lrange [probes [file join $cases strike_undrawn_blank.toml]] 0 1
