@@ -230,13 +230,24 @@ proc gen_strike {dir hold_ns config} {
   # QB2, so they are left free with A and B and all settle at their leakage equilibrium (held
   # at 0 V, they put B 4 mV below its level after a long hold at ss). A of a write1 cell follows
   # the bench's traffic probe (xprobe0.a) through a conductance that exists only at time 0.
+  # The free nodes get a .nodeset near the levels they reach (tt), which spares the operating
+  # point its gmin stepping; the levels themselves are not held.
   puts $fh "\n* start state"
   for {set i 0} {$i < 8} {incr i} {
     for {set j 0} {$j < 8} {incr j} {
       set c [strike_cell $j $i $drawn]
-      if {([lindex $words $i] >> $j) & 1} { set v {q {{vdd}}} } else { set v {q 0 qb1 {{vdd}} qb2 {{vdd}}} }
+      if {([lindex $words $i] >> $j) & 1} {
+        set v {q {{vdd}}}
+        set guess {qb1 0.002 qb2 0.002 a {{vdd}} b 0.005}
+      } else {
+        set v {q 0 qb1 {{vdd}} qb2 {{vdd}}}
+        set guess {a 0 b 0}
+      }
       set line ".ic"
       foreach {n x} $v { append line " v($c$n)=$x" }
+      puts $fh $line
+      set line ".nodeset"
+      foreach {n x} $guess { append line " v($c$n)=$x" }
       puts $fh $line
     }
   }
@@ -298,9 +309,11 @@ proc gen_strike {dir hold_ns config} {
       } else {
         puts $fh "istrike$s nstrike$s $c$node EXP(0 {i0_strike} ${onset}n 50p ${onset}n 164p)"
       }
-      # A zero PWL as the ammeter: its corner is a breakpoint at the onset, so that no step can
-      # jump the strike.
-      puts $fh "vstrike$s nstrike$s 0 pwl(0 0 ${onset}n 0)"
+      # A zero PWL as the ammeter. Its corners are breakpoints through the first 0.8 ns of the
+      # strike, so that no step can jump the pulse (with trtol 7 a single step once skipped 350 of the 500 fC).
+      set corners "0 0"
+      foreach dt {0 0.05 0.1 0.2 0.4 0.8} { append corners " [format %.2f [expr {$onset + $dt}]]n 0" }
+      puts $fh "vstrike$s nstrike$s 0 pwl($corners)"
       set saved [list i(vstrike$s) v(${c}q) v(${c}a) v(${c}b)]
       if {$node ni {a b}} { lappend saved v($c$node) }
       puts $fh ".save [join $saved]"

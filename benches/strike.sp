@@ -73,6 +73,10 @@ vprobe xprobe0.a xprobe1.a 0
 .control
 set wr_singlescale
 set wr_vecnames
+* ngspice drops trtol to 1 when a d_cosim instance is present, which doubles the run. Put it
+* back to the default of 7 that the single-cell bench runs at; the ammeters' breakpoints keep
+* the steps short through each strike.
+set xtrtol=7
 run
 wrdata reads.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 let a_traffic = v(xprobe0.a)[0]
