@@ -310,7 +310,8 @@ proc gen_strike {dir hold_ns config} {
         puts $fh "istrike$s nstrike$s $c$node EXP(0 {i0_strike} ${onset}n 50p ${onset}n 164p)"
       }
       # A zero PWL as the ammeter. Its corners are breakpoints through the first 0.8 ns of the
-      # strike, so that no step can jump the pulse (with trtol 7 a single step once skipped 350 of the 500 fC).
+      # strike, so that no step can jump the pulse (with trtol 7 one step once skipped 350 of
+      # the 500 fC).
       set corners "0 0"
       foreach dt {0 0.05 0.1 0.2 0.4 0.8} { append corners " [format %.2f [expr {$onset + $dt}]]n 0" }
       puts $fh "vstrike$s nstrike$s 0 pwl($corners)"

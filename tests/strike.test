@@ -184,6 +184,17 @@ test strike-stim-12 {worst Q from onset to the read's clock edge: the maximum of
     list [regexp -all -line {^\.meas tran qworst_} $spice] $wrong
 } -result {32 {}}
 
+test strike-stim-13 {each ammeter has breakpoints at its strike's onset and 0.05 to 0.8 ns after it} -body {
+    set wrong {}
+    foreach {- s onset} [regexp -all -inline -line {^istrike(\d+) .* EXP\(0 \S+ ([0-9.]+)n .*$} $spice] {
+        regexp -line "^vstrike$s nstrike$s 0 pwl\\((.*)\\)$" $spice -> corners
+        set want "0 0"
+        foreach dt {0 0.05 0.1 0.2 0.4 0.8} { append want " [format %.2f [expr {$onset + $dt}]]n 0" }
+        if {$corners ne $want} { lappend wrong $s }
+    }
+    list [regexp -all -line {^vstrike\d+ } $spice] $wrong
+} -result {32 {}}
+
 # The case lines and the worst-Q measures run in ngspice on PWL sources that stand in for the
 # macro's nodes. Every node gets 0.5 V unless waves names it; VDDM is 1.2 V, and SAE rises
 # through 0.6 V 2.5 ns after each read edge and falls 8.5 ns after it.
