@@ -65,17 +65,17 @@ vprobe xprobe0.a xprobe1.a 0
 
 * Gear, because the trapezoidal rule rings on the femtoamp nodes A and B over the hold's long
 * steps. TMAX 0.2 s: ngspice's least step is 1e-11 of TMAX, and 2 ps still resolves the
-* strike's 50 ps rise. KLU, because Sparse 1.3 spends over half of the run building and
-* ordering this matrix.
+* strike's 50 ps rise. KLU, because with Sparse 1.3 the operating point of this deck took three
+* times as long.
 .option method=gear klu
 .tran 20p {t_end+12n} 0 0.2
 
 .control
 set wr_singlescale
 set wr_vecnames
-* ngspice drops trtol to 1 when a d_cosim instance is present, which doubles the run. Put it
-* back to the default of 7 that the single-cell bench runs at; the ammeters' breakpoints keep
-* the steps short through each strike.
+* ngspice drops trtol to 1 when a d_cosim instance is present, and the run then takes 1.7 times
+* as long. Put it back to the default of 7 that the single-cell bench runs at; the ammeters'
+* breakpoints keep the steps short through each strike.
 set xtrtol=7
 run
 wrdata reads.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)

@@ -109,9 +109,9 @@ test strike-stim-5 {start: Q of every cell held, QB1 and QB2 of a stored 0 too, 
         [regexp -line {^\.ic v\(xdut\.xcol0\.xb1_q\)=0 } $spice]
 } -result {8 32 32 1 1}
 
-test strike-stim-6 {bit j struck j ns after bit 0, each word read one cycle on (38.5 - j ns after onset)} -body {
+test strike-stim-6 {bits j and j + 4 struck j ns after bits 0 and 4, each word read one cycle on (34.5 - j ns after onset)} -body {
     set gaps {}
-    foreach {- w first} [regexp -all -inline -line {^\* word (\d): \S+ struck in bit j at ([0-9.]+) \+ j ns$} $spice] tag {qb1 qb2 a b} {
+    foreach {- w first} [regexp -all -inline -line {^\* word (\d): \S+ struck in bits j and j \+ 4 at ([0-9.]+) \+ j ns$} $spice] tag {qb1 qb2 a b} {
         regexp -line "^read (\\S+) aa $tag\$" $sched -> t
         set onsets {}
         foreach {- o} [regexp -all -inline -line "^istrike\\d+ \\S*xb$w\[._\]\\S+ \\S+ EXP\\(0 \\S+ (\[0-9.\]+)n " $spice] { lappend onsets $o }
@@ -119,7 +119,7 @@ test strike-stim-6 {bit j struck j ns after bit 0, each word read one cycle on (
         lappend gaps [format %.1f [expr {$t - $first}]] [format %.1f [expr {$t - [tcl::mathfunc::max {*}$onsets]}]]
     }
     set gaps
-} -result {38.5 31.5 38.5 31.5 38.5 31.5 38.5 31.5}
+} -result {34.5 31.5 34.5 31.5 34.5 31.5 34.5 31.5}
 
 test strike-stim-7 {reads: each struck word once after its strike, all eight after the hold} -body {
     regexp -line {^\.param t_hold=(\S+)n$} $spice -> hold
@@ -133,13 +133,13 @@ test strike-stim-7 {reads: each struck word once after its strike, all eight aft
 
 test strike-stim-8 {word k + 1 struck in the cycle that reads word k} -body {
     set firsts {}
-    foreach {- first} [regexp -all -inline -line {^\* word \d: \S+ struck in bit j at ([0-9.]+) \+ j ns$} $spice] {
+    foreach {- first} [regexp -all -inline -line {^\* word \d: \S+ struck in bits j and j \+ 4 at ([0-9.]+) \+ j ns$} $spice] {
         lappend firsts $first
     }
     set reads {}
     foreach {- t} [regexp -all -inline -line {^read (\S+) aa (?:qb1|qb2|a|b)$} $sched] { lappend reads $t }
     list $firsts [lrange $reads 0 3]
-} -result {{11.0 31.0 51.0 71.0} {49.500 69.500 89.500 109.500}}
+} -result {{15.0 35.0 55.0 75.0} {49.500 69.500 89.500 109.500}}
 
 test strike-stim-9 {the hold: 100 s with the clock stopped, reads after its end} -body {
     regexp -line {^\.param t_hold=(\S+)n$} $spice -> hold
@@ -177,7 +177,7 @@ test strike-stim-12 {worst Q from onset to the read's clock edge: the maximum of
         set j [expr {$s % 8}]
         set want [expr {$j % 2 ? "min" : "max"}]
         set edge [expr {30 + 20 * ($s / 8)}]
-        if {$kind ne $want || ![string match "*xb*q" $node] || $from != 11 + 20 * ($s / 8) + $j || $to != $edge} {
+        if {$kind ne $want || ![string match "*xb*q" $node] || $from != 15 + 20 * ($s / 8) + $j % 4 || $to != $edge} {
             lappend wrong $s
         }
     }
@@ -216,7 +216,7 @@ proc cases_run {name waves names} {
         if {[dict exists $waves $node]} { set wave [dict get $waves $node] }
         append deck "vd[incr k] $node 0 pwl($wave)\n"
     }
-    append deck "$worst\n.tran 1 100.0000003 0 1\n.control\nrun\n.endc\n$cases_text\n.control\nquit\n.endc\n.end\n"
+    append deck "$worst\n.tran 0.01 100.0000003 0 0.01\n.control\nrun\n.endc\n$cases_text\n.control\nquit\n.endc\n.end\n"
     set fh [open [file join $tmp $name.sp] w]
     puts $fh $deck
     close $fh
@@ -255,12 +255,13 @@ test strike-rbl-2 {no sense edge in a read: the measure fails and ngspice report
     list $values $failed
 } -result {- 1}
 
-# Q of case 0 (bit 0, a stored 0, struck at 11 ns) and case 1 (bit 1, a stored 1, at 12 ns):
-# a bump and a dip inside the window, in both orders, and a larger excursion after the read edge
-set up_down {0 0 14n 0 15n 0.4 16n 0 19n 0 20n -0.1 21n 0 34n 0 35n 0.9 36n 0}
-set down_up {0 0 14n 0 15n -0.1 16n 0 19n 0 20n 0.4 21n 0 34n 0 35n 0.9 36n 0}
-set one_down_up {0 1.2 14n 1.2 15n 0.7 16n 1.2 19n 1.2 20n 1.5 21n 1.2 34n 1.2 35n 0.2 36n 1.2}
-set one_up_down {0 1.2 14n 1.2 15n 1.5 16n 1.2 19n 1.2 20n 0.7 21n 1.2 34n 1.2 35n 0.2 36n 1.2}
+# Q of case 0 (bit 0, a stored 0, struck at 15 ns) and case 1 (bit 1, a stored 1, at 16 ns):
+# a bump and a dip inside the window, in both orders, and larger excursions before the onset
+# and after the read edge
+set up_down {0 0 9n 0 10n 0.8 11n 0 21n 0 22n 0.4 23n 0 24n 0 25n -0.1 26n 0 34n 0 35n 0.9 36n 0}
+set down_up {0 0 9n 0 10n 0.8 11n 0 21n 0 22n -0.1 23n 0 24n 0 25n 0.4 26n 0 34n 0 35n 0.9 36n 0}
+set one_down_up {0 1.2 9n 1.2 10n 0.1 11n 1.2 21n 1.2 22n 0.7 23n 1.2 24n 1.2 25n 1.5 26n 1.2 34n 1.2 35n 0.2 36n 1.2}
+set one_up_down {0 1.2 9n 1.2 10n 0.1 11n 1.2 21n 1.2 22n 1.5 23n 1.2 24n 1.2 25n 0.7 26n 1.2 34n 1.2 35n 0.2 36n 1.2}
 test strike-worst-1 {worst Q before the read: 0.4 V in a stored 0, 0.7 V in a stored 1} -body {
     cases_run worst1 [dict create xdut.xcol0.xb1_q $up_down xdut.xcol1.xb1_q $one_down_up] {qworst_0 qworst_1}
 } -result {{0.400 0.700} 0}
