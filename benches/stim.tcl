@@ -230,24 +230,13 @@ proc gen_strike {dir hold_ns config} {
   # QB2, so they are left free with A and B and all settle at their leakage equilibrium (held
   # at 0 V, they put B 4 mV below its level after a long hold at ss). A of a write1 cell follows
   # the bench's traffic probe (xprobe0.a) through a conductance that exists only at time 0.
-  # The free nodes get a .nodeset near the levels they reach (tt), which spares the operating
-  # point its gmin stepping; the levels themselves are not held.
   puts $fh "\n* start state"
   for {set i 0} {$i < 8} {incr i} {
     for {set j 0} {$j < 8} {incr j} {
       set c [strike_cell $j $i $drawn]
-      if {([lindex $words $i] >> $j) & 1} {
-        set v {q {{vdd}}}
-        set guess {qb1 0.002 qb2 0.002 a {{vdd}} b 0.005}
-      } else {
-        set v {q 0 qb1 {{vdd}} qb2 {{vdd}}}
-        set guess {a 0 b 0}
-      }
+      if {([lindex $words $i] >> $j) & 1} { set v {q {{vdd}}} } else { set v {q 0 qb1 {{vdd}} qb2 {{vdd}}} }
       set line ".ic"
       foreach {n x} $v { append line " v($c$n)=$x" }
-      puts $fh $line
-      set line ".nodeset"
-      foreach {n x} $guess { append line " v($c$n)=$x" }
       puts $fh $line
     }
   }
