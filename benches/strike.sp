@@ -66,8 +66,8 @@ vprobe xprobe0.a xprobe1.a 0
 * Gear, because the trapezoidal rule rings on the femtoamp nodes A and B over the hold's long
 * steps. TMAX 0.2 s: ngspice's least step is 1e-11 of TMAX, and 2 ps still resolves the
 * strike's 50 ps rise. KLU, because with Sparse 1.3 the operating point of this deck took three
-* times as long. noopiter, because Newton from the .ic start never converges on the free
-* femtoamp nodes here and spent 22 s at ss before ngspice fell back to gmin stepping.
+* times as long. noopiter, because Newton from the .ic start did not converge on the free
+* femtoamp nodes at tt or ss, and spent 22 s at ss before ngspice fell back to gmin stepping.
 .option method=gear klu noopiter
 .tran 20p {t_end+12n} 0 0.2
 
