@@ -271,20 +271,20 @@ proc gen_strike {dir hold_ns config} {
   foreach node $strike_nodes w $strike_words k [lsearch -all $strike_words *] {
     dict set tag $w $node
 
-    # Bits j and j + 4, the same case on the drawn and on the schematic column, are struck
-    # together 15 + j ns into cycle k, after the read of the word before. Each strike costs
-    # some 25 time steps, so the pairs halve that, and the pairs are 1 ns apart because eight
-    # strikes at once lifted WWL by 0.11 V through N7. The last pair is read 31.5 ns after onset.
-    set first [expr {[lindex $starts $k] + 15.0}]
+    # The four bits that hold 0 are struck together 17 ns into cycle k, after the read of the
+    # word before, and the four that hold 1 a nanosecond later. Each strike costs some 25 time
+    # steps, so the groups save three quarters of that. Eight strikes at once lifted WWL by
+    # 0.11 V through N7, so the two groups are kept apart. The last is read 31.5 ns after onset.
+    set first [expr {[lindex $starts $k] + 17.0}]
     set read_edge [expr {[lindex $starts [expr {$k + 1}]] + 10.0}]
-    puts $fh "\n* word $w: $node struck in bits j and j + 4 at [format %.1f $first] + j ns"
+    puts $fh "\n* word $w: $node struck in the bits that hold 0 at [format %.1f $first] ns, in those that hold 1 a nanosecond later"
     puts $fh ".save v(xdut.wwl$w) v(xdut.rwl$w)"
-    puts $fh ".meas tran wwl_pp_$k pp v(xdut.wwl$w) from=[expr {$first - 0.1}]n to=[expr {$first + 4.5}]n"
-    puts $fh ".meas tran rwl_pp_$k pp v(xdut.rwl$w) from=[expr {$first - 0.1}]n to=[expr {$first + 4.5}]n"
+    puts $fh ".meas tran wwl_pp_$k pp v(xdut.wwl$w) from=[expr {$first - 0.1}]n to=[expr {$first + 2.5}]n"
+    puts $fh ".meas tran rwl_pp_$k pp v(xdut.rwl$w) from=[expr {$first - 0.1}]n to=[expr {$first + 2.5}]n"
     puts $ch "meas tran sae_$k when v(xdut.sae)=\$&sae_half rise=1 from=[format %.4f $read_edge]n to=[format %.4f [expr {$read_edge + 10}]]n"
     for {set j 0} {$j < 8} {incr j} {
-      set onset [expr {$first + $j % 4}]
       set st [expr {([lindex $words $w] >> $j) & 1}]
+      set onset [expr {$first + $st}]
       set c [strike_cell $j $w $drawn]
       set start [lindex $strike_starts $j]
       set flavour [expr {$j < 4 ? "revlo_column" : "revlo_column_schematic"}]

@@ -79,6 +79,9 @@ set wr_vecnames
 * breakpoints keep the steps short through each strike.
 set xtrtol=7
 run
+* 15 digits, so that the time column still resolves 0.1 ps after the 100 s hold (10 digits
+* print 10 ns steps there)
+set numdgt=15
 wrdata reads.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 let a_traffic = v(xprobe0.a)[0]
 print a_traffic

@@ -109,17 +109,17 @@ test strike-stim-5 {start: Q of every cell held, QB1 and QB2 of a stored 0 too, 
         [regexp -line {^\.ic v\(xdut\.xcol0\.xb1_q\)=0 } $spice]
 } -result {8 32 32 1 1}
 
-test strike-stim-6 {bits j and j + 4 struck j ns after bits 0 and 4, each word read one cycle on (34.5 - j ns after onset)} -body {
+test strike-stim-6 {the bits that hold 1 struck 1 ns after those that hold 0, each word read one cycle on} -body {
     set gaps {}
-    foreach {- w first} [regexp -all -inline -line {^\* word (\d): \S+ struck in bits j and j \+ 4 at ([0-9.]+) \+ j ns$} $spice] tag {qb1 qb2 a b} {
+    foreach {- w first} [regexp -all -inline -line {^\* word (\d): \S+ struck in the bits that hold 0 at ([0-9.]+) ns, in those that hold 1 a nanosecond later$} $spice] tag {qb1 qb2 a b} {
         regexp -line "^read (\\S+) aa $tag\$" $sched -> t
         set onsets {}
         foreach {- o} [regexp -all -inline -line "^istrike\\d+ \\S*xb$w\[._\]\\S+ \\S+ EXP\\(0 \\S+ (\[0-9.\]+)n " $spice] { lappend onsets $o }
         foreach {- o} [regexp -all -inline -line "^istrike\\d+ \\S+ \\S*xb$w\[._\]\\S+ EXP\\(0 \\S+ (\[0-9.\]+)n " $spice] { lappend onsets $o }
-        lappend gaps [format %.1f [expr {$t - $first}]] [format %.1f [expr {$t - [tcl::mathfunc::max {*}$onsets]}]]
+        lappend gaps [llength $onsets] [format %.1f [expr {$t - [tcl::mathfunc::min {*}$onsets]}]] [format %.1f [expr {$t - [tcl::mathfunc::max {*}$onsets]}]]
     }
     set gaps
-} -result {34.5 31.5 34.5 31.5 34.5 31.5 34.5 31.5}
+} -result {8 32.5 31.5 8 32.5 31.5 8 32.5 31.5 8 32.5 31.5}
 
 test strike-stim-7 {reads: each struck word once after its strike, all eight after the hold} -body {
     regexp -line {^\.param t_hold=(\S+)n$} $spice -> hold
@@ -133,13 +133,13 @@ test strike-stim-7 {reads: each struck word once after its strike, all eight aft
 
 test strike-stim-8 {word k + 1 struck in the cycle that reads word k} -body {
     set firsts {}
-    foreach {- first} [regexp -all -inline -line {^\* word \d: \S+ struck in bits j and j \+ 4 at ([0-9.]+) \+ j ns$} $spice] {
+    foreach {- first} [regexp -all -inline -line {^\* word \d: \S+ struck in the bits that hold 0 at ([0-9.]+) ns, .*$} $spice] {
         lappend firsts $first
     }
     set reads {}
     foreach {- t} [regexp -all -inline -line {^read (\S+) aa (?:qb1|qb2|a|b)$} $sched] { lappend reads $t }
     list $firsts [lrange $reads 0 3]
-} -result {{15.0 35.0 55.0 75.0} {49.500 69.500 89.500 109.500}}
+} -result {{17.0 37.0 57.0 77.0} {49.500 69.500 89.500 109.500}}
 
 test strike-stim-9 {the hold: 100 s with the clock stopped, reads after its end} -body {
     regexp -line {^\.param t_hold=(\S+)n$} $spice -> hold
@@ -177,7 +177,7 @@ test strike-stim-12 {worst Q from onset to the read's clock edge: the maximum of
         set j [expr {$s % 8}]
         set want [expr {$j % 2 ? "min" : "max"}]
         set edge [expr {30 + 20 * ($s / 8)}]
-        if {$kind ne $want || ![string match "*xb*q" $node] || $from != 15 + 20 * ($s / 8) + $j % 4 || $to != $edge} {
+        if {$kind ne $want || ![string match "*xb*q" $node] || $from != 17 + 20 * ($s / 8) + $j % 2 || $to != $edge} {
             lappend wrong $s
         }
     }
@@ -255,7 +255,7 @@ test strike-rbl-2 {no sense edge in a read: the measure fails and ngspice report
     list $values $failed
 } -result {- 1}
 
-# Q of case 0 (bit 0, a stored 0, struck at 15 ns) and case 1 (bit 1, a stored 1, at 16 ns):
+# Q of case 0 (bit 0, a stored 0, struck at 17 ns) and case 1 (bit 1, a stored 1, at 18 ns):
 # a bump and a dip inside the window, in both orders, and larger excursions before the onset
 # and after the read edge
 set up_down {0 0 9n 0 10n 0.8 11n 0 21n 0 22n 0.4 23n 0 24n 0 25n -0.1 26n 0 34n 0 35n 0.9 36n 0}
