@@ -302,9 +302,11 @@ proc gen_strike {dir hold_ns config} {
       }
       # A zero PWL as the ammeter. Its corners are breakpoints through the first 0.8 ns of the
       # strike, so that no step can jump the pulse (with trtol 7 one step once skipped 350 of
-      # the 500 fC).
+      # the 500 fC, and 50 ps apart they still let 574 fC through at ss).
       set corners "0 0"
-      foreach dt {0 0.05 0.1 0.2 0.4 0.8} { append corners " [format %.2f [expr {$onset + $dt}]]n 0" }
+      foreach dt {0 0.025 0.05 0.075 0.1 0.15 0.2 0.3 0.4 0.6 0.8} {
+        append corners " [format %.3f [expr {$onset + $dt}]]n 0"
+      }
       puts $fh "vstrike$s nstrike$s 0 pwl($corners)"
       set saved [list i(vstrike$s) v(${c}q) v(${c}a) v(${c}b)]
       if {$node ni {a b}} { lappend saved v($c$node) }
@@ -364,8 +366,8 @@ gen_macro $dir
 gen_access $dir
 gen_power $dir
 gen_march $dir
-# The strike bench's hold is 100 s. Single-cell runs of bitcell attempt 2 (schematic, VDDM 1.14 V)
-# put the slowest return after a strike, A struck up in a stored 0, within 1 mV of its hold level
-# at about 30 s at ss and fs (0 C) and within 1 s at the 27 C and 70 C corners.
-gen_strike $dir 100e9 signoff/revlo.toml
+# The strike bench holds for 50 s. In single-cell runs of bitcell attempt 2 (schematic, VDDM
+# 1.14 V, 0 C) the slowest return, A struck up in a stored 0, came within 3 uV of its hold level
+# by 30 s at ss and by 40 s at fs. The drift lines show what is left at the end.
+gen_strike $dir 50e9 signoff/revlo.toml
 gen_leakage_check $dir

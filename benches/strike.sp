@@ -79,7 +79,7 @@ set wr_vecnames
 * breakpoints keep the steps short through each strike.
 set xtrtol=7
 run
-* 15 digits, so that the time column still resolves 0.1 ps after the 100 s hold (10 digits
+* 15 digits, so that the time column still resolves 0.1 ps after the 50 s hold (10 digits
 * print 10 ns steps there)
 set numdgt=15
 wrdata reads.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)

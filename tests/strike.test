@@ -141,7 +141,7 @@ test strike-stim-8 {word k + 1 struck in the cycle that reads word k} -body {
     list $firsts [lrange $reads 0 3]
 } -result {{17.0 37.0 57.0 77.0} {49.500 69.500 89.500 109.500}}
 
-test strike-stim-9 {the hold: 100 s with the clock stopped, reads after its end} -body {
+test strike-stim-9 {the hold: 50 s with the clock stopped, reads after its end} -body {
     regexp -line {^\.param t_hold=(\S+)n$} $spice -> hold
     set first [lindex [regexp -all -inline -line {^read (\S+) 55 other$} $sched] 1]
     regexp -line {^vs_clk s_clk 0 pwl\((.*)\)\s*$} $spice -> clk
@@ -150,14 +150,14 @@ test strike-stim-9 {the hold: 100 s with the clock stopped, reads after its end}
         set t [string trimright $t n]
         if {$t > 100.1 && $t < $hold + 100} { incr inside }
     }
-    list [expr {$hold == 1e11}] [format %.1f [expr {$first - $hold}]] $inside
+    list [expr {$hold == 5e10}] [format %.1f [expr {$first - $hold}]] $inside
 } -result {1 129.5 0}
 
-test strike-stim-10 {drift of A and B over the last tenth of the hold, 90 s to 1 ns before its end} -body {
+test strike-stim-10 {drift of A and B over the last tenth of the hold, 45 s to 1 ns before its end} -body {
     set late [lsort -unique [regexp -all -inline {at=\S+} [join [regexp -all -inline -line {^meas tran [ab]_late_\d+ .*$} $cases_text]]]]
     set end [lsort -unique [regexp -all -inline {at=\S+} [join [regexp -all -inline -line {^meas tran [abq]_end_\d+ .*$} $cases_text]]]]
     list [regexp -all -line {^let drift_([ab])_(\d+) = \(\1_end_\2 - \1_late_\2\)\*1e3$} $cases_text] $late $end
-} -result {64 at=90000000100.0000n at=100000000099.0000n}
+} -result {64 at=45000000100.0000n at=50000000099.0000n}
 
 test strike-stim-11 {RBL of each case at the sense edge of its own word's read} -body {
     set windows {}
@@ -184,12 +184,12 @@ test strike-stim-12 {worst Q from onset to the read's clock edge: the maximum of
     list [regexp -all -line {^\.meas tran qworst_} $spice] $wrong
 } -result {32 {}}
 
-test strike-stim-13 {each ammeter has breakpoints at its strike's onset and 0.05 to 0.8 ns after it} -body {
+test strike-stim-13 {each ammeter has breakpoints at its strike's onset and 25 ps to 0.8 ns after it} -body {
     set wrong {}
     foreach {- s onset} [regexp -all -inline -line {^istrike(\d+) .* EXP\(0 \S+ ([0-9.]+)n .*$} $spice] {
         regexp -line "^vstrike$s nstrike$s 0 pwl\\((.*)\\)$" $spice -> corners
         set want "0 0"
-        foreach dt {0 0.05 0.1 0.2 0.4 0.8} { append want " [format %.2f [expr {$onset + $dt}]]n 0" }
+        foreach dt {0 0.025 0.05 0.075 0.1 0.15 0.2 0.3 0.4 0.6 0.8} { append want " [format %.3f [expr {$onset + $dt}]]n 0" }
         if {$corners ne $want} { lappend wrong $s }
     }
     list [regexp -all -line {^vstrike\d+ } $spice] $wrong
@@ -216,7 +216,7 @@ proc cases_run {name waves names} {
         if {[dict exists $waves $node]} { set wave [dict get $waves $node] }
         append deck "vd[incr k] $node 0 pwl($wave)\n"
     }
-    append deck "$worst\n.tran 0.01 100.0000003 0 0.01\n.control\nrun\n.endc\n$cases_text\n.control\nquit\n.endc\n.end\n"
+    append deck "$worst\n.tran 0.01 50.0000003 0 0.01\n.control\nrun\n.endc\n$cases_text\n.control\nquit\n.endc\n.end\n"
     set fh [open [file join $tmp $name.sp] w]
     puts $fh $deck
     close $fh
@@ -230,8 +230,8 @@ proc cases_run {name waves names} {
 
 # A of case 5 (xcol5.xb1) and B of case 20 (xcol4.xb5): a step before the window, one inside
 # it, one after the hold
-set steps5 {0 0.5 80 0.5 80.001 0.51 95 0.51 95.001 0.513 100.0000000995 0.513 100.0000000996 0.6}
-set steps20 {0 0.5 80 0.5 80.001 0.49 95 0.49 95.001 0.483 100.0000000995 0.483 100.0000000996 0.4}
+set steps5 {0 0.5 40 0.5 40.001 0.51 47 0.51 47.001 0.513 50.0000000995 0.513 50.0000000996 0.6}
+set steps20 {0 0.5 40 0.5 40.001 0.49 47 0.49 47.001 0.483 50.0000000995 0.483 50.0000000996 0.4}
 set drift_names {drift_a_5 drift_b_5 drift_a_20 drift_b_20 drift_max_mv}
 test strike-drift-1 {known drifts, +3 mV on A and -7 mV on B, the larger magnitude as the worst} -body {
     cases_run drift1 [dict create xdut.xcol5.xb1.a $steps5 xdut.xcol4.xb5.b $steps20] $drift_names
@@ -246,7 +246,7 @@ test strike-drift-2 {the same two drifts the other way round} -body {
 # SAE's falling edge case 0 would read 0.35 V.
 set rbl0 {0 1.2 30n 1.2 40n 0.2 50n 0.2 60n 1.2}
 test strike-rbl-1 {RBL at the rising sense edge of each word's read, Q at the end of the hold} -body {
-    cases_run rbl1 [dict create xdut.xcol0.rbl $rbl0 xdut.xcol0.xb1_q {0 0.3 100.0000000995 0.3 100.0000000996 0.9}] \
+    cases_run rbl1 [dict create xdut.xcol0.rbl $rbl0 xdut.xcol0.xb1_q {0 0.3 50.0000000995 0.3 50.0000000996 0.9}] \
         {rbl_0 rbl_8 rbl_1 q_end_0}
 } -result {{0.950 0.450 0.500 0.300} 0}
 
