@@ -121,15 +121,15 @@ test strike-stim-6 {the bits that hold 1 struck 1 ns after those that hold 0, ea
     set gaps
 } -result {8 32.5 31.5 8 32.5 31.5 8 32.5 31.5 8 32.5 31.5}
 
-test strike-stim-7 {reads: each struck word once after its strike, all eight after the hold} -body {
+test strike-stim-7 {reads: each struck word once after its strike and once after the hold} -body {
     regexp -line {^\.param t_hold=(\S+)n$} $spice -> hold
     set before {}
     set after {}
     foreach {- t byte tag} [regexp -all -inline -line {^read (\S+) (\S+) (\S+)$} $sched] {
         if {$t > $hold} { lappend after $byte $tag } else { lappend before $byte $tag }
     }
-    list [regexp -all -line {^figure errors_(qb1|qb2|a|b) other \1$} $sched] $before $after
-} -result {4 {aa qb1 aa qb2 aa a aa b} {55 other aa qb1 55 other aa qb2 55 other aa a 55 other aa b}}
+    list [regexp -all -line {^figure errors_(qb1|qb2|a|b) \1$} $sched] $before $after
+} -result {4 {aa qb1 aa qb2 aa a aa b} {aa qb1 aa qb2 aa a aa b}}
 
 test strike-stim-8 {word k + 1 struck in the cycle that reads word k} -body {
     set firsts {}
@@ -143,7 +143,7 @@ test strike-stim-8 {word k + 1 struck in the cycle that reads word k} -body {
 
 test strike-stim-9 {the hold: 50 s with the clock stopped, reads after its end} -body {
     regexp -line {^\.param t_hold=(\S+)n$} $spice -> hold
-    set first [lindex [regexp -all -inline -line {^read (\S+) 55 other$} $sched] 1]
+    set first [lindex [regexp -all -inline -line {^read (\S+) aa qb1$} $sched] 3]
     regexp -line {^vs_clk s_clk 0 pwl\((.*)\)\s*$} $spice -> clk
     set inside 0
     foreach {t v} $clk {
@@ -240,6 +240,27 @@ test strike-drift-1 {known drifts, +3 mV on A and -7 mV on B, the larger magnitu
 test strike-drift-2 {the same two drifts the other way round} -body {
     cases_run drift2 [dict create xdut.xcol4.xb5.b $steps5 xdut.xcol5.xb1.a $steps20] $drift_names
 } -result {{-7.000 0.000 0.000 3.000 7.000} 0}
+
+# Q of the 32 cells in the words not struck (0x55): right, then one 0 and one 1 lost, and all
+# wrong; VDDM/2 is 0.6 V
+proc other_waves {good bad} {
+    set waves [dict create]
+    foreach i {0 2 4 6} {
+        for {set j 0} {$j < 8} {incr j} {
+            set c [expr {$j < 4 ? "xdut.xcol$j.xb${i}_q" : "xdut.xcol$j.xb$i.q"}]
+            set stored [expr {(0x55 >> $j) & 1}]
+            set v [expr {$stored == $good ? 1.1 : 0.1}]
+            if {"$i $j" in $bad} { set v [expr {1.2 - $v}] }
+            dict set waves $c "0 $v"
+        }
+    }
+    set waves
+}
+test strike-other-1 {cells of the words not struck that end the hold wrong} -body {
+    list [cases_run other1 [other_waves 1 {}] {other_flips}] \
+        [cases_run other2 [other_waves 1 {{0 0} {6 7}}] {other_flips}] \
+        [cases_run other3 [other_waves 0 {}] {other_flips}]
+} -result {{0.000 0} {2.000 0} {32.000 0}}
 
 # RBL of column 0 falls 0.1 V/ns from 1.2 V at 30 ns and rises again from 0.2 V at 50 ns: case 0
 # (word 1) is read on the first SAE edge (32.5 ns), case 8 (word 3) on the second (52.5 ns). On
