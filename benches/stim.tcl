@@ -271,7 +271,6 @@ proc gen_strike {dir hold_ns config} {
   puts $ch "let drift_max_mv = 0"
   set s 0
   foreach node $strike_nodes w $strike_words k [lsearch -all $strike_words *] {
-
     # The four bits that hold 0 are struck together 17 ns into cycle k, after the read of the
     # word before, and the four that hold 1 a nanosecond later. Each strike costs some 25 time
     # steps, so the groups save three quarters of that. Eight strikes at once lifted WWL by
