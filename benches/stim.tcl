@@ -59,25 +59,10 @@ proc write_sources {fh sched} {
   puts $fh ".param t_end=[format %.4f [dict get $sched end]]n"
 }
 
+# Cycle k starts at t0 = 20k ns with CLK low, its inputs change at t0 + 1 ns and CLK rises at
+# t0 + 10 ns. Its read is strobed at t0 + 29.5 ns, just before the next rising edge, because Q
+# holds the last read until then.
 proc strobe {sched k} { expr {[lindex [dict get $sched starts] $k] + 29.5} }
-
-# The stored word pattern at the start: cell (word i, bit j) is xdut.xcolJ.xbI. Q, QB1 and QB2
-# are set by .ic, which holds them during the operating point and releases them at t = 0; A and
-# B are left free, so that the operating point puts them at their leakage equilibrium for that
-# state. (A .nodeset on all five lets the operating point slide onto the metastable solution
-# with every Q near mid-rail; set at the rail, the floating node does so every time.)
-proc nodesets {fh words vdd} {
-  for {set i 0} {$i < 8} {incr i} {
-    for {set j 0} {$j < 8} {incr j} {
-      set q [expr {([lindex $words $i] >> $j) & 1}]
-      set c "xdut.xcol$j.xb$i"
-      if {$q} { set v [list q $vdd qb1 0 qb2 0] } else { set v [list q 0 qb1 $vdd qb2 $vdd] }
-      set line ".ic"
-      foreach {n x} $v { append line " v($c.$n)=$x" }
-      puts $fh $line
-    }
-  }
-}
 
 proc open_pair {dir name} {
   return [list [open [file join $dir $name.spice] w] [open [file join $dir $name.sched] w]]
@@ -180,60 +165,221 @@ proc gen_march {dir} {
   close $fh
 }
 
-# ---- strike: checkerboard held from its operating point, all words read, eight
-# ---- strikes (one per node and stored state, each on its own word, that word
-# ---- read one cycle after onset), a long hold with the clock stopped low, all
-# ---- words read again
-set strike_cases {{qb1 1} {qb1 0} {qb2 1} {qb2 0} {a 1} {a 0} {b 1} {b 0}}
-proc gen_strike {dir hold_ns} {
-  global strike_cases
+# ---- strike: four strikes of eight cells each (one node, every bit of one word), each word
+# ---- read one cycle after onset, then a long hold with the clock stopped low and each struck word
+# ---- read again
+set strike_nodes {qb1 qb2 a b}
+set strike_words {1 3 5 7}
+
+# Start of each bit of a struck word (0xaa, so even bits hold 0): the hold point, or continuous
+# writes of the other value to another word. Write-0 traffic keeps WBL at 0 V, its idle level, so
+# the write0 bits start exactly where the hold bits do.
+set strike_starts {hold hold write1 write0 hold hold write1 write0}
+
+# 1 when the configuration gives revlo_column a layout, so that the sign-off run puts the
+# extraction in place of columns 0 to 3
+proc column_drawn {config} {
+  if {![file exists $config]} { error "gen_strike: no $config" }
+  set fh [open $config]
+  set lines [split [read $fh] \n]
+  close $fh
+  set tables {}
+  set table {}
+  set n 0
+  foreach line $lines {
+    incr n
+    set line [string trim [regsub {^([^"#]*("[^"]*"[^"#]*)*)#.*$} $line {\1}]]
+    if {$line eq ""} continue
+    if {[regexp {^\[\[?\s*([\w.]+)\s*\]\]?$} $line -> name]} {
+      if {[dict size $table]} { lappend tables $table }
+      set table [dict create _table $name]
+      continue
+    }
+    if {![dict exists $table _table] || [dict get $table _table] ni {library cell}} continue
+    if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]} {
+      dict set table $key $value
+    } elseif {[regexp {^(\w+)\s*=\s*\[(.*)\]$} $line -> key items]} {
+      dict set table $key [regexp -all -inline {[^\s",]+} $items]
+    } elseif {[regexp {^(\w+)\s*=\s*(true|false|-?[0-9.]+)$} $line -> key value]} {
+      dict set table $key $value
+    } else {
+      error "gen_strike: $config:$n: cannot read '$line'"
+    }
+  }
+  if {[dict size $table]} { lappend tables $table }
+
+  set library [dict create]
+  set own {}
+  foreach t $tables {
+    switch -- [dict get $t _table] {
+      library { set library $t }
+      cell { if {[dict exists $t name] && [dict get $t name] eq "revlo_column"} { set own $t } }
+    }
+  }
+  set listed [expr {[dict size $own] > 0 ||
+                    ([dict exists $library cells] && "revlo_column" in [dict get $library cells])}]
+  if {[dict exists $own layout]} { return [expr {[dict get $own layout] ne ""}] }
+  expr {$listed && [dict exists $library layout] && [dict get $library layout] ne ""}
+}
+
+# The extraction of revlo_column is flat (xb1/a becomes xb1_a), so a drawn column's cell nodes
+# are probed by their flat names.
+proc strike_cell {col word drawn} {
+  expr {$drawn && $col < 4 ? "xdut.xcol$col.xb${word}_" : "xdut.xcol$col.xb$word."}
+}
+
+proc gen_strike {dir hold_ns config} {
+  global strike_nodes strike_words strike_starts
+  set drawn [column_drawn $config]
   set words {}
   for {set i 0} {$i < 8} {incr i} { lappend words [checker $i] }
-  set prog {}
-  for {set i 0} {$i < 8} {incr i} { lappend prog [list r $i 0] }
-  for {set s 0} {$s < 8} {incr s} { lappend prog {idle 0 0} [list r $s 0] }
+
+  # Word k is struck in cycle k and read in cycle k + 1, while word k + 1 is struck. A struck
+  # cell sits on an unselected row, so another word's read does not reach it. After the hold
+  # only the struck words are read: four more read cycles took the run from 221 to 279 s at ss,
+  # over its budget of 240 s. The other words' cells are checked by their Q instead.
+  set prog [list {idle 0 0}]
+  foreach w $strike_words { lappend prog [list r $w 0] }
   lappend prog [list hold $hold_ns]
-  for {set i 0} {$i < 8} {incr i} { lappend prog [list r $i 0] }
+  foreach w $strike_words { lappend prog [list r $w 0] }
   set sc [schedule $prog]
+  set starts [dict get $sc starts]
+  set nstruck [llength $strike_words]
+  set hold_start [expr {[lindex $starts $nstruck] + 20.0}]
+  set hold_end [lindex $starts [expr {$nstruck + 1}]]
+  set late [expr {$hold_start + 0.9 * $hold_ns}]
+  set end [expr {$hold_end - 1.0}]
+
   lassign [open_pair $dir strike] fh sh
-  puts $fh "* generated by benches/stim.tcl: pin sources, hold state, strikes and their measures"
+  set ch [open [file join $dir strike_cases.spice] w]
+  puts $fh "* generated by benches/stim.tcl: pin sources, start state, strikes and their measures"
   write_sources $fh $sc
-  nodesets $fh $words {{vdd}}
+  puts $fh ".param t_hold=[format %.4f $hold_ns]n"
+
+  # Start state: Q held by .ic during the operating point and released at t = 0, and QB1 and
+  # QB2 too in a stored 0, where P1/P2 drive them. In a stored 1 only off devices hold QB1 and
+  # QB2, so they are left free with A and B and all settle at their leakage equilibrium (held
+  # at 0 V, they put B 4 mV below its level after a long hold at ss). A of a write1 cell follows
+  # the bench's traffic probe (xprobe0.a) through a conductance that exists only at time 0.
+  puts $fh "\n* start state"
+  for {set i 0} {$i < 8} {incr i} {
+    for {set j 0} {$j < 8} {incr j} {
+      set c [strike_cell $j $i $drawn]
+      if {([lindex $words $i] >> $j) & 1} { set v {q {{vdd}}} } else { set v {q 0 qb1 {{vdd}} qb2 {{vdd}}} }
+      set line ".ic"
+      foreach {n x} $v { append line " v($c$n)=$x" }
+      puts $fh $line
+    }
+  }
+  foreach w $strike_words {
+    for {set j 0} {$j < 8} {incr j} {
+      set start [lindex $strike_starts $j]
+      set stored [expr {([lindex $words $w] >> $j) & 1}]
+      if {$start eq "write1" && $stored} { error "gen_strike: word $w bit $j holds 1, not a write1 start" }
+      if {$start eq "write0" && !$stored} { error "gen_strike: word $w bit $j holds 0, not a write0 start" }
+      if {$start ne "write1"} continue
+      set c [strike_cell $j $w $drawn]
+      puts $fh "btraffic_${w}_$j ${c}a 0 i = (time > 0 ? 0 : 1m*(v(${c}a) - v(xprobe0.a)))"
+    }
+  }
+
   # 500 fC, double exponential 50 ps rise, 164 ps fall: I(t) = I0 (exp(-t/164p) - exp(-t/50p)),
   # charge I0 (164p - 50p), so I0 = 500f / 114p; peak about 1.8 mA
+  puts $fh "\n* strikes"
   puts $fh ".param q_strike=500f i0_strike={q_strike/114p}"
+  puts $fh ".save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)"
+  puts $fh ".save v(vddm) v(xdut.sae)[join [lmap j {0 1 2 3 4 5 6 7} { string cat " v(xdut.xcol$j.rbl)" }] {}]"
   puts $sh "# generated by benches/stim.tcl: reads of the strike bench"
-  foreach n {qb1 qb2 a b} { puts $sh "figure errors_$n pre $n" }
-  for {set k 0} {$k < 8} {incr k} { puts $sh [format "read %.3f %02x pre" [strobe $sc $k] [lindex $words $k]] }
-  for {set s 0} {$s < 8} {incr s} {
-    lassign [lindex $strike_cases $s] node st
-    set w $s
-    set data [lindex $words $w]
-    # the bit of word w that holds the wanted state
-    set bit [expr {(($data & 1) == $st) ? 0 : 1}]
-    set onset [expr {[lindex [dict get $sc starts] [expr {8 + 2*$s}]] + 11.0}]
-    # the node's own junction collects: a node holding 1 loses charge at its n+ drain (out of
-    # the node), a node holding 0 gains it at its p+ drain (into the node); B has only n+ drains,
-    # so B holding 0 is struck out of the node as well
-    set holds [expr {$node in {qb1 qb2} ? !$st : $st}]
-    set cell "xdut.xcol$bit.xb$w"
-    if {$holds || $node eq "b"} {
-      puts $fh "istrike$s $cell.$node nstrike$s EXP(0 {i0_strike} ${onset}n 50p ${onset}n 164p)"
-      set dir "out"
-    } else {
-      puts $fh "istrike$s nstrike$s $cell.$node EXP(0 {i0_strike} ${onset}n 50p ${onset}n 164p)"
-      set dir "in"
+  foreach n $strike_nodes { puts $sh "figure errors_$n $n" }
+  puts $ch "* generated by benches/stim.tcl: per case, RBL at the sense edge of its read, Q, A and B"
+  puts $ch "* at the end of the hold, the drift of A and B over its last tenth in mV, and the cells of"
+  puts $ch "* the other words that lost their bit"
+  puts $ch ".control"
+  puts $ch "let sae_half = v(vddm)\[0\]/2"
+  puts $ch "let drift_max_mv = 0"
+  set s 0
+  foreach node $strike_nodes w $strike_words k [lsearch -all $strike_words *] {
+    # The four bits that hold 0 are struck together 17 ns into cycle k, after the read of the
+    # word before, and the four that hold 1 a nanosecond later. Each strike costs some 25 time
+    # steps, so the groups save three quarters of that. Eight strikes at once lifted WWL by
+    # 0.11 V through N7, so the two groups are kept apart. The last is read 31.5 ns after onset.
+    set first [expr {[lindex $starts $k] + 17.0}]
+    set read_edge [expr {[lindex $starts [expr {$k + 1}]] + 10.0}]
+    puts $fh "\n* word $w: $node struck in the bits that hold 0 at [format %.1f $first] ns, in those that hold 1 a nanosecond later"
+    puts $fh ".save v(xdut.wwl$w) v(xdut.rwl$w)"
+    puts $fh ".meas tran wwl_pp_$k pp v(xdut.wwl$w) from=[expr {$first - 0.1}]n to=[expr {$first + 2.5}]n"
+    puts $fh ".meas tran rwl_pp_$k pp v(xdut.rwl$w) from=[expr {$first - 0.1}]n to=[expr {$first + 2.5}]n"
+    puts $ch "meas tran sae_$k when v(xdut.sae)=\$&sae_half rise=1 from=[format %.4f $read_edge]n to=[format %.4f [expr {$read_edge + 10}]]n"
+    for {set j 0} {$j < 8} {incr j} {
+      set st [expr {([lindex $words $w] >> $j) & 1}]
+      set onset [expr {$first + $st}]
+      set c [strike_cell $j $w $drawn]
+      set start [lindex $strike_starts $j]
+      set flavour [expr {$j < 4 ? "revlo_column" : "revlo_column_schematic"}]
+
+      # The node's own junction collects: a node holding 1 loses charge at its n+ drain (out of
+      # the node), a node holding 0 gains it at its p+ drain (into the node). B has only n+
+      # drains, so B holding 0 is struck out of the node as well.
+      set holds [expr {$node in {qb1 qb2} ? !$st : $st}]
+      set out [expr {$holds || $node eq "b"}]
+      puts $fh "* case $s: bit $j ($flavour), $node holding $holds (Q = $st), $start start, charge [expr {$out ? "out of" : "into"}] the node"
+      if {$out} {
+        puts $fh "istrike$s $c$node nstrike$s EXP(0 {i0_strike} ${onset}n 50p ${onset}n 164p)"
+      } else {
+        puts $fh "istrike$s nstrike$s $c$node EXP(0 {i0_strike} ${onset}n 50p ${onset}n 164p)"
+      }
+      # A zero PWL as the ammeter. Its corners are breakpoints through the first 0.8 ns of the
+      # strike, so that no step can jump the pulse (with trtol 7 one step once skipped 350 of
+      # the 500 fC, and 50 ps apart they still let 574 fC through at ss).
+      set corners "0 0"
+      foreach dt {0 0.025 0.05 0.075 0.1 0.15 0.2 0.3 0.4 0.6 0.8} {
+        append corners " [format %.3f [expr {$onset + $dt}]]n 0"
+      }
+      puts $fh "vstrike$s nstrike$s 0 pwl($corners)"
+      set saved [list i(vstrike$s) v(${c}q) v(${c}a) v(${c}b)]
+      if {$node ni {a b}} { lappend saved v($c$node) }
+      puts $fh ".save [join $saved]"
+      puts $fh ".meas tran qinj_$s integ i(vstrike$s) from=[expr {$onset - 0.5}]n to=[expr {$onset + 5}]n"
+      puts $fh ".meas tran vpk_$s [expr {$out ? "min" : "max"}] v($c$node) from=[expr {$onset - 0.1}]n to=[expr {$onset + 3}]n"
+      foreach {what probe} [list vstart $node qstart q astart a bstart b] {
+        puts $fh ".meas tran ${what}_$s find v($c$probe) at=[expr {$onset - 0.2}]n"
+      }
+      # worst Q before the read: its minimum in a stored 1, its maximum in a stored 0
+      puts $fh ".meas tran qworst_$s [expr {$st ? "min" : "max"}] v(${c}q) from=${onset}n to=[format %.1f $read_edge]n"
+
+      puts $ch "meas tran rbl_$s find v(xdut.xcol$j.rbl) at=\$&sae_$k > /dev/null"
+      puts $ch "meas tran q_end_$s find v(${c}q) at=[format %.4f $end]n > /dev/null"
+      foreach n {a b} {
+        puts $ch "meas tran ${n}_late_$s find v($c$n) at=[format %.4f $late]n > /dev/null"
+        puts $ch "meas tran ${n}_end_$s find v($c$n) at=[format %.4f $end]n > /dev/null"
+        puts $ch "let drift_${n}_$s = (${n}_end_$s - ${n}_late_$s)*1e3"
+        puts $ch "let drift_max_mv = (abs(drift_${n}_$s) gt drift_max_mv)*abs(drift_${n}_$s) + (abs(drift_${n}_$s) le drift_max_mv)*drift_max_mv"
+      }
+      puts $ch "print rbl_$s q_end_$s a_end_$s b_end_$s drift_a_$s drift_b_$s"
+      incr s
     }
-    puts $fh "vstrike$s nstrike$s 0 0"
-    puts $fh ".meas tran qinj_$s integ i(vstrike$s) from=[expr {$onset - 0.5}]n to=[expr {$onset + 5}]n"
-    puts $fh ".meas tran vpk_$s [expr {$dir eq "in" ? "max" : "min"}] v($cell.$node) from=[expr {$onset - 0.1}]n to=[expr {$onset + 3}]n"
-    puts $fh ".meas tran vstart_$s find v($cell.$node) at=[expr {$onset - 0.2}]n"
-    puts $fh ".meas tran qstart_$s find v($cell.q) at=[expr {$onset - 0.2}]n"
-    puts $fh "* case $s: $node holding [expr {$holds}] (Q = $st), word $w bit $bit, charge $dir of the node"
-    puts $sh [format "read %.3f %02x %s" [strobe $sc [expr {9 + 2*$s}]] $data $node]
-    puts $sh [format "read %.3f %02x %s" [strobe $sc [expr {24 + $w}]] $data $node]
+    puts $sh [format "read %.3f %02x %s" [strobe $sc [expr {$k + 1}]] [lindex $words $w] $node]
   }
-  close $fh; close $sh
+  foreach node $strike_nodes w $strike_words k [lsearch -all $strike_words *] {
+    puts $sh [format "read %.3f %02x %s" [strobe $sc [expr {$nstruck + 1 + $k}]] [lindex $words $w] $node]
+  }
+  puts $ch "print drift_max_mv"
+
+  # cells of the words not struck whose Q ends the hold on the wrong side of VDDM/2
+  puts $ch "let other_flips = 0"
+  for {set i 0} {$i < 8} {incr i} {
+    if {$i in $strike_words} continue
+    for {set j 0} {$j < 8} {incr j} {
+      set c [strike_cell $j $i $drawn]
+      puts $fh ".save v(${c}q)"
+      puts $ch "meas tran q_other_${i}_$j find v(${c}q) at=[format %.4f $end]n > /dev/null"
+      set wrong [expr {([lindex $words $i] >> $j) & 1 ? "lt" : "gt"}]
+      puts $ch "let other_flips = other_flips + (q_other_${i}_$j $wrong sae_half)"
+    }
+  }
+  puts $ch "print other_flips"
+  puts $ch ".endc"
+  close $fh; close $sh; close $ch
 }
 
 # ---- leakage: after each run the bench sets vm (VDDM), ev and ov (the value that
@@ -262,5 +408,8 @@ gen_macro $dir
 gen_access $dir
 gen_power $dir
 gen_march $dir
-gen_strike $dir 20000.0
+# The strike bench holds for 50 s. In single-cell runs of bitcell attempt 2 (schematic, VDDM
+# 1.14 V, 0 C) the slowest return, A struck up in a stored 0, came within 3 uV of its hold level
+# by 30 s at ss and by 40 s at fs. The drift lines show what is left at the end.
+gen_strike $dir 50e9 signoff/revlo.toml
 gen_leakage_check $dir
