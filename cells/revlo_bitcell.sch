@@ -52,19 +52,19 @@ C {devices/lab_pin.sym} -320 400 0 0 {name=l_N2_g lab=B}
 C {devices/lab_pin.sym} -280 430 0 1 {name=l_N2_u lab=VSS}
 C {devices/lab_pin.sym} -280 400 0 1 {name=l_N2_b lab=VSS}
 T {N2: as N1; restores QB2 struck high in a stored 1 once N5 has charged B from Q} -240 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -200 0 0 {name=P3 L=0.15 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -200 0 0 {name=P3 L=0.15 W=6.0 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l_P3_t lab=VDDM}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l_P3_g lab=QB1}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l_P3_u lab=Q}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l_P3_b lab=VDDM}
-T {P3: holds Q high against N4 while QB2 is struck high; hvt, 7 pA/um at ff 70C} 360 -210 0 0 0.2 0.2 {}
+T {P3: holds Q high against N4 while QB2 is struck high; W=6 keeps Q above 0.4 V at ss with the drawn wiring on QB2, B and Q (W=4 read 0); hvt, 7 pA/um at ff 70C} 360 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=N3 L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l_N3_t lab=Q}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l_N3_g lab=QB1}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l_N3_u lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l_N3_b lab=VSS}
 T {N3: long, so that a QB1 left high by a strike (nothing restores it while B floats low) costs Q only 40-90 mV; with N4 it sinks the read current} 360 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 200 0 0 {name=P4 L=0.15 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 200 0 0 {name=P4 L=0.15 W=6.0 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 1 {name=l_P4_t lab=VDDM}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l_P4_g lab=QB2}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l_P4_u lab=Q}
@@ -76,12 +76,12 @@ C {devices/lab_pin.sym} 280 400 0 0 {name=l_N4_g lab=QB2}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l_N4_u lab=VSS}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l_N4_b lab=VSS}
 T {N4: as N3, from QB2} 360 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=P5 L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=P5 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l_P5_t lab=Q}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l_P5_g lab=QB2}
 C {devices/lab_pin.sym} 920 -170 0 1 {name=l_P5_u lab=A}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l_P5_b lab=VDDM}
-T {P5: ties A to Q while QB2 is low; it restores A struck low in a stored 1 but must charge CA slowly when QB2 is struck low in a stored 0; lvt leaks nothing here, since A and Q sit at the same level in hold} 960 -210 0 0 0.2 0.2 {}
+T {P5: ties A to Q while QB2 is low; it restores A struck low in a stored 1 but must charge CA slowly when QB2 is struck low in a stored 0 (L=0.8, since the wider P4 lifts Q faster); lvt leaks nothing here, since A and Q sit at the same level in hold} 960 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=N5 L=2.0 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l_N5_t lab=B}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l_N5_g lab=QB2}

@@ -3,8 +3,8 @@
 # bitcell devices (flavour, W, L in um) and capacitors (W, L in um)
 array set cell {
     P1 {pfet_01v8 2.0 0.25}      P2 {pfet_01v8 2.0 0.25}
-    P3 {pfet_01v8_hvt 4.0 0.15}  P4 {pfet_01v8_hvt 4.0 0.15}
-    P5 {pfet_01v8_lvt 0.42 0.6}
+    P3 {pfet_01v8_hvt 6.0 0.15}  P4 {pfet_01v8_hvt 6.0 0.15}
+    P5 {pfet_01v8_lvt 0.42 0.8}
     N1 {nfet_01v8 2.0 0.15}      N2 {nfet_01v8 2.0 0.15}
     N3 {nfet_01v8 0.42 2.5}      N4 {nfet_01v8 0.42 2.5}
     N5 {nfet_01v8 0.42 2.0}      N6 {nfet_01v8_lvt 2.0 0.15}
