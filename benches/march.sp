@@ -46,6 +46,8 @@ xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
 .save v(done) v(fail) v(fa2) v(fa1) v(fa0)
 .tran 50p {t_end} 0 0.5n
 .control
+* d_cosim drops trtol to 1; the ngspice default of 7 is restored, checked against 1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
