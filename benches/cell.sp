@@ -101,8 +101,9 @@ xbwclk s_wclk 0 0 vddl vddl wclk sky130_fd_sc_hd__buf_2
 xbwwl s_wclk 0 0 vddl vddl wwl sky130_fd_sc_hd__buf_4
 xbwd s_wd 0 0 vddl vddl wd sky130_fd_sc_hd__buf_2
 cwwl wwl 0 20f
-xwpw wclk one wd wrbl wwbl vddm 0 revlo_prewd
-xw wwl z wwbl wrbl vddm 0 revlo_bitcell
+xwpw wclk one wd wrbl wwbl vwm 0 revlo_prewd
+xw wwl z wwbl wrbl vwm 0 revlo_bitcell
+vwm vwm 0 {vdd}
 cwrbl wrbl 0 15f
 cwwbl wwbl 0 10f
 .ic v(xw.q)={vdd} v(xw.qb1)=0 v(xw.qb2)=0
@@ -196,6 +197,13 @@ let m1 = (tw1b gt m1)*tw1b + (tw1b le m1)*m1
 let write0_ns = (m0 - tw0)*1e9
 let write1_ns = (m1 - tw1)*1e9
 print write0_ns write1_ns
+
+* VDDM charge of the written column (cell and prewd) over each write cycle
+meas tran qw0 integ i(vwm) from=10n to=30n
+meas tran qw1 integ i(vwm) from=30n to=50n
+let q_write0_pc = -qw0*1e12
+let q_write1_pc = -qw1*1e12
+print q_write0_pc q_write1_pc
 
 * leakage per bit: the mean of the two states, from VDDM and from RBL
 let tend = time[e]
