@@ -1,20 +1,8 @@
-# access.tcl -- clock-to-Q access time of the reads of a bench
-#
-#   tclsh benches/access.tcl WAVE SCHEDULE VDDL
-#
-# WAVE      wrdata table with columns v(clk), v(q0) .. v(q7)
-# SCHEDULE  blank lines and # comments allowed; one line per access event
-#             access T0_NS T1_NS BIT DIR     (DIR rise|fall)
-#           In [T0,T1]: the first rising 50%-of-VDDL crossing of v(clk),
-#           then the first 50% crossing of v(qBIT) in direction DIR after
-#           it and before T1.  Access time = the difference.
-# VDDL      logic supply (V)
-#
-# Prints t_access_ns (worst, ns), access_events, worst_bit, worst_edge,
-# t_access_rise_ns, t_access_fall_ns.  Both directions must be present:
-# a worst of an empty set is not a figure.
-# Any bad input or a missing edge: message on stderr, exit 1.
+# Clock-to-Q access time of a bench's reads
 
+# Schedule lines: access T0_NS T1_NS BIT DIR. In [T0,T1] the first rising 50% crossing of CLK,
+# then the first 50% crossing of Q(BIT) in direction DIR. Both directions must be present,
+# because a worst over an empty set is not a figure.
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 wave::main access "tclsh access.tcl WAVE SCHEDULE VDDL" 3 {

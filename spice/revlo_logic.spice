@@ -1,41 +1,13 @@
-* revlo_logic: Revlo control logic on the logic rail VDDL.
-*
-* Input latches (transparent while CLK is low), test mux, RD/WR decode and the
-* March C- self-test, as RTL in rtl/revlo_ctrl.sv + rtl/revlo_bist.sv run by
-* d_cosim (Icarus Verilog) through the top rtl/revlo_cosim.sv, compiled with
-*   iverilog -g2012 -o build/rtl/revlo_cosim.vvp rtl/revlo_cosim.sv \
-*            rtl/revlo_ctrl.sv rtl/revlo_bist.sv
-*
-* Needs .param vddl=... in the top deck (logic rail voltage).
-*
-* d_cosim port bits (first node = most significant bit of the vector):
-*   input  din[22:0]  = CLK TM A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 WE RE
-*                       Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
-*   output dout[17:0] = AI2 AI1 AI0 DI7 DI6 DI5 DI4 DI3 DI2 DI1 DI0
-*                       RD WR DONE FAIL FA2 FA1 FA0
-*
-* Interface to the analog side:
-*   inputs : adc_bridge, each pin sensed against VSS: the bench pins at one
-*            threshold (VDDL/2), Q7..Q0 with an unknown band from 0.3 to
-*            0.7 VDDL, so that an undecided Q reaches the self-test as x.
-*   outputs: dac_bridge 0/VDDL with 20 ps edges, then a kit
-*            sky130_fd_sc_hd__buf_2 per output (transistor level) on VDDL/VSS,
-*            so every output pin is a real CMOS driver with real edges.
-* Only one Icarus Verilog simulation can run in one ngspice process: use one
-* revlo_logic instance per deck. Any other d_cosim in the same deck (e.g. a
-* Verilator model) needs irreversible=2 (or another value than 1) on its
-* .model: two d_cosim with the same value crash ngspice 45 (segfault after
-* "Duplicate value 1 in cm_irreversible()").
-* delay=20p on the d_cosim card replaces its 1 ns default output delay.
-*
-* The .model lines sit inside the subcircuit (this works with ngspice 45;
-* the {vddl} expressions are then taken from the top deck's .param).
+* revlo_logic: control logic on VDDL, the RTL in d_cosim (Icarus Verilog)
 
 .subckt revlo_logic CLK TM A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 WE RE
 + Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
 + AI2 AI1 AI0 DI7 DI6 DI5 DI4 DI3 DI2 DI1 DI0 RD WR DONE FAIL FA2 FA1 FA0
 + VDDL VSS
 
+* One Icarus simulation per ngspice process, so one revlo_logic per deck. A second d_cosim
+* in the same deck needs irreversible other than 1, or ngspice 45 crashes. The vectors map
+* from their top bit down, so din[22] is CLK and dout[17] is AI2.
 .model revlo_cosim_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/revlo_cosim.vvp"] delay=20p
 
 * threshold at mid rail; 10 ps bridge delay instead of the 1 ns default

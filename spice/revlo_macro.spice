@@ -1,25 +1,4 @@
-* revlo_macro: the Revlo 64-bit SRAM macro, 8 words x 8 bits.
-* Pins (rails: VDDM array 1.14-1.89 V, VDDL logic 1.62-1.98 V, VSS common):
-*   CLK A2 A1 A0 D7..D0 WE RE TM  inputs on VDDL
-*   VREF                           sense reference from the bench, VDDM - 0.15 V
-*   Q7..Q0                         read data on VDDL, held through writes and idle
-*   DONE FAIL FA2 FA1 FA0          self-test status on VDDL
-*   VDDM VDDL VSS
-* Blocks: revlo_logic (input latches, RD/WR, test mux, March C- in d_cosim),
-* revlo_decoder, revlo_timer, eight revlo_column, eight revlo_ls.
-* CLK enters through a kit buffer; every timed path runs on transistors from
-* the CLK pin: CLK -> decoder's last NAND -> wordline, CLK -> timer -> SAE,
-* CLK -> precharge and VREF sampling. The logic only sets levels that are
-* stable before the rising edge.
-* Wire loads across the eight 54.1 um columns, as kit MIM: 2 fF/um2 on (W + 0.15) x (L + 0.15).
-* Each is a track of the column's own metal2 run the full width in a copy of the drawn column and
-* extracted, less the stub that the column's extraction already holds, times eight.
-*   RWL     8 x (8.97 - 0.33) fF    69.1 fF
-*   WWL     8 x (9.55 - 0.78) fF    70.2 fF
-*   SAE     8 x (7.27 - 3.72) fF    28.4 fF
-*   VREF    8 x (8.15 - 1.19) fF    55.7 fF
-*   WR      8 x (6.47 - 2.62) fF, and 146 um up the decoder's last NANDs at 0.132 fF/um   50.1 fF
-*   CLKI    433 um along the columns and 146 um up the decoder at 0.132 fF/um          76.4 fF
+* revlo_macro: the 64-bit SRAM macro, 8 words x 8 bits
 .include revlo_column.spice
 .include revlo_logic.spice
 
@@ -33,7 +12,15 @@ xlogic CLKI TM A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 WE RE Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
 xdec AI2 AI1 AI0 CLKI RD WR RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 VDDL VSS revlo_decoder
 xtim CLKI RD SAE VDDL VDDM VSS revlo_timer
 
-* wire loads
+* Wire loads across the eight 54.1 um columns, as kit MIM: 2 fF/um2 on (W + 0.15) x (L + 0.15).
+* Each is a track of the column's own metal2 run the full width in a copy of the drawn column and
+* extracted, less the stub that the column's extraction already holds, times eight.
+*   RWL     8 x (8.97 - 0.33) fF    69.1 fF
+*   WWL     8 x (9.55 - 0.78) fF    70.2 fF
+*   SAE     8 x (7.27 - 3.72) fF    28.4 fF
+*   VREF    8 x (8.15 - 1.19) fF    55.7 fF
+*   WR      8 x (6.47 - 2.62) fF, and 146 um up the decoder's last NANDs at 0.132 fF/um   50.1 fF
+*   CLKI    433 um along the columns and 146 um up the decoder at 0.132 fF/um          76.4 fF
 xcclk CLKI VSS sky130_fd_pr__cap_mim_m3_1 W=6.03 L=6.03 MF=1
 xcwr WR VSS sky130_fd_pr__cap_mim_m3_1 W=4.86 L=4.86 MF=1
 xcsae SAE VSS sky130_fd_pr__cap_mim_m3_1 W=3.62 L=3.62 MF=1

@@ -1,15 +1,4 @@
-# access.test -- benches/access.tcl: clock-to-Q access times
-#
-# The waves are built here from piecewise-linear formulas (1.8 V logic):
-#   v(clk)  rises 10.0 -> 10.1 ns and 20.0 -> 20.1 ns (50% at 10.05, 20.05),
-#           falls 15.0 -> 15.1 ns and 25.0 -> 25.1 ns
-#   v(q0)   rises after the first clock edge, 50% at 10.05 + d0 through a
-#           slow 2.5 ns ramp (a wrong threshold moves the crossing)
-#   v(q1)   falls after the first clock edge, 50% at 10.05 + d1
-#   v(q2)   high, falls at 19.05 ns (before the second clock edge), rises
-#           again with 50% at 20.05 + d2
-#   v(q3)   falls after the second clock edge, 50% at 20.05 + d3
-#   v(q4..q7) low
+# Tests of benches/access.tcl
 
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -81,6 +70,16 @@ proc pwl {name cols} {
     return [put $name $text]
 }
 
+# The waves are built here from piecewise-linear formulas (1.8 V logic):
+#   v(clk)  rises 10.0 -> 10.1 ns and 20.0 -> 20.1 ns (50% at 10.05, 20.05),
+#           falls 15.0 -> 15.1 ns and 25.0 -> 25.1 ns
+#   v(q0)   rises after the first clock edge, 50% at 10.05 + d0 through a
+#           slow 2.5 ns ramp (a wrong threshold moves the crossing)
+#   v(q1)   falls after the first clock edge, 50% at 10.05 + d1
+#   v(q2)   high, falls at 19.05 ns (before the second clock edge), rises
+#           again with 50% at 20.05 + d2
+#   v(q3)   falls after the second clock edge, 50% at 20.05 + d3
+#   v(q4..q7) low
 proc accwave {name d0 d1 d2 d3} {
     set H 1.8
     set c0 [expr {10.05 + $d0}]

@@ -1,11 +1,4 @@
-# margin.test -- benches/margin.tcl: read margin and write time
-#
-# tests/cases/margin_vos_pos.kv: rbl1_ref 150 mV, ref_rbl0 120 mV, vos +20 mV
-#   read-1 margin 150 - 20 = 130 mV (worse), read-0 120 + 20 = 140 mV
-# tests/cases/margin_vos_neg.kv: same with vos -20 mV
-#   read-1 170 mV, read-0 100 mV (worse)
-# Both write at 10 ns (to 0) and 40 ns (to 1).  The write waves are built
-# here from piecewise-linear formulas, VDDM 1.8 V: band edges 0.18 V, 1.62 V.
+# Tests of benches/margin.tcl
 
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -110,6 +103,12 @@ set D [pwl d.txt {
     v(qb2) {0 0 10.2 0 11.2 1.8 40.5 1.8 41.5 0 70 0}
 }]
 
+# tests/cases/margin_vos_pos.kv: rbl1_ref 150 mV, ref_rbl0 120 mV, vos +20 mV
+#   read-1 margin 150 - 20 = 130 mV (worse), read-0 120 + 20 = 140 mV
+# tests/cases/margin_vos_neg.kv: same with vos -20 mV
+#   read-1 170 mV, read-0 100 mV (worse)
+# Both write at 10 ns (to 0) and 40 ns (to 1).  The write waves are built
+# here from piecewise-linear formulas, VDDM 1.8 V: band edges 0.18 V, 1.62 V.
 test margin-1 {positive offset: read-1 worse; write-0 slower} -body {
     run margin.tcl $POS $A 1.8
 } -result [list 0 {read_margin_mv = 130.00

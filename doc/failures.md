@@ -118,7 +118,8 @@ more than one tick. Fix: `timescale 1ns/100ps` in the logic, which has no delays
 ## The self-test started without a reset
 March bench, tt (first run): DONE and FAIL both high. Cause: TM was high from t = 0, so the
 self-test never saw its reset (TM low) and started from unknown state. Fix: the bench holds TM low
-for two cycles, as a tester would, then raises it in a low phase.
+for two cycles, as a tester would, then raises it in a low phase. The flops reset at a rising CLK
+edge with TM low, so the March bench now holds TM low for one cycle only.
 
 ## Every transient ran twice, and some co-simulated runs hung
 Sign-off runs (schematic, tt) took twice the expected time, and a few macro and march runs never
@@ -206,14 +207,99 @@ QB2 struck low from the traffic start, RBL 0.26 V at the read with P5 at L=0.6 (
 VREF, with P5 at L=0.5, which is why P5 was lengthened); ff devices with res and cap high read
 every case right. Writes there: 4.0 / 4.9 ns (ss, low) at VDDM 1.14 V. The figures of the macro rows with this cell are in the README.
 
-## The timer fires early on the drawn column (open)
+## The timer fires early on the drawn column
 Access bench at tt, VDDM 1.14 V (README runs 4 and 5, with copies of their decks that write RBL,
-REF and SAE out): at SAE a read-0 RBL lies 0.30 V below REF on the extracted column against
-0.92 V on the schematic, a read-1 RBL 0.135 V above it against 0.21 V, and read access grows from
-2.74 to 4.32 ns (VDDL 1.62 V). Cause: the drawn RBL runs the column's full 178 um and carries
-41.5 fF of wiring, while the timer's dummy RBL stands in for 7 fF and its replica RWL for a 4.8 fF
-wire, from before the column was drawn. Next: the timer's RBL and RWL stand-ins sized from the
-extraction, and the macro's wordline wire estimate from the drawn column pitch of 54.1 um.
+REF and SAE out): at SAE a read-0 RBL lay 0.30 V below REF on the extracted column against
+0.92 V on the schematic, and read access grew from 2.74 to 4.32 ns (VDDL 1.62 V). Cause: the
+drawn RBL carries 41.5 fF of wiring and the drawn RWL crosses eight 54.1 um columns, while the
+timer's dummy RBL stood in for 7 fF and its replica RWL for 4.8 fF. Fix: every stand-in is taken
+from the drawn column. The dummy RBL carries 46.5 fF against 46.6 fF on RBL (both measured by a
+2 uA discharge in a scratch deck, tt), and the replica RWL 71.8 fF, which is 8 times the 8.97 fF
+of an RWL track run across a scratch copy of the drawn column and extracted with the sign-off
+settings. One replica cell drives the dummy in place of three stacks, so the dummy falls as a
+read-0 RBL does. The macro's wire loads (RWL, WWL, SAE, VREF, WR, CLKI) were taken the same way.
+Access bench on the extracted column, VDDM 1.14 V, VDDL 1.62 V (`signoff sim signoff/revlo.toml
+access --corner C --at vdd=1.14`, commit 018b4a8), read-0 RBL swing at SAE and access:
+
+| corner | swing at SAE | swing / (VDDM - VREF) | access |
+|---|---|---|---|
+| ss 0 C | 0.733 V | 4.9 | 7.69 ns |
+| tt 27 C | 0.627 V | 4.2 | 5.35 ns |
+| ff 70 C | 0.546 V | 3.6 | 3.95 ns |
+| fs 0 C | 0.555 V | 3.7 | 5.63 ns |
+| sf 70 C | 0.677 V | 4.5 | 5.19 ns |
+
+At tt access is now longer than with the early timer, because SAE waits for the swing and the
+wordline and SAE wires are longer. About 4 ns of the ss read lies between SAE and Q, much of it
+in the sense amplifier's standard-Vt output inverters. A scratch deck with lvt 0.84/0.35 there
+cut SAE to Q at ss from 4.5 to 3.0 ns; it was not taken, because it needs the sense amplifier's
+layout redrawn.
+
+## The replica cell fell slower than a drawn cell
+Timer and extracted column in a scratch deck (VDDM 1.14 V): the dummy RBL took 2.24 ns to fall
+0.6 V against 1.84 ns for RBL at tt, and 3.05 against 2.38 ns at ss, with equal bit-line loads.
+Cause: the drawn cell's Q and B carry 10.8 and 13.4 fF of wiring, which take up RBL's charge in
+the first hundreds of picoseconds, while the replica's Q and B had only their devices. Fix: MIM
+of the same values on the replica's Q and B. The dummy then falls in 1.83 ns (tt) and 2.47 ns (ss).
+
+## A standard p-channel swing detector fires 1 V down
+Access bench, tt, VDDM 1.14 V (commit 8dcee18): with pfet_01v8 1.0/0.25 against a 0.42/1.0
+n-channel device, SAE came 5.67 ns after CLK with RBL 1.02 V down, and access took 8.82 ns,
+although the inverter's DC trip lay 0.63 V down. Cause: near the DC trip both devices carry well
+under a microamp, and DET has to charge the NAND's gates while the dummy keeps falling. With
+|Vtp| near 1 V the standard device conducts only when the dummy is near 0.2 V. Fix: pfet_01v8_lvt
+3.0/0.35, a wider NAND pull-down and an 8 um SAE driver. SAE then comes at 2.35 ns with 0.63 V of
+swing (tt, commit 018b4a8).
+
+## The margin script rejected write edges 20 ns apart
+Margin bench, ss, VDDM 1.14 V, one nominal sample: "w1_edge (45.170099567411135 ns) must be at
+least 20 ns after w0_edge (25.17009956775281 ns)". Cause: the edges are interpolated crossings of
+a clock whose source edges are exactly 20 ns apart, so they can fall short by femtoseconds, and
+the check compared them exactly. Fix: a picosecond is allowed, with a test case of these edges.
+
+## The margin bench took 94 s of CPU a sample
+Margin bench, ss, schematic (one sample, seed 2): twelve offset probes, each with `alterparam` and
+`reset`, an operating point in which plain Newton failed before gmin stepping took over, 50 ps
+steps and 5 ns of idle time before the read. Fix: VREF set by `alter`, `.option noopiter`, a
+bracket of 100 mV either side of the read-1 gap with the ends probed only when needed (8 probes),
+0.1 ns steps, the read 2 ns after t = 0. The sample's figures stayed within 0.3 mV and 25 ps, and
+it took 44 to 77 s, still more than the 13 s a sample that would keep the bench at 800 s.
+
+## The strike bench took 724 s at tt
+Strike bench, tt 1.14 V, before the changes below: 724 s of CPU. Causes: ngspice drops trtol to 1
+whenever a d_cosim instance is present; Sparse 1.3 took three times as long as KLU for this deck's
+operating point; Newton tried for 22 s at ss before the gmin stepping that the femtoamp nodes
+always need; each strike took about 25 time steps of its own, over 20 cycles with eight reads
+after the hold. Fix: `set xtrtol=7` with ammeter breakpoints through each pulse, `.option klu
+noopiter`, strikes in two groups a word, word k+1 struck in the read cycle of word k, a 50 s hold,
+and only the struck words read after it. The bench then took 93 to 227 s over the five corners
+(commit f03da7b). The words that were not struck are checked by their cells' Q after the hold
+(other_flips), not read, because four more read cycles took the ss run from 221 to 279 s.
+
+## One time step skipped most of a strike
+Strike bench at tt with trtol 7 (scratch run): A struck in a stored 1 received 151 fC instead of
+500 fC, and its dip was 0.14 V instead of 0.54 V. Cause: one time step ran across the 50 ps rise.
+Fix: breakpoints at 0, 25, 50, 75, 100, 150, 200, 300, 400, 600 and 800 ps after each onset. The
+charge is then 499 to 543 fC at every corner.
+
+## The reads after a long hold looked up the wrong time
+Strike bench, every run before commit 1a4841a: wrdata printed the time with 10 digits, so after
+the 100 s hold the time column stepped in 10 ns, and reads.tcl took Q from any row within 10 ns of
+the strobe. Fix: `set numdgt=15` before wrdata.
+
+## QB2 struck high in a stored 1 misread at ss on the drawn column
+Strike bench at ss, VDDM 1.14 V, 0 C (commit f03da7b, attempt 2), extracted columns, hold and
+write-0 traffic starts: worst Q 0.316 V and RBL 0.953 V at the sense edge against VREF 0.99 V, so
+2 wrong bits. The cell was right after the hold, and the schematic column read right (Q 0.538 V,
+RBL 1.203 V). Cause: the drawn cell's wiring adds 13 fF to QB2, 13 fF to B and 11 fF to Q. After
+the strike QB2 stays near 1.75 V, N4 holds Q near 0.4 V, B follows Q only to 0.4 V through N5, and
+N2 never pulls QB2 back before the read. The single-cell bench shows it once those loads are added
+(scratch copy, RBL 0.917 V). Candidates, on copies of the macro strike deck at ss with the devices
+edited in the extracted netlist: P3/P4 at W = 5 or 6 um read this case right but then misread QB2
+struck low in a stored 0 from the write-1 traffic start (RBL 1.109 and 1.154 V), because the
+stronger P4 lifts Q and P5 charges A from it before P2 restores QB2. P3/P4 at 6 um with P5 at
+L = 0.8 read every case right at all five corners (ss: this case 1.067 V, the traffic case
+0.921 V). Fix: attempt 3 below.
 
 ## Crossings of the drawn column
 Column bench on the extracted column (`signoff sim` of a configuration that includes

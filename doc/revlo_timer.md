@@ -75,7 +75,7 @@ At ss a read spends about 4 ns between SAE and Q. The sense amplifier's standard
 inverters have little gate drive at VDDM 1.14 V and 0 C. In a scratch deck of the extracted column
 with this timer, low-Vt output inverters (0.84/0.35) cut SAE to Q at ss from 4.5 to 3.0 ns.
 
-Crossings that the sign-off corners cannot take, run once by hand with the same bench at
+Crossings that the sign-off corners cannot take, run once outside CI with the same bench at
 VDDM 1.14 V (VDDL 1.62 V, then 1.98 V). Fast devices at 70 C with passives low and VDDL 1.62 V are
 the ff row above.
 
