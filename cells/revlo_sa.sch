@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l_MSW_-200 lab=CLKM}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l_MSW_2030 lab=REF}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l_MSW_200 lab=VDDM}
 T {VREF sampling switch, on while CLK is low; p-channel passes VREF (VDDM - 0.15 V)} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 450 0 0 {name=CREF W=2.0 L=2.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 450 0 0 {name=CREF W=9.5 L=2.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 420 0 1 {name=l_CREF_t lab=REF}
 C {devices/lab_pin.sym} 0 480 0 1 {name=l_CREF_b lab=VSS}
 T {REF load: 9.2 fF kit MIM (2.0 x 2.0, the smallest that the kit generator draws; the area counts W + 0.15 by L + 0.15) stands for the wire and the eight N8 drains that RBL carries} 60 440 0 0 0.2 0.2 {}

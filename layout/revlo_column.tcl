@@ -392,7 +392,7 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
     if {$block eq "revlo_sa"} {
         set ref_y $track_y($block,top,REF)
         set vss_y $track_y($block,top,VSS)
-        set boxes [capacitor $block XCREF cap_mim_m3_1 2.0 2.0 [expr {$row_end + 3.2}] [expr {$vss_y + 0.85}]]
+        set boxes [capacitor $block XCREF cap_mim_m3_1 9.5 2.0 [expr {$row_end + 3.2}] [expr {$vss_y + 0.85}]]
         lassign [dict get $boxes cap] cx1 cy1 cx2 cy2
         lassign [dict get $boxes plate] px1 py1 px2 py2
 
