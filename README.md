@@ -30,45 +30,43 @@ access in the high phase. Read data Q hold the last read through writes and idle
    DONE FAIL FA2..FA0 ◄── revlo_logic                 VREF (bench, VDDM - 0.15 V) ──► revlo_sa
 ```
 
-Sources: leaf cells as xschem schematics in `cells/` (netlisted by `make`); hand-written SPICE above
-them in `spice/` (`revlo_column.spice`, `revlo_macro.spice`, `revlo_logic.spice`); the logic in
-`rtl/` (SystemVerilog, run in ngspice through d_cosim with Icarus Verilog); benches in `benches/`
-(plain ngspice decks, Tcl measurement scripts, and `stim.tcl`, which generates the pin stimulus);
-tests of the measurement scripts in `tests/`; the drawn column in `layout/` (a Magic Tcl script,
-built by `make layout`). Design notes: `doc/design_review.rst` (the review findings and how each
-is shown), `doc/failures.md` (design failures, cause and fix).
+Sources: leaf cells as xschem schematics in `cells/` (netlisted by `make`), with the reason for
+each size beside its device; hand-written SPICE above them in `spice/` (`revlo_column.spice`,
+`revlo_macro.spice`, `revlo_logic.spice`); the logic in `rtl/` (SystemVerilog, run in ngspice
+through d_cosim with Icarus Verilog); benches in `benches/` (plain ngspice decks, Tcl measurement
+scripts, and `stim.tcl`, which generates the pin stimulus); tests of the measurement scripts in
+`tests/`; the drawn column in `layout/` (a Magic Tcl script, built by `make layout`). Design
+notes: `doc/design_review.rst` (the review findings and how each is shown), `doc/failures.md`
+(design failures, cause and fix), `doc/revlo_timer.md` (the read timer).
 
-## Results
+## The bitcell
 
-Every figure in this table is from the schematic, before the column was drawn: run 1 is the whole sign-off
-run `signoff run signoff/revlo.toml` of 2026-12-23 on the circuits of commit 0f54bee (its figures
-in build/signoff/revlo/spec/values.csv; SIGNOFF OPEN, 2187 s on 8 cores); run 2 is
-`signoff sim signoff/revlo.toml access --corner tt` on the same circuits. Rails are VDDM / VDDL.
-The state of each row is in `signoff/pending`.
+The cell keeps the 13 transistors of the dual-driven separated-feedback cell and their roles. In
+hold one of the feedback nodes floats: B in a stored 1 settles at 2 to 17 mV, and A in a stored 0
+at a few millivolts with WBL idling at 0 V, or at 54 to 88 mV under continuous writes of a 1 to
+another word. So the cell is sized for N1/N2 off in a stored 1, and a MIM capacitor on A keeps a
+500 fC strike from pulling A far enough to turn P1/P2 on. The sizes came from three attempts,
+which `doc/failures.md` records case by case.
 
-| row | figure | limit | value (worst over its corners) | where | run | netlist | state |
-|---|---|---|---|---|---|---|---|
-| function_typical | checkerboard and inverse, wrong bits | 0 | 0 | tt 1.2 / 1.8 V, 27 C | run 1 | schematic | met |
-| function | same, every corner at its rails | 0 | 0 | tt, ss, ff, fs, sf | run 1 | schematic | met |
-| pattern_1v14 | same, VDDM 1.14 V, VDDL 1.62 and 1.98 V | 0 | 0 | all five corners | run 1 | schematic | met |
-| march | March C- self-test passes (DONE high, FAIL low) | 1 | 1 | all five corners | run 1 | schematic | met |
-| strike_qb1 | 500 fC on QB1, both states: wrong bits | 0 | 2 (2 at every corner) | VDDM 1.14 V | run 1 | schematic | not met |
-| strike_qb2 | 500 fC on QB2, both states: wrong bits | 0 | 4 (tt 2, ss 4, ff 2, fs 4, sf 2) | VDDM 1.14 V | run 1 | schematic | not met |
-| strike_a | 500 fC on A, both states: wrong bits | 0 | 2 (2 at every corner) | VDDM 1.14 V | run 1 | schematic | not met |
-| strike_b | 500 fC on B, both states: wrong bits | 0 | 0 | VDDM 1.14 V | run 1 | schematic | met |
-| access | clock edge to valid Q | 8 ns | 3.58 ns (VDDL 1.62 V), 3.34 ns (1.98 V) | ss 1.14 V, 0 C | run 1 | schematic | met |
-| access at tt (not a row) | clock edge to valid Q | | 2.23 ns | tt 1.2 / 1.8 V | run 2 | schematic | printed |
-| read_margin_ratio / _mean | read margin, 60 mismatch samples: sigma/mean, mean | 1/6, 0 mV | 0.082, 182.5 mV | ss 1.14 V, 0 C | run 1 | schematic | met |
-| write_time_ratio / _mean | write slack to 10 ns, 60 samples: sigma/mean, mean | 1/6, 0 ns | 0.150, 3.60 ns | ss 1.14 V, 0 C | run 1 | schematic | met |
-| leakage | array VDDM current in hold, per bit | 4 nA | 0.163 nA | ff 1.2 V, 70 C | run 1 | schematic | met |
-| vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 23.4 uA | tt 1.2 V, 27 C | run 1 | schematic | met |
-| pattern_1v08 (stretch) | checkerboard and inverse at VDDM 1.08 V | 0 | 0 | all five corners | run 1 | schematic | met |
-| model, logic and flow rows | | | not measured | | | | not built yet |
+| device | type | W / L (um) | role |
+|---|---|---|---|
+| P1, P2 | pfet_01v8 | 2.0 / 0.25 | restore QB1, QB2 from A; weak at ff 70 C when A is struck |
+| N1, N2 | nfet_01v8 | 2.0 / 0.15 | pull QB1, QB2 down from B; win the write of a 1 |
+| P3, P4 | pfet_01v8_hvt | 6.0 / 0.15 | hold Q high against a QB node left high by a strike |
+| N3, N4 | nfet_01v8 | 0.42 / 2.5 | pull Q down; long, so a stuck QB node costs Q little |
+| P5 | pfet_01v8_lvt | 0.42 / 0.8 | ties A to Q; slow, so that a QB2 struck low is restored first |
+| N5 | nfet_01v8 | 0.42 / 2.0 | ties B to Q |
+| N6, N7 | nfet_01v8_lvt | 2.0 / 0.15, 1.26 / 0.15 | write A and B from WBL |
+| N8 | nfet_01v8 | 0.42 / 0.15 | read Q onto RBL |
+| CA1, CA2 | MIM m3, m4 | 15.5 x 11.5, 15.5 x 15.5 | 0.86 pF on A |
+| CB | MIM m3 | 3.0 x 3.0 | 20 fF on B |
 
-The strike bench prints, for each of its eight cases (QB1, QB2, A and B, each in both stored
-states), the injected charge (about 505 fC), the struck node's peak (about 2.2 V for charge into a
-node at 0 V, about -1.0 V for charge out of a node at VDDM in run 1 at tt) and the stored state it
-started from. The planted fault (sense-amplifier outputs crossed) is caught by function_typical.
+The capacitor is the price of the hardness. Drawn, the cell with its capacitors is 50.37 x 16.31
+um, and its pitch in the column is 54.1 x 18.31 um (991 um2 a bit, of which 427 um2 is MIM
+dielectric). It also costs current: every bit written from 0 to 1 charges the 0.86 pF from VDDM,
+which keeps the average VDDM current above its limit (below).
+
+RESULTS_PLACEHOLDER
 
 ## Layout
 
@@ -77,36 +75,24 @@ side. From the bottom it holds the sense amplifier, the precharge and write driv
 7. Each block is one row of the kit's device generators, with its nets on horizontal metal2
 tracks, and RBL, WBL, CLK, VDDM and VSS run up the left edge on metal1. The sense amplifier's input
 pair is split in halves, placed A B B A between two dummies tied to VSS. In each bitcell the three
-MIM capacitors lie side by side over the devices (CA2 and CA1 on A, CB on B). They cannot be
-stacked, because the kit allows no capm2 contact over a capm contact, so the capacitors set the
-cell's size.
+MIM capacitors lie side by side over the devices (CA2 and CA1 on A, CB on B). They are not
+stacked, because the kit keeps a capm2 contact off a capm contact (cap2m.8), and a stacked pair
+with its contacts moved aside has not been drawn, so the capacitors set the cell's size.
 
 | item | size |
 |---|---|
 | bitcell with its capacitors | 50.37 x 16.31 um |
 | bit pitch in the column | 54.1 x 18.31 um (991 um2) |
 | MIM dielectric per bit | 427 um2 |
-| column | 54.1 x 178.3 um (9646 um2) |
+| column | 9643 um2 |
 
-Run 3 is `signoff run signoff/revlo_column.toml` on commit c130670 (extracted, capacitance only):
-SIGNOFF PASS, with no DRC violation, an LVS match of 168 devices and 25 ports, 966 fF of wiring,
-and no wrong bit in the column bench at any corner at VDDM 1.14 and 1.89 V. The planted layout
-fault (one gate of the input pair on RBL instead of REF) is caught by LVS. The column bench
-strobes SAE 2.5 ns after CLK and prints how long a read-0 RBL takes to fall 0.6 V. At VDDM 1.14 V
-that is 2.11 ns at ss against SAE at 3.48 ns, and 2.02 ns against 3.19 ns at fs, the smallest gap.
-
-The drawn RBL carries 41.5 fF of wiring. The timer's dummy RBL stands in for 7 fF, so in the macro
-SAE now comes before the RBL has fallen far. At SAE a read-0 RBL lies 0.30 V below REF on the
-extraction against 0.92 V on the schematic (tt, VDDM 1.14 V, bit 1, from copies of the decks of
-runs 4 and 5 that write RBL, REF and SAE out). Read access at tt grows with it:
-
-| netlist | VDDL 1.62 V | VDDL 1.98 V | CPU time, both runs | run |
-|---|---|---|---|---|
-| schematic | 2.74 ns | 2.58 ns | 90 s | run 5, `signoff sim signoff/revlo.toml access --corner tt --schematic` |
-| column extracted | 4.32 ns | 4.09 ns | 151 s | run 4, `signoff sim signoff/revlo.toml access --corner tt` |
-
-Both runs are at VDDM 1.14 V, 27 C, on commit 585faef. The extracted column adds 506 capacitors
-to each of the eight columns, and the access bench then takes 1.7 times the CPU time.
+The column's own configuration, `signoff/revlo_column.toml`, checks DRC, LVS and the column bench
+on the extraction (capacitance only). The column bench writes and reads a 0 and a 1 in each of the
+eight cells through the write driver and the sense amplifier, with the wordlines driven from
+VDDL through kit buffers. The planted layout fault (one gate of the input pair on RBL instead of
+REF) is caught by LVS. The macro benches simulate the extracted column. The drawn RBL carries
+41.5 fF of wiring, and the read timer's dummy bit line and replica wordline copy the drawn loads
+(`doc/revlo_timer.md`).
 
 ![Drawn column](doc/revlo_column.png)
 
@@ -130,5 +116,5 @@ configuration in `signoff/`, and prints `signoff/pending`.
   line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
   that failed is on the pending list `signoff/pending`.
 - ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (ivlng), Icarus Verilog 13, xschem,
-  Tcl 8.6 with tcllib (tcltest), GNU make, Magic (the layout) and KLayout (its picture); the
-  SKY130 kit (sky130A) under `$PDK_ROOT`.
+  Tcl 8.6 with tcllib (tcltest), GNU make, Magic (the layout), Netgen (its LVS, through
+  `signoff`) and KLayout (its picture); the SKY130 kit (sky130A) under `$PDK_ROOT`.

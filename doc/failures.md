@@ -21,7 +21,7 @@ single-cell write-1 then completes at tt, ss, sf, ff, fs (1.89 and 1.14 V) and s
 row-supply write assist was not needed for this. These sizes were changed again in the
 strike-hard attempt 2 (below), which keeps the write of a 1 at fs.
 
-## Floating B in a stored 1 settles near 0.2 V, and strikes upset the cell (open)
+## Floating B in a stored 1 settles near 0.2 V, and strikes upset the cell
 Single-cell operating point and transient (scratch runs, schematic, gmin 1e-15): in Q = 1, B sits
 at 0.20 V (tt, ss), 0.22 V (sf); in Q = 0, A sits at 0.33 V (tt), 0.56 V (ss). Cause: B is leaked up
 only by N5 and N7 at Vgs = -B, which falls a decade for every 80-100 mV that B rises, against the
@@ -30,7 +30,7 @@ struck QB1 in a stored 1 is not restored, P4 loses the fight against N3, and Q f
 QB1 and QB2 in both states and on A in a stored 1 flipped the cell at tt and ss. Plan: size the
 restoring devices for the floating levels that the cell really has (lvt N1/N2, P4/N3 and N4/P3
 ratios, faster P5/N5 self-healing of the QB2 cases), with the leakage row checked per device type.
-The strike rows stand in signoff/pending with the bench's figures.
+The cell was resized for these levels in attempts 2 and 3 below.
 
 ## p-channel flavour and length for the VDDM devices (R8)
 Device survey (scratch DC runs, W = 1 um): pfet_01v8 at L = 0.15 conducts 24.5 uA at ss 1.14 V 0 C
@@ -206,6 +206,58 @@ devices with res and cap low (the MIM 11% below nominal) read every case right, 
 QB2 struck low from the traffic start, RBL 0.26 V at the read with P5 at L=0.6 (0.92 V, 70 mV from
 VREF, with P5 at L=0.5, which is why P5 was lengthened); ff devices with res and cap high read
 every case right. Writes there: 4.0 / 4.9 ns (ss, low) at VDDM 1.14 V. The figures of the macro rows with this cell are in the README.
+
+## Strike-hard cell, attempt 3
+Attempt 2 read QB2 struck high in a stored 1 wrong at ss on the drawn column (the entry "QB2
+struck high in a stored 1 misread at ss on the drawn column"). Attempt 3 widens P3/P4 to hvt
+6.0/0.15 and lengthens P5 to lvt 0.42/0.8, in the schematic and in the drawn column, whose
+sign-off then passed (DRC, LVS, column_function at every corner; 369 s of CPU). Strike bench at ss,
+VDDM 1.14 V, on the new extraction (`signoff sim signoff/revlo.toml strike --corner ss --at
+vdd=1.14`, commit cad882c, 167 s): no wrong bit on any node, start
+or column. The closest reads are on the extracted column: QB2 struck high in a stored 1 leaves RBL
+at 1.011 V at the sense edge, 21 mV above VREF, and QB2 struck low in a stored 0 from the write-1
+traffic start 0.774 V. Single-cell bench at ss (schematic): every case right, write-0 / write-1
+4.99 / 5.64 ns. The other corners are in the README's results table.
+
+## Average VDDM current over its limit with the capacitor on A (open)
+Power bench at tt, 1.2 V, extracted column, every write flipping its word: 194.1 uA with attempt 2
+(commit 3efd101) and 197.1 uA with attempt 3 (`signoff sim signoff/revlo.toml power --corner tt`,
+commit e0dd53e, 140 s), against 150 uA. The first-cut cell, with no capacitor on A, took 23.4 uA.
+Cause: a bit written from 0 to 1 charges the 0.86 pF on A to VDDM from VDDM, through WBL and N6,
+and the power bench flips four bits up in every write. The single-cell bench prints the VDDM
+charge of the written column: 1.13 pC for a write of a 1 and 0.08 pC for a write of a 0 at tt
+1.2 V (schematic, commit 62ef2cb), so the cells alone draw about 121 uA at one write every 40 ns.
+The rest of the macro (bit lines, write drivers, sense amplifiers, timer) draws about 76 uA.
+After the write, A is at 1.07 V and P5 finishes its charge at about 2.5 uA a cell, which is a
+small part. Attempts:
+- 0.63 pF on A (CA1 15.5 x 11.5, CA2 15.5 x 8; single-cell bench, scratch, VDDM 1.14 V, attempt 2
+  devices): write-1 charge 0.77 pC, but A struck low in a stored 1 flipped the cell at ff (Q 0 V
+  at the read), because a 500 fC strike then pulls A 0.8 V down and P1/P2 turn fully on.
+- Attempt 3 (P3/P4 6 um, P5 L = 0.8) does not change the charge: 197.1 uA.
+The A strike sets the capacitor near 0.86 pF, and 150 uA would need it under about 0.45 pF with
+the rest of the macro as it is. Next: recovering the charge, by joining the WBLs of the bits that
+fall and those that rise at the start of a write, which returns up to half of it when the word
+flips; not built. The row stays pending with 194.1 uA.
+
+## Write of a 1 fails at ss with VDDM 1.08 V on the drawn column (open, stretch row)
+Macro bench at ss, VDDM 1.08 V, VDDL 1.62 V (extracted column; attempt 2, commit 3efd101, and
+attempt 3, commit e0dd53e): 72 wrong bits, every read returning 0. A copy of the deck that
+writes the cell's nodes (attempt 2) shows word 6 bit 0 written 1: WBL starts to rise 2.5 ns after WWL and
+reaches only 0.72 V by the end of WWL, A 0.60 V, B 0.69 V, and Q stays at 0.11 V. The read then
+pulls Q to 0.64 V and RBL to 0.68 V, below VREF. At ss 1.14 V the same bench reads every bit
+right, and fs and sf read right at 1.08 V. Cause: the WBL pull-up charges the 0.86 pF on A
+through N6 at about 0.1 V/ns at ss 1.08 V, too slowly for the 10 ns high phase. Next: an earlier
+or stronger WBL pull-up. pattern_1v08 is a stretch row and gates nothing.
+
+## REF loaded for the undrawn bit line
+Margin bench at ss, VDDM 1.14 V, schematic leaves with the drawn column's RBL wiring of 41.5 fF
+(`signoff sim signoff/revlo.toml margin --corner ss --samples 8`, commit cad882c): every sample
+had an offset of -83 to -107 mV, and three of eight searches found no bracket, so the margin rows
+got no value. The nominal sample gave -107.9 mV. Cause: the sense amplifier samples VREF onto
+REF, which should be loaded like RBL so that the kick of SAE through the input pair is common
+mode (R3), but its capacitor was still the 9.2 fF chosen when RBL was estimated at 15 fF. Fix:
+CREF 9.5 x 2.0 um (41 fF) in the schematic and the drawn column, whose sign-off passed again
+(area 9741 um2). The nominal offset is then -1.56 mV (commit 2a1f661, 47 s).
 
 ## The timer fires early on the drawn column
 Access bench at tt, VDDM 1.14 V (README runs 4 and 5, with copies of their decks that write RBL,
