@@ -5,8 +5,8 @@ Revlo's blocks, rails, cycle, benches and budgets were reviewed against the Revl
 before the first cut was built (R1 to R15), again once the first-cut cell existed (R16 to R20,
 worked on single-cell decks), and a second reading of the blocks and benches gave two more cases
 (C1, C2). Each row gives the failing
-case, its severity, the fix, and the bench, test or row that shows it. Figures are in the README's
-results table and in the failures log; ``signoff/pending`` lists what is still open.
+case, its severity, the fix, and the bench, test or row that shows it. Run 1 is the whole CI run named in the README. Figures are in the README's results table and in
+the failures log; ``signoff/pending`` lists what is still open.
 
 Severity: *high* breaks a binding row, *medium* hides a failure from a row, *low* costs margin or
 CPU time.
@@ -36,8 +36,8 @@ CPU time.
    * - R3
      - Kickback moves RBL but not VREF; an offset measured with RBL held by a source misses it.
      - high
-     - The amplifier samples VREF onto a node loaded like RBL; the offset is searched with RBL
-       precharged and released on its real load.
+     - The amplifier samples VREF onto REF, loaded like the drawn RBL (41 fF); the offset is
+       searched with RBL precharged and released on its real load.
      - margin bench, signed offset per sample; read_margin rows
    * - R4
      - Timer and decoder run in parallel but a replica without the last decoder stage fires SAE
@@ -71,8 +71,9 @@ CPU time.
      - Current injected into B holding 0 has no collector and drives B towards breakdown.
      - high
      - Each strike is collected by the node's own junction; the bench prints the charge and the
-       struck node's peak.
-     - strike bench qinj and vpk per case
+       struck node's peak. The QB nodes still run about 1 V past a rail (2.43 V and -1.06 V at ss),
+       which is open in the failures log.
+     - strike bench qinj and vpk per case (run 1)
    * - R10
      - A write that never completes, if dropped, leaves mean/sigma passing.
      - medium
@@ -106,51 +107,55 @@ CPU time.
    * - R15
      - About 40 whole-macro transients would not fit CI's time.
      - low
-     - Benches trimmed to their least cycles; CPU time measured per bench.
-     - CI log totals and per-bench CPU times
+     - Benches trimmed to their least cycles, trtol restored to 7 under d_cosim, KLU; CPU time
+       measured per bench. The total is still over 10,000 s (pending: ci-budget).
+     - CI log totals and per-bench CPU times (run 1)
    * - R16
      - After a long hold B in a stored 1 sits at 0.14 V (ss 0 C) to 0.23 V (ff 70 C), so N1/N2
        restore nothing, and A in a stored 0 at 0.56 V with WBL idling at VDDM; at ss the first cut
        flipped on QB1 and QB2 struck up in a stored 1, QB2 struck down and A struck down.
      - high
-     - WBL idles at 0 V; P3/P4 much stronger than N3/N4, so a QB node left high costs Q under
-       0.25 V; 0.86 pF on A and 20 fF on B.
-     - strike rows from the hold and the write-traffic starts; cell bench at each corner
+     - WBL idles at 0 V; P3/P4 (hvt 6.0/0.15) much stronger than N3/N4 (0.42/2.5); P5 lvt
+       0.42/0.8; 0.86 pF on A and 20 fF on B.
+     - strike rows at every corner, both starts, drawn and schematic columns (run 1); cell bench
+       at each corner
    * - R17
      - At fs, 1.89 / 1.62 V, N6 lifts A only to about 0.75 V, so P1/P2 beat N1/N2 and a 1 is not
        written in strike-hard sizings.
      - high
      - N1/N2 2.0/0.15 against P1/P2 2.0/0.25 with A still low; N5 0.42/2.0; a 24 um WBL pull-up,
        since A must be charged through N6.
-     - function and march rows at fs; cell bench at fs, VDDM 1.89 V (write1_ns)
+     - function and march rows at fs (run 1); cell bench at fs, VDDM 1.89 V (write1_ns)
    * - R18
      - Wide standard P3/P4 leak 15.9 nA per bit at ff 1.2 V 70 C; hvt P1 to P4 lose QB1 struck in
        a stored 0 at ff.
      - high
      - hvt only for P3/P4 (7 pA/um); P1/P2 pfet_01v8 at L=0.25; lvt only for P5, which has no
        voltage across it in hold, and for N6/N7.
-     - leakage row and strike rows on the same sizes
+     - leakage row and strike rows on the same sizes (run 1)
    * - R19
      - 2 pF through an lvt 0.84/0.15 N6 took 9.4 ns to write a 0 at ss.
      - high
      - 0.86 pF through N6 lvt 2.0/0.15 and a 10 um WBL pull-down.
-     - write_time rows over 60 samples
+     - write_time rows over 60 samples (run 1)
    * - R20
      - Every bit written from 0 to 1 charges the capacitor on A from VDDM, about 120 uA per pF in
        the power row.
      - high
-     - 0.86 pF, about 103 uA at 1.2 V with every write flipping its word.
-     - vddm_current row on a power bench whose every write flips its word
+     - None yet: the A strike needs about 0.86 pF (0.63 pF flipped the cell at ff), and the macro
+       then draws 194 uA; charge recovery between WBLs is the next step (pending).
+     - vddm_current row on a power bench whose every write flips its word (run 1); cell bench
+       prints the charge of each write
    * - C1
      - Write traffic to another word moves A and B; a strike bench that starts only from the hold
        never sees it.
      - high
      - Write-0 traffic leaves WBL at 0 V, the hold start; under write-1 traffic A settles at
        0.05 to 0.09 V, and the affected cases are also struck from that start.
-     - strike bench, second start; cell bench traffic cases
+     - strike bench, second start (run 1); cell bench traffic cases
    * - C2
      - Once the column is drawn, no row runs the strike on the schematic.
      - medium
      - The strike bench keeps a column built from the schematic leaves beside the extracted one
        and adds its errors to the same four figures.
-     - strike rows
+     - strike rows, columns 4 to 7 of the strike bench (run 1)

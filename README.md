@@ -84,7 +84,7 @@ with its contacts moved aside has not been drawn, so the capacitors set the cell
 | bitcell with its capacitors | 50.37 x 16.31 um |
 | bit pitch in the column | 54.1 x 18.31 um (991 um2) |
 | MIM dielectric per bit | 427 um2 |
-| column | 9643 um2 |
+| column | 9741 um2 |
 
 The column's own configuration, `signoff/revlo_column.toml`, checks DRC, LVS and the column bench
 on the extraction (capacitance only). The column bench writes and reads a 0 and a 1 in each of the
