@@ -43,7 +43,12 @@ proc main {argv} {
     if {![regsub -nocase {^\.subckt\s+revlo_column\s} $first ".subckt revlo_column_schematic " first]} {
         error "revlo_column.spice: unexpected subckt line"
     }
-    append body [join [list $first {*}[lrange $column 1 end-1] ".ends revlo_column_schematic"] \n] \n\n
+    # RBL and WBL carry the drawn column's wiring (41.5 and 56.4 fF), as in the margin bench,
+    # because REF in the sense amplifier is loaded to match the drawn RBL.
+    set wiring [list \
+        "xcrbl RBL VSS sky130_fd_pr__cap_mim_m3_1 W=4.41 L=4.41 MF=1" \
+        "xcwbl WBL VSS sky130_fd_pr__cap_mim_m3_1 W=5.16 L=5.16 MF=1"]
+    append body [join [list $first {*}[lrange $column 1 end-1] {*}$wiring ".ends revlo_column_schematic"] \n] \n\n
 
     set swapped 0
     set lines {}

@@ -43,12 +43,13 @@ test strike-netlist-1 {columns 4 to 7 become revlo_column_schematic, 0 to 3 stay
     list $kinds [regexp -line {^\.subckt revlo_macro_strike } $text] [regexp -line {^\.ends revlo_macro_strike$} $text]
 } -result {{xcol0 revlo_column xcol1 revlo_column xcol2 revlo_column xcol3 revlo_column xcol4 revlo_column_schematic xcol5 revlo_column_schematic xcol6 revlo_column_schematic xcol7 revlo_column_schematic} 1 1}
 
-test strike-netlist-2 {the copy holds the devices of revlo_column, line for line} -body {
+test strike-netlist-2 {the copy holds the devices of revlo_column, line for line, then the bit-line wiring} -body {
     set text [slurp [file join $tmp macro.spice]]
     regexp {\.subckt revlo_column_schematic (.*?)\n\.ends} $text -> copy
     set source [slurp [file join $root spice revlo_column.spice]]
     regexp {\.subckt revlo_column (.*?)\n\.ends} $source -> original
-    expr {$copy eq $original}
+    set wiring "\nxcrbl RBL VSS sky130_fd_pr__cap_mim_m3_1 W=4.41 L=4.41 MF=1\nxcwbl WBL VSS sky130_fd_pr__cap_mim_m3_1 W=5.16 L=5.16 MF=1"
+    expr {$copy eq "$original$wiring"}
 } -result 1
 
 test strike-netlist-3 {includes are relative, so that a copy of the project reads its own spice/} -body {

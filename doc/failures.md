@@ -257,7 +257,10 @@ got no value. The nominal sample gave -107.9 mV. Cause: the sense amplifier samp
 REF, which should be loaded like RBL so that the kick of SAE through the input pair is common
 mode (R3), but its capacitor was still the 9.2 fF chosen when RBL was estimated at 15 fF. Fix:
 CREF 9.5 x 2.0 um (41 fF) in the schematic and the drawn column, whose sign-off passed again
-(area 9741 um2). The nominal offset is then -1.56 mV (commit 2a1f661, 47 s).
+(area 9741 um2). The nominal offset is then -1.56 mV (commit 2a1f661, 47 s). The strike bench's schematic-leaf columns
+then read a stored 1 of word 1 as 0 at ss and fs (4 wrong bits, RBL 1.21 V at the sense edge), because
+their RBL had no wiring and REF was now the heavier input. Fix: those columns carry the drawn
+RBL and WBL wiring as MIM stand-ins (41.5 and 56.4 fF), as the margin bench's column does.
 
 ## The timer fires early on the drawn column
 Access bench at tt, VDDM 1.14 V (README runs 4 and 5, with copies of their decks that write RBL,
