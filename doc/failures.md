@@ -217,7 +217,9 @@ vdd=1.14`, commit cad882c, 167 s): no wrong bit on any node, start
 or column. The closest reads are on the extracted column: QB2 struck high in a stored 1 leaves RBL
 at 1.011 V at the sense edge, 21 mV above VREF, and QB2 struck low in a stored 0 from the write-1
 traffic start 0.774 V. Single-cell bench at ss (schematic): every case right, write-0 / write-1
-4.99 / 5.64 ns. The other corners are in the README's results table.
+4.99 / 5.64 ns. The other corners are in the README's results table. The crossings of the cell,
+the column and the timer below were run with attempt 2 and the 9.2 fF REF capacitor, and were not
+rerun with attempt 3.
 
 ## Average VDDM current over its limit with the capacitor on A (open)
 Power bench at tt, 1.2 V, extracted column, every write flipping its word: 194.1 uA with attempt 2
