@@ -136,6 +136,18 @@ test margin-4a {write edges 20 ns apart less femtoseconds of interpolation are a
     list $code [lines $out {^read_margin.*$}] $err
 } -result {0 {{read_margin_mv = 130.00}} {}}
 
+test margin-4b {write edges 1.2 ps short of 20 ns (a sign-off sample) are accepted} -body {
+    set k [put k21 "rbl1_ref 0.150\nref_rbl0 0.120\nvos 0.020\nw0_edge 22.17392872503353\nw1_edge 42.17269509604256\n"]
+    lassign [run margin.tcl $k $A 1.8] code out err
+    list $code [lines $out {^read_margin.*$}] $err
+} -result {0 {{read_margin_mv = 130.00}} {}}
+
+test margin-4c {write edges 50 ps short of 20 ns are refused} -body {
+    set k [put k22 "rbl1_ref 0.150\nref_rbl0 0.120\nvos 0.020\nw0_edge 22.0\nw1_edge 41.95\n"]
+    lassign [run margin.tcl $k $A 1.8] code out err
+    list $code [string match {*at least 20 ns after*} $err]
+} -result {1 1}
+
 test margin-4 {writes that never complete count as 20 ns: slack -10} -body {
     lassign [run margin.tcl $POS $C 1.8] code out err
     list $code $err [lines $out {^(?:note|t_write|write).*$}]
