@@ -239,7 +239,7 @@ small part. Attempts:
 The A strike sets the capacitor near 0.86 pF, and 150 uA would need it under about 0.45 pF with
 the rest of the macro as it is. Next: recovering the charge, by joining the WBLs of the bits that
 fall and those that rise at the start of a write, which returns up to half of it when the word
-flips; not built. The row stays pending with 194.1 uA.
+flips; not built. The row stays pending: 197.2 uA in the CI run of commit 7e7161c, 194.1 uA at best (attempt 2).
 
 ## Write of a 1 fails at ss with VDDM 1.08 V on the drawn column (open, stretch row)
 Macro bench at ss, VDDM 1.08 V, VDDL 1.62 V (extracted column; attempt 2, commit 3efd101, and
@@ -263,6 +263,21 @@ CREF 9.5 x 2.0 um (41 fF) in the schematic and the drawn column, whose sign-off 
 then read a stored 1 of word 1 as 0 at ss and fs (4 wrong bits, RBL 1.21 V at the sense edge), because
 their RBL had no wiring and REF was now the heavier input. Fix: those columns carry the drawn
 RBL and WBL wiring as MIM stand-ins (41.5 and 56.4 fF), as the margin bench's column does.
+
+## Write edges 3 ps short of a cycle voided three margin samples
+CI run of commit 7e7161c, margin bench at ss, samples 16, 38 and 59: "w1_edge (42.17269509604256 ns)
+must be at least 20 ns after w0_edge (22.17392872503353 ns)", and 1.8 and 2.9 ps short in the
+other two, so the four margin rows got no value. Cause: the edges are interpolated wordline
+crossings on steps of up to 0.1 ns, and the check allowed only 1 ps. Fix: 10 ps, with a test of
+sample 16's edges and one of edges 50 ps short, which must fail. margin.tcl with the fix, run on
+the three samples' own outputs of that CI run, gave read margins of 183.1, 168.6 and 143.6 mV.
+
+## The planted sense-amplifier fault stopped reaching the macro
+CI run of commit 7e7161c: the fault that crossed the sense amplifier's output inverters in
+cells/revlo_sa.sch left function_typical passing. Cause: once revlo_column has its layout key,
+the macro simulates the extraction of the drawn column, which a change to the schematic leaf
+does not reach. Fix: the planted circuit fault is now a slip in the macro netlist, the level
+shifter of bit 0 on crossed sense outputs (tests/faults/ls_inputs_crossed.patch).
 
 ## The timer fires early on the drawn column
 Access bench at tt, VDDM 1.14 V (README runs 4 and 5, with copies of their decks that write RBL,
