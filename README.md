@@ -66,7 +66,79 @@ um, and its pitch in the column is 54.1 x 18.31 um (991 um2 a bit, of which 427 
 dielectric). It also costs current: every bit written from 0 to 1 charges the 0.86 pF from VDDM,
 which keeps the average VDDM current above its limit (below).
 
-RESULTS_PLACEHOLDER
+## Results
+
+Run 1 is the CI run of commit 7e7161c (`.ci/run` on a clean clone, 2026-12-24): `signoff run
+signoff/revlo.toml` took 2183 s on 8 cores and 14,947 s of CPU, and ended SIGNOFF FAIL, for two
+reasons that were fixed afterwards (below). The macro benches simulate the extracted column
+(capacitance only) with every other block from its schematic; the margin and leakage benches
+use the schematic leaves, with the drawn bit-line wiring as MIM on the margin bench's column.
+VDDM / VDDL rails. The state of each row is in `signoff/pending`.
+
+| row | figure | limit | run 1 (worst over its corners) | where | state |
+|---|---|---|---|---|---|
+| function_typical | checkerboard and inverse, wrong bits | 0 | 0 | tt 1.2 / 1.8 V, 27 C | met |
+| function | same, every corner at its rails | 0 | 0 | tt, ss, ff, fs, sf | met |
+| pattern_1v14 | same, VDDM 1.14 V, VDDL 1.62 and 1.98 V | 0 | 0 | all five corners | met |
+| march | March C- self-test passes | 1 | 1 | all five corners | met |
+| strike_qb1 | 500 fC on QB1: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
+| strike_qb2 | 500 fC on QB2: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
+| strike_a | 500 fC on A: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
+| strike_b | 500 fC on B: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
+| access | clock edge to valid Q | 8 ns | 7.40 ns (VDDL 1.62 V), 6.59 ns (1.98 V) | ss 1.14 V, 0 C | met |
+| read_margin_ratio / _mean | 60 mismatch samples: sigma/mean, mean | 1/6, 0 mV | no value (3 samples voided) | ss 1.14 V, 0 C | see below |
+| write_time_ratio / _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | no value (3 samples voided) | ss 1.14 V, 0 C | see below |
+| leakage | array VDDM current in hold, per bit | 4 nA | 0.643 nA | ff 1.2 V, 70 C | met |
+| vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 197.2 uA | tt 1.2 V, 27 C | not met |
+| pattern_1v08 (stretch) | checkerboard and inverse at VDDM 1.08 V | 0 | 72 at ss, 0 elsewhere | all five corners | not met |
+| model, logic and flow rows | | | not measured | | not built yet |
+
+Each strike figure counts the wrong bits of eight cases (QB1, QB2, A and B, each in both stored
+states, from the hold start and from write traffic of the other value to another word), struck
+on the extracted columns 0 to 3 and on columns 4 to 7 built from the schematic leaves. Each word
+is read one cycle after its strikes and again after a 50 s hold with the clock stopped. The
+bench prints for every case the injected charge (499 to 543 fC), the struck node's peak, the
+start levels of Q, A and B, RBL at the sense edge and the worst Q before the read.
+
+Three margin samples were voided by a check on the write edges that allowed only 1 ps of
+interpolation error (the failures log). With the check at 10 ps, the three samples' own outputs
+give read margins of 183.1, 168.6 and 143.6 mV. Over all 60 samples, computed here from the
+sample logs of run 1 and not by `signoff`, the read margin has a mean of 157.8 mV and a
+sigma/mean of 0.099, and the write slack a mean of 3.56 ns and a sigma/mean of 0.048. A whole
+sign-off run has not been repeated since.
+
+The planted circuit fault of run 1 (sense-amplifier outputs crossed in the leaf schematic) was
+not caught, because the macro simulates the extracted column. It now sits in the macro netlist
+(level shifter of bit 0 on crossed sense outputs); see the fault run below.
+
+Fault run, `signoff run signoff/revlo.toml --only faults` at commit 6d2940f: the patched copy's
+macro bench counts 19 wrong bits in function_typical at tt (247 s), against 0 in run 1. The
+same command also reruns the whole clean specification as its reference, which had not ended
+when this was written.
+
+The average VDDM current misses because every bit written from 0 to 1 charges the 0.86 pF on A
+from VDDM. The figure was 23.4 uA on the first-cut cell, which had no capacitor. At 1.08 V and
+ss a write of a 1 does not complete in the high phase (stretch row). Both are open in the
+failures log.
+
+CPU time of run 1, from the run folders (the macro's twentieth run and the fault run included):
+
+| bench | runs | CPU (s) |
+|---|---|---|
+| macro | 20 | 6,047 |
+| fault (macro at tt) | 1 | about 340 |
+| margin | 60 samples | 4,581 |
+| March | 5 | 2,732 |
+| strike | 5 | 1,193 |
+| access | 2 | 203 |
+| power | 1 | 140 |
+| leakage | 1 | 23 |
+
+This is over both of CI's budgets (10,000 s of CPU and 30 minutes on 8 cores), and is listed in
+`signoff/pending`. `.ci/run` then stopped at the first failing configuration, so
+`signoff/revlo_column.toml` did not run in run 1; it now runs every configuration. It was run on its own at commit 2a1f661 (the same layout and leaves as run 1):
+SIGNOFF PASS, DRC and LVS clean, column_function met at every corner, 414 s of CPU.
+
 
 ## Layout
 
