@@ -136,7 +136,7 @@ otherwise (a third VDDM inverter gives D's true level to the NAND3, and the driv
 NAND3 output directly).
 
 ## Strike-hard cell, attempt 1 (the first cut)
-Macro strike bench, run 1 of the README (schematic, VDDM 1.14 V): errors_qb1 2 at every corner;
+Macro strike bench in the sign-off run of commit 0f54bee (schematic, VDDM 1.14 V): errors_qb1 2 at every corner;
 errors_qb2 2 (tt, ff, sf) and 4 (ss, fs); errors_a 2 at every corner; errors_b 0. Single-cell
 deck (scratch, tt 1.14 V, WBL idling at 0 V): QB1 struck up in a stored 1 left Q at 0.00 V at the
 read, QB2 struck up in a stored 1 0.05 V, A struck down in a stored 1 0.00 V, and QB2 struck low
@@ -280,7 +280,8 @@ does not reach. Fix: the planted circuit fault is now a slip in the macro netlis
 shifter of bit 0 on crossed sense outputs (tests/faults/ls_inputs_crossed.patch).
 
 ## The timer fires early on the drawn column
-Access bench at tt, VDDM 1.14 V (README runs 4 and 5, with copies of their decks that write RBL,
+Access bench at tt, VDDM 1.14 V (`signoff sim signoff/revlo.toml access --corner tt`, with and
+without --schematic, commit 585faef, and copies of their decks that write RBL,
 REF and SAE out): at SAE a read-0 RBL lay 0.30 V below REF on the extracted column against
 0.92 V on the schematic, and read access grew from 2.74 to 4.32 ns (VDDL 1.62 V). Cause: the
 drawn RBL carries 41.5 fF of wiring and the drawn RWL crosses eight 54.1 um columns, while the
