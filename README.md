@@ -113,8 +113,8 @@ not caught, because the macro simulates the extracted column. It now sits in the
 
 Fault run, `signoff run signoff/revlo.toml --only faults` at commit 6d2940f: the patched copy's
 macro bench counts 19 wrong bits in function_typical at tt (247 s), against 0 in run 1. The
-same command also reruns the whole clean specification as its reference, which had not ended
-when this was written.
+same command also reruns the whole clean specification as its reference; that was stopped after
+37 minutes, before its verdict, so the fault check has no signoff verdict yet.
 
 The average VDDM current misses because every bit written from 0 to 1 charges the 0.86 pF on A
 from VDDM. The figure was 23.4 uA on the first-cut cell, which had no capacitor. At 1.08 V and
