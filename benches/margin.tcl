@@ -82,7 +82,7 @@ wave::main margin "tclsh margin.tcl KVFILE WRITEWAVE VDDM" 3 {
     set m0 [expr {$ref_rbl0 + $vos}]
     set m [expr {min($m1, $m0)}]
 
-    # The edges are interpolated wordline crossings one 20 ns cycle apart, on steps of up to
+    # The edges are interpolated CLK crossings one 20 ns cycle apart, on steps of up to
     # 0.1 ns, so they may fall a few picoseconds short; 10 ps is allowed.
     if {$w1_edge < $w0_edge + 20.0 - 0.01} {
         error "$kvfile: w1_edge ($w1_edge ns) must be at least 20 ns after w0_edge ($w0_edge ns)"

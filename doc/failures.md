@@ -267,7 +267,7 @@ RBL and WBL wiring as MIM stand-ins (41.5 and 56.4 fF), as the margin bench's co
 ## Write edges 3 ps short of a cycle voided three margin samples
 CI run of commit 7e7161c, margin bench at ss, samples 16, 38 and 59: "w1_edge (42.17269509604256 ns)
 must be at least 20 ns after w0_edge (22.17392872503353 ns)", and 1.8 and 2.9 ps short in the
-other two, so the four margin rows got no value. Cause: the edges are interpolated wordline
+other two, so the four margin rows got no value. Cause: the edges are interpolated CLK
 crossings on steps of up to 0.1 ns, and the check allowed only 1 ps. Fix: 10 ps, with a test of
 sample 16's edges and one of edges 50 ps short, which must fail. margin.tcl with the fix, run on
 the three samples' own outputs of that CI run, gave read margins of 183.1, 168.6 and 143.6 mV.
