@@ -73,7 +73,11 @@ signoff/revlo.toml` took 2183 s on 8 cores and 14,947 s of CPU, and ended SIGNOF
 reasons that were fixed afterwards (below). The macro benches simulate the extracted column
 (capacitance only) with every other block from its schematic; the margin and leakage benches
 use the schematic leaves, with the drawn bit-line wiring as MIM on the margin bench's column.
-VDDM / VDDL rails. The state of each row is in `signoff/pending`.
+VDDM / VDDL rails. Run 2 is the CI run of commit 335f5c3, after those fixes, in a fresh clone
+beside the project with an empty HOME: `signoff/revlo.toml` ended SIGNOFF OPEN (2101 s on 8
+cores, 14,301 s of CPU) with every row figure equal to run 1's and the margin rows as below, the
+planted fault caught, and `signoff/revlo_column.toml` SIGNOFF PASS (84 s, 476 s of CPU). CI took
+2197 s in all. The state of each row is in `signoff/pending`.
 
 | row | figure | limit | run 1 (worst over its corners) | where | state |
 |---|---|---|---|---|---|
@@ -86,8 +90,8 @@ VDDM / VDDL rails. The state of each row is in `signoff/pending`.
 | strike_a | 500 fC on A: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
 | strike_b | 500 fC on B: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
 | access | clock edge to valid Q | 8 ns | 7.40 ns (VDDL 1.62 V), 6.59 ns (1.98 V) | ss 1.14 V, 0 C | met |
-| read_margin_ratio / _mean | 60 mismatch samples: sigma/mean, mean | 1/6, 0 mV | no value (3 samples voided) | ss 1.14 V, 0 C | see below |
-| write_time_ratio / _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | no value (3 samples voided) | ss 1.14 V, 0 C | see below |
+| read_margin_ratio / _mean | 60 mismatch samples: sigma/mean, mean | 1/6, 0 mV | 0.099, 157.8 mV (run 2) | ss 1.14 V, 0 C | met |
+| write_time_ratio / _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.048, 3.56 ns (run 2) | ss 1.14 V, 0 C | met |
 | leakage | array VDDM current in hold, per bit | 4 nA | 0.643 nA | ff 1.2 V, 70 C | met |
 | vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 197.2 uA | tt 1.2 V, 27 C | not met |
 | pattern_1v08 (stretch) | checkerboard and inverse at VDDM 1.08 V | 0 | 72 at ss, 0 elsewhere | all five corners | not met |
@@ -104,40 +108,38 @@ Three margin samples were voided by a check on the write edges that allowed only
 interpolation error (the failures log). With the check at 10 ps, the three samples' own outputs
 give read margins of 183.1, 168.6 and 143.6 mV. Over all 60 samples, computed here from the
 sample logs of run 1 and not by `signoff`, the read margin has a mean of 157.8 mV and a
-sigma/mean of 0.099, and the write slack a mean of 3.56 ns and a sigma/mean of 0.048. A whole
-sign-off run has not been repeated since.
+sigma/mean of 0.099, and the write slack a mean of 3.56 ns and a sigma/mean of 0.048. Run 2
+measured the same four figures.
 
 The planted circuit fault of run 1 (sense-amplifier outputs crossed in the leaf schematic) was
 not caught, because the macro simulates the extracted column. It now sits in the macro netlist
 (level shifter of bit 0 on crossed sense outputs); see the fault run below.
 
-Fault run, `signoff run signoff/revlo.toml --only faults` at commit 6d2940f: the patched copy's
-macro bench counts 19 wrong bits in function_typical at tt (247 s), against 0 in run 1. The
-same command also reruns the whole clean specification as its reference; that was stopped after
-37 minutes, before its verdict, so the fault check has no signoff verdict yet.
+In run 2 the fault check passed: the patched copy's macro bench counts 19 wrong bits in
+function_typical at tt, against 0 on the product.
 
 The average VDDM current misses because every bit written from 0 to 1 charges the 0.86 pF on A
 from VDDM. The figure was 23.4 uA on the first-cut cell, which had no capacitor. At 1.08 V and
 ss a write of a 1 does not complete in the high phase (stretch row). Both are open in the
 failures log.
 
-CPU time of run 1, from the run folders (the macro's twentieth run and the fault run included):
+CPU time of run 2 per bench, from the start and end of each run's files (the fault run takes
+the rest of the 14,301 s):
 
 | bench | runs | CPU (s) |
 |---|---|---|
-| macro | 20 | 6,047 |
-| fault (macro at tt) | 1 | about 340 |
-| margin | 60 samples | 4,581 |
-| March | 5 | 2,732 |
-| strike | 5 | 1,193 |
-| access | 2 | 203 |
-| power | 1 | 140 |
+| macro | 20 | 5,639 |
+| margin | 60 samples | 4,663 |
+| March | 5 | 2,598 |
+| strike | 5 | 982 |
+| access | 2 | 182 |
+| power | 1 | 154 |
 | leakage | 1 | 23 |
+| column configuration | DRC, LVS, column bench | 476 |
 
 This is over both of CI's budgets (10,000 s of CPU and 30 minutes on 8 cores), and is listed in
-`signoff/pending`. `.ci/run` then stopped at the first failing configuration, so
-`signoff/revlo_column.toml` did not run in run 1; it now runs every configuration. It was run on its own at commit 2a1f661 (the same layout and leaves as run 1):
-SIGNOFF PASS, DRC and LVS clean, column_function met at every corner, 414 s of CPU.
+`signoff/pending`. `.ci/run` stopped at the first failing configuration in run 1, so
+`signoff/revlo_column.toml` ran only in run 2, where it passed; it now runs every configuration.
 
 
 ## Layout
