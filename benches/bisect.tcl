@@ -113,3 +113,39 @@ proc bisect::Between {voff g g_lo g_hi} {
                    [expr {$voff * 1e3}] [expr {$g * 1e3}] $lo_s $hi_s]
     }
 }
+
+# bisect::widening probe centre spans -> the dict of bisect::offset
+#
+# spans is a list of {half steps}, narrowest first. Each is searched as centre +- half in
+# steps bisections until one brackets the offset; a search with no bracket passes on to the
+# next span, and the last span's error stands. Any other error stands at once. probes and
+# undecided count every probe of every span.
+proc bisect::widening {probe centre spans} {
+    if {[llength $spans] < 1} { error "offset search: no span given" }
+    variable calls 0
+    variable unsettled 0
+    foreach span $spans {
+        lassign $span half steps
+        set code [catch {bisect::offset [list bisect::Counted $probe] \
+                             [expr {$centre - $half}] [expr {$centre + $half}] $steps} r opts]
+        if {$code == 0} {
+            dict set r probes $calls
+            dict set r undecided $unsettled
+            return $r
+        }
+        if {![string match "offset search: no bracket*" $r] || $span eq [lindex $spans end]} {
+            return -options $opts $r
+        }
+    }
+}
+
+proc bisect::Counted {probe voff} {
+    variable calls
+    variable unsettled
+    set r [{*}$probe $voff]
+    incr calls
+    if {[dict exists $r settled] && [string is double -strict [dict get $r settled]] && ![dict get $r settled]} {
+        incr unsettled
+    }
+    return $r
+}

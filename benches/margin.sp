@@ -66,9 +66,9 @@ xb6 wwl6 rwl6 wbl rbl vddm 0 revlo_bitcell
 xb7 wwl7 rwl7 wbl rbl vddm 0 revlo_bitcell
 xpw clki wr d rbl wbl vddm 0 revlo_prewd
 xsa rbl vref sae so sob clki vddm 0 revlo_sa
-* RBL and WBL wiring of the drawn column, 41.5 and 56.4 fF
-xcrbl rbl 0 sky130_fd_pr__cap_mim_m3_1 W=4.41 L=4.41 MF=1
-xcwbl wbl 0 sky130_fd_pr__cap_mim_m3_1 W=5.16 L=5.16 MF=1
+* RBL and WBL wiring of the drawn column
+.include ../spice/revlo_bitline.spice
+xwire rbl wbl 0 revlo_bitline
 xls so sob dout vddl 0 revlo_ls
 xlq dout 0 0 vddl vddl doutb sky130_fd_sc_hd__buf_2
 cdout dout 0 20f

@@ -75,8 +75,9 @@ proc probe_read1 {vddm voff} {
     return [bisect::sense [wave::read step.txt] $vddm 2e-9 11.5e-9]
 }
 
-# Steps of at most 0.1 ns keep the figures of a sample within 0.5 mV and 30 ps of 50 ps steps.
-set tmax 0.1n
+# Steps of at most 0.2 ns: over three samples the figures stayed within 0.5 mV (margin) and
+# 80 ps (write slack) of 0.1 ns steps, in half the time.
+set tmax 0.2n
 
 wave::main margin_run "tclsh benches/margin_run.tcl (as a command bench)" 0 {
     set header [env_file SIGNOFF_HEADER]
@@ -113,10 +114,10 @@ wave::main margin_run "tclsh benches/margin_run.tcl (as a command bench)" 0 {
     }
     if {![dict get $read1 read1]} { error "read-1 of word 0 reads 0" }
 
-    # signed offset, searched over 100 mV either side of zero: the gap at VREF raised by
-    # voff is about the read-1 gap less voff
+    # signed offset: the gap at VREF raised by voff is about the read-1 gap less voff, so
+    # the search is centred there; 50 mV either side in 6 steps, then 150 mV in 8
     set g1 [dict get $read1 gap]
-    set search [bisect::offset [list probe_read1 $vddm] [expr {$g1 - 0.1}] [expr {$g1 + 0.1}] 8]
+    set search [bisect::widening [list probe_read1 $vddm] $g1 {{0.05 6} {0.15 8}}]
 
     # read-0 from the hold state word 0 = 0, others 1
     ng::send [format "alter vvref = %.9f" [expr {$vddm - 0.15}]]

@@ -158,5 +158,58 @@ test bisect-sense-bad-2 {a missing column fails} -body {
     bisect::sense [wave::read $path] 1.2 0 1e-8
 } -returnCodes error -match glob -result {*no column 'v(xsa.ref)'}
 
+# ---- widening search, as the margin bench runs it: 50 mV either side of the read-1 gap in
+# ---- 6 steps, then 150 mV in 8. The narrow bracket is 100/64 = 1.56 mV wide.
+proc wsearch {g0 vos} {
+    bisect::widening [list amp $g0 $vos] $g0 {{0.05 6} {0.15 8}}
+}
+
+test widening-1 {an offset inside the narrow span takes its six probes} -body {
+    set r [wsearch 0.160 0.021]
+    list [near [dict get $r vos] 0.021 0.0008] [near [dict get $r step] [expr {0.1 / 64}] 1e-12] \
+        [dict get $r probes] [dict get $r undecided]
+} -result {ok ok 6 0}
+
+test widening-2 {a positive offset past the narrow span: six probes, its end, then eight} -body {
+    set r [wsearch 0.160 0.083]
+    list [near [dict get $r vos] 0.083 0.0006] [near [dict get $r step] [expr {0.3 / 256}] 1e-12] \
+        [dict get $r probes]
+} -result {ok ok 15}
+
+test widening-3 {a negative offset past the narrow span, sign kept} -body {
+    set r [wsearch 0.160 -0.072]
+    list [near [dict get $r vos] -0.072 0.0006] [dict get $r probes]
+} -result {ok 15}
+
+test widening-4 {undecided probes of both spans are counted} -body {
+    set r [bisect::widening [list flaky 0.160 0.083] 0.160 {{0.05 6} {0.15 8}}]
+    list [dict get $r probes] [dict get $r undecided]
+} -setup {
+    proc flaky {g0 vos voff} { set r [amp $g0 $vos $voff]; dict set r settled 0; return $r }
+} -result {15 15}
+
+test widening-bad-1 {an offset past the widest span fails} -body {
+    wsearch 0.160 0.200
+} -returnCodes error -match glob -result {offset search: no bracket, reads 0 at the low end*}
+
+test widening-bad-1b {a negative offset past the widest span fails} -body {
+    wsearch 0.160 -0.200
+} -returnCodes error -match glob -result {offset search: no bracket, reads 1 at the high end*}
+
+test widening-bad-2 {a non-monotonic step in the narrow span fails at once} -body {
+    bisect::widening [list amp_up 0.160 0.020] 0.160 {{0.05 6} {0.15 8}}
+} -setup {
+    proc amp_up {g0 vos voff} {
+        set gap [expr {$g0 + $voff}]
+        return [dict create read1 [expr {$g0 - $voff > $vos}] gap $gap settled 1]
+    }
+} -returnCodes error -match glob -result {offset search: non-monotonic step*}
+
+test widening-bad-3 {no span fails} -body {
+    wsearch0
+} -setup {
+    proc wsearch0 {} { bisect::widening [list amp 0.16 0.0] 0.16 {} }
+} -returnCodes error -result {offset search: no span given}
+
 file delete -force $tmp
 cleanupTests

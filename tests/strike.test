@@ -48,7 +48,7 @@ test strike-netlist-2 {the copy holds the devices of revlo_column, line for line
     regexp {\.subckt revlo_column_schematic (.*?)\n\.ends} $text -> copy
     set source [slurp [file join $root spice revlo_column.spice]]
     regexp {\.subckt revlo_column (.*?)\n\.ends} $source -> original
-    set wiring "\nxcrbl RBL VSS sky130_fd_pr__cap_mim_m3_1 W=4.41 L=4.41 MF=1\nxcwbl WBL VSS sky130_fd_pr__cap_mim_m3_1 W=5.16 L=5.16 MF=1"
+    set wiring "\nxwire RBL WBL VSS revlo_bitline"
     expr {$copy eq "$original$wiring"}
 } -result 1
 
@@ -58,7 +58,8 @@ test strike-netlist-3 {includes are relative, so that a copy of the project read
         lappend found [expr {[file pathtype $path] eq "relative"}] [file normalize [file join $tmp $path]]
     }
     set found
-} -result [list 1 [file join $root spice revlo_column.spice] 1 [file join $root spice revlo_logic.spice]]
+} -result [list 1 [file join $root spice revlo_column.spice] 1 [file join $root spice revlo_logic.spice] \
+    1 [file join $root spice revlo_bitline.spice]]
 
 test strike-netlist-bad {no output file named fails} -body {
     list [catch {exec [info nameofexecutable] [file join $root benches strike_netlist.tcl] 2>@1} msg] \

@@ -237,9 +237,28 @@ small part. Attempts:
   at the read), because a 500 fC strike then pulls A 0.8 V down and P1/P2 turn fully on.
 - Attempt 3 (P3/P4 6 um, P5 L = 0.8) does not change the charge: 197.1 uA.
 The A strike sets the capacitor near 0.86 pF, and 150 uA would need it under about 0.45 pF with
-the rest of the macro as it is. Next: recovering the charge, by joining the WBLs of the bits that
-fall and those that rise at the start of a write, which returns up to half of it when the word
-flips; not built. The row stays pending: 197.2 uA in the CI run of commit 7e7161c, 194.1 uA at best (attempt 2).
+the rest of the macro as it is.
+
+Charge by block, measured after attempt 3 (scratch decks with a 0 V source in each supply branch,
+tt 1.2 V; commit 6eea047):
+- Power bench, extracted column: 197.3 uA in all, of which the timer takes 6.0 uA and the eight
+  columns 191.2 uA. A column written to 1 takes 1.33 to 1.35 pC in its write cycle, one written to
+  0 takes 0.23 pC, and in a read cycle a column takes 0.11 pC (read 1) or 0.23 pC (read 0).
+- Column bench, schematic leaves with the drawn bit-line wiring as MIM, one column: a write of a 1
+  takes 1.15 to 1.19 pC, 1.06 pC of it through the WBL driver's p-channel device (A's 0.86 pF to
+  about 1.07 V, plus WBL); the cells then draw another 0.11 pC over the next 100 ns as P5 tops A
+  up to VDDM. A write of a 0 takes 0.17 to 0.20 pC, mostly the cell's own switching. Per cycle the
+  clock inverters of prewd take 15 to 28 fC and the sense amplifier 4 fC, plus 13 to 19 fC in its
+  latch and 5 fC in its output stage on a read; the RBL precharge takes 56 fC after a read of 0.
+So A's charge, C x VDDM = 1.03 pC a rising bit, is 103 uA of the 197 uA, and everything else is
+about 94 uA. Meeting 150 uA needs A under 56 uA: a capacitor under about 0.47 pF, which the A strike
+rules out (0.63 pF flips at ff, above), or the return of at least 46% of its charge. Returning
+it means joining the WBLs of the falling and the rising bits, with every write driver off, while
+WWL is already high: the charge then flows through two N6 devices (about 1 to 1.5 kOhm each) between
+two 0.86 pF nodes, a time constant of about 0.9 ns at tt and 1.3 ns at ss, so 1.5 ns of sharing
+returns about 40% (about 40 uA, which alone leaves about 157 uA) and costs 1.5 ns of write slack, whose mean is 3.56 ns at ss. It
+needs a tri-state write driver, a line shared by the eight columns, and the column redrawn; not
+built. The row stays pending: 197.2 uA in the CI run of commit 7e7161c, 194.1 uA at best (attempt 2).
 
 ## Write of a 1 fails at ss with VDDM 1.08 V on the drawn column (open, stretch row)
 Macro bench at ss, VDDM 1.08 V, VDDL 1.62 V (extracted column; attempt 2, commit 3efd101, and
@@ -388,3 +407,29 @@ working and none needed a change.
 
 Slow and cold is the ss corner of the column's own configuration. The single cell's crossings are
 in the attempt-2 entry above.
+
+## CI over its CPU budget
+CI run 2 (commit 335f5c3) took 14,301 + 476 s of CPU and 2197 s on 8 cores. A macro run at tt
+(one of 20) took 207 s alone and about 280 s with eight runs beside it; ngspice's own account
+(`rusage all`) gave 8 s of netlist expansion, 157 s of device load over 18,910 Newton iterations
+at 3576 time points, 19 s of factoring. Changes, each checked on the deck it touches:
+- Macro bench at tt, transient options against a run at reltol 1e-4 (Q's 124 crossings of VDDL/2;
+  scratch copies of the CI deck, commit 6eea047): the default reltol 1e-3 put them within 0.24 ns
+  of it, 2e-3 within 0.33 ns, 5e-3 within 0.17 ns in 29% fewer iterations, 1e-2 within 0.16 ns;
+  a 2 ns maximum step instead of 0.5 ns moved them 0.68 ns, gear integration took 31% more
+  iterations, and vntol 1e-4 saved 3%. `.option bypass=1` left every crossing equal to 0.1 ps and
+  cut device load by 27%. The macro and March benches, which only count wrong bits and a pass,
+  now take reltol 5e-3 and bypass: with nine runs at once their ss runs took 175 to 186 s (macro,
+  against 263 to 294 s in CI run 2) and 286 s (March, against 502 s), with the same figures.
+- bypass as a sign-off option for every bench: in the margin bench's fourth offset probe the
+  operating point came out with RBL at 0.13 V and SAE at 0.57 V, so the search stopped on a gap of
+  -230 mV. A device that is not re-evaluated can end the operating point's Newton loop early.
+  bypass stays out of [spice] and out of every bench that solves more than one operating point.
+- The strike bench at ss with reltol 5e-3 read bits 5 and 7 wrong in the read after the QB1 strike,
+  where the default reltol reads them right; the strike bench keeps the default.
+- Margin bench, three samples at ss: the offset search now takes 50 mV either side of the read-1
+  gap in 6 steps (a 1.56 mV bracket), then 150 mV in 8 if that finds no bracket, instead of 100 mV
+  in 8 (the 60 offsets of CI run 2 lie from -33 to +42 mV); the offsets moved by at most 0.4 mV.
+  Steps of at most 0.2 ns instead of 0.1 ns moved the read margin by at most 0.42 mV and the write
+  slack by at most 76 ps (3.30 against 3.35 ns) and halved the time: 26 to 30 s a sample with
+  other runs beside it, against 52 to 83 s.
