@@ -426,7 +426,8 @@ at 3576 time points, 19 s of factoring. Changes, each checked on the deck it tou
   -230 mV. A device that is not re-evaluated can end the operating point's Newton loop early.
   bypass stays out of [spice] and out of every bench that solves more than one operating point.
 - The strike bench at ss with reltol 5e-3 read bits 5 and 7 wrong in the read after the QB1 strike,
-  where the default reltol reads them right; the strike bench keeps the default.
+  where the default reltol 1e-3 and a tighter 3e-4 read every bit right (1e-4 stopped on a time
+  step too small during a strike); the strike bench keeps the default.
 - Margin bench, three samples at ss: the offset search now takes 50 mV either side of the read-1
   gap in 6 steps (a 1.56 mV bracket), then 150 mV in 8 if that finds no bracket, instead of 100 mV
   in 8 (the 60 offsets of CI run 2 lie from -33 to +42 mV); the offsets moved by at most 0.4 mV.
