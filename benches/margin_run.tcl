@@ -65,14 +65,20 @@ proc env_file {name} {
     return $::env($name)
 }
 
-# One read of word 0 holding 1 with VREF raised by voff (V): cycle 0 alone. The decision
-# is taken 0.5 ns before CLK falls. VREF is set with alter, which needs no reset.
+# One read of word 0 from the hold state, cycle 0 alone, written to file with the vectors
+# the decision needs and extra ones: the wave and the decision, taken 0.5 ns before CLK falls
+proc read_word0 {vddm file extra} {
+    ng::send "tran 20p 11.6n 0 $::tmax"
+    ng::send "wrdata $file v(sae) v(rbl) v(xsa.ref) v(so) v(sob) $extra"
+    ng::send "destroy all"
+    set w [wave::read $file]
+    return [list $w [bisect::sense $w $vddm 2e-9 11.5e-9]]
+}
+
+# word 0 holding 1 with VREF raised by voff (V); alter needs no reset
 proc probe_read1 {vddm voff} {
     ng::send [format "alter vvref = %.9f" [expr {$vddm - 0.15 + $voff}]]
-    ng::send "tran 20p 11.6n 0 $::tmax"
-    ng::send "wrdata step.txt v(sae) v(rbl) v(xsa.ref) v(so) v(sob)"
-    ng::send "destroy all"
-    return [bisect::sense [wave::read step.txt] $vddm 2e-9 11.5e-9]
+    return [lindex [read_word0 $vddm step.txt ""] 1]
 }
 
 # Steps of at most 0.2 ns: over three samples the figures stayed within 0.5 mV (margin) and
@@ -123,11 +129,7 @@ wave::main margin_run "tclsh benches/margin_run.tcl (as a command bench)" 0 {
     ng::send [format "alter vvref = %.9f" [expr {$vddm - 0.15}]]
     ng::send "alterparam q0=0"
     ng::send "reset"
-    ng::send "tran 20p 11.6n 0 $::tmax"
-    ng::send "wrdata read0.txt v(sae) v(rbl) v(xsa.ref) v(so) v(sob) v(xb0.a) v(xb0.b)"
-    ng::send "destroy all"
-    set rd0 [wave::read read0.txt]
-    set read0 [bisect::sense $rd0 $vddm 2e-9 11.5e-9]
+    lassign [read_word0 $vddm read0.txt "v(xb0.a) v(xb0.b)"] rd0 read0
     if {[dict get $read0 read1]} { error "read-0 of word 0 reads 1" }
     ng::stop
 

@@ -418,13 +418,20 @@ at 3576 time points, 19 s of factoring. Changes, each checked on the deck it tou
   of it, 2e-3 within 0.33 ns, 5e-3 within 0.17 ns in 29% fewer iterations, 1e-2 within 0.16 ns;
   a 2 ns maximum step instead of 0.5 ns moved them 0.68 ns, gear integration took 31% more
   iterations, and vntol 1e-4 saved 3%. `.option bypass=1` left every crossing equal to 0.1 ps and
-  cut device load by 27%. The macro and March benches, which only count wrong bits and a pass,
-  now take reltol 5e-3 and bypass: with nine runs at once their ss runs took 175 to 186 s (macro,
-  against 263 to 294 s in CI run 2) and 286 s (March, against 502 s), with the same figures.
+  cut device load by 27%.
+- CI run 3 (commit 5421163) took the macro and March benches at reltol 5e-3 with bypass:
+  9298 + 472 s of CPU and 1437 s, but ff then read 10 bits wrong in the macro bench (whole words
+  of the inverse pattern read 00) and failed March, where run 2 passed both. Each option alone
+  then passed the macro bench at ff. The March bench at ff with reltol 5e-3 alone still failed (a
+  stored 1 at address 0 read wrong about 300 ns after its write), while the default and 3e-4 both
+  passed (scratch copies of the run folder). The cell holds its 1 on floating nodes whose
+  femtoamp currents the looser tolerance integrates wrongly, hot and fast. Fix: the macro and
+  March benches keep the default tolerances. bypass alone passed March at ff but saved only 8%
+  there and 14% on the macro bench at ff, and it voids operating points (below), so it is not
+  taken either.
 - bypass as a sign-off option for every bench: in the margin bench's fourth offset probe the
   operating point came out with RBL at 0.13 V and SAE at 0.57 V, so the search stopped on a gap of
   -230 mV. A device that is not re-evaluated can end the operating point's Newton loop early.
-  bypass stays out of [spice] and out of every bench that solves more than one operating point.
 - The strike bench at ss with reltol 5e-3 read bits 5 and 7 wrong in the read after the QB1 strike,
   where the default reltol 1e-3 and a tighter 3e-4 read every bit right (1e-4 stopped on a time
   step too small during a strike); the strike bench keeps the default.
