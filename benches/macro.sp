@@ -44,9 +44,6 @@ cq7 q7 0 20f
 xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
 + done fail fa2 fa1 fa0 vddm vddl 0 revlo_macro
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-* A pass-fail bench. reltol 5e-3: Q edges within 0.17 ns of a reltol 1e-4 run (the default
-* 1e-3: 0.24 ns), 29% fewer iterations. bypass: Q edges unchanged to 0.1 ps, 27% less load time.
-.option reltol=5e-3 bypass=1
 .tran 20p {t_end+12n} 0 0.5n
 .control
 * d_cosim drops trtol to 1; the ngspice default of 7 is restored, checked against 1

@@ -44,8 +44,6 @@ cq7 q7 0 20f
 xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
 + done fail fa2 fa1 fa0 vddm vddl 0 revlo_macro
 .save v(done) v(fail) v(fa2) v(fa1) v(fa0)
-* A pass-fail bench: reltol and bypass as in the macro bench, checked there
-.option reltol=5e-3 bypass=1
 .tran 50p {t_end} 0 0.5n
 .control
 * d_cosim drops trtol to 1; the ngspice default of 7 is restored, checked against 1

@@ -428,7 +428,9 @@ at 3576 time points, 19 s of factoring. Changes, each checked on the deck it tou
   femtoamp currents the looser tolerance integrates wrongly, hot and fast. Fix: the macro and
   March benches keep the default tolerances. bypass alone passed March at ff but saved only 8%
   there and 14% on the macro bench at ff, and it voids operating points (below), so it is not
-  taken either.
+  taken either. CI run 4 (commit 3709b76) was meant to show that, but the two benches still held
+  both options: they had been restored from the commit that added them. It took 10,020 + 481 s
+  of CPU and 1532 s and failed at ff in the same way as run 3.
 - bypass as a sign-off option for every bench: in the margin bench's fourth offset probe the
   operating point came out with RBL at 0.13 V and SAE at 0.57 V, so the search stopped on a gap of
   -230 mV. A device that is not re-evaluated can end the operating point's Newton loop early.
