@@ -68,18 +68,18 @@ which keeps the average VDDM current above its limit (below).
 
 ## Results
 
-Run 1 is the CI run of commit 7e7161c (`.ci/run` on a clean clone, 2026-12-24): `signoff run
-signoff/revlo.toml` took 2183 s on 8 cores and 14,947 s of CPU, and ended SIGNOFF FAIL, for two
-reasons that were fixed afterwards (below). The macro benches simulate the extracted column
-(capacitance only) with every other block from its schematic; the margin and leakage benches
-use the schematic leaves, with the drawn bit-line wiring as MIM on the margin bench's column.
-VDDM / VDDL rails. Run 2 is the CI run of commit 335f5c3, after those fixes, in a fresh clone
-beside the project with an empty HOME: `signoff/revlo.toml` ended SIGNOFF OPEN (2101 s on 8
-cores, 14,301 s of CPU) with every row figure equal to run 1's and the margin rows as below, the
-planted fault caught, and `signoff/revlo_column.toml` SIGNOFF PASS (84 s, 476 s of CPU). CI took
-2197 s in all. The state of each row is in `signoff/pending`.
+Run 5 is the CI run of commit 338973c (`.ci/run` on a clean clone beside the project, empty HOME,
+2026-12-24): `signoff run signoff/revlo.toml` ended SIGNOFF OPEN (1913 s on 8 cores, 12,960 s of
+CPU user and 125 s system), with the planted fault caught, and `signoff run
+signoff/revlo_column.toml` SIGNOFF PASS (81 s, 417 s of CPU); CI took 2005 s in all. The macro
+benches simulate the extracted column (capacitance only) with every other block from its
+schematic; the margin and leakage benches use the schematic leaves, with the drawn bit-line
+wiring (`spice/revlo_bitline.spice`) on the margin bench's column. Runs 1 to 4 are in the failures
+log: run 1 ended FAIL on a margin check and a fault that no longer reached the macro, run 2 was
+the first OPEN, and runs 3 and 4 tried looser simulator tolerances, which failed ff. The state of
+each row is in `signoff/pending`.
 
-| row | figure | limit | run 1 (worst over its corners) | where | state |
+| row | figure | limit | run 5 (worst over its corners) | where | state |
 |---|---|---|---|---|---|
 | function_typical | checkerboard and inverse, wrong bits | 0 | 0 | tt 1.2 / 1.8 V, 27 C | met |
 | function | same, every corner at its rails | 0 | 0 | tt, ss, ff, fs, sf | met |
@@ -90,8 +90,8 @@ planted fault caught, and `signoff/revlo_column.toml` SIGNOFF PASS (84 s, 476 s 
 | strike_a | 500 fC on A: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
 | strike_b | 500 fC on B: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
 | access | clock edge to valid Q | 8 ns | 7.40 ns (VDDL 1.62 V), 6.59 ns (1.98 V) | ss 1.14 V, 0 C | met |
-| read_margin_ratio / _mean | 60 mismatch samples: sigma/mean, mean | 1/6, 0 mV | 0.099, 157.8 mV (run 2) | ss 1.14 V, 0 C | met |
-| write_time_ratio / _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.048, 3.56 ns (run 2) | ss 1.14 V, 0 C | met |
+| read_margin_ratio / _mean | 60 mismatch samples: sigma/mean, mean | 1/6, 0 mV | 0.099, 157.3 mV | ss 1.14 V, 0 C | met |
+| write_time_ratio / _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.049, 3.53 ns | ss 1.14 V, 0 C | met |
 | leakage | array VDDM current in hold, per bit | 4 nA | 0.643 nA | ff 1.2 V, 70 C | met |
 | vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 197.2 uA | tt 1.2 V, 27 C | not met |
 | pattern_1v08 (stretch) | checkerboard and inverse at VDDM 1.08 V | 0 | 72 at ss, 0 elsewhere | all five corners | not met |
@@ -104,43 +104,38 @@ is read one cycle after its strikes and again after a 50 s hold with the clock s
 bench prints for every case the injected charge (499 to 543 fC), the struck node's peak, the
 start levels of Q, A and B, RBL at the sense edge and the worst Q before the read.
 
-Three margin samples were voided by a check on the write edges that allowed only 1 ps of
-interpolation error (the failures log). With the check at 10 ps, the three samples' own outputs
-give read margins of 183.1, 168.6 and 143.6 mV. Over all 60 samples, computed here from the
-sample logs of run 1 and not by `signoff`, the read margin has a mean of 157.8 mV and a
-sigma/mean of 0.099, and the write slack a mean of 3.56 ns and a sigma/mean of 0.048. Run 2
-measured the same four figures.
+The margin bench searches each sample's offset 50 mV either side of its read-1 gap in six steps
+(150 mV in eight if that finds no bracket), at steps of at most 0.2 ns; on three samples this
+moved the read margin by at most 0.42 mV and the write slack by at most 76 ps against run 2's
+search and 0.1 ns steps (failures log). Run 2 gave 157.8 mV and 0.099, 3.56 ns and 0.048.
 
-The planted circuit fault of run 1 (sense-amplifier outputs crossed in the leaf schematic) was
-not caught, because the macro simulates the extracted column. It now sits in the macro netlist
-(level shifter of bit 0 on crossed sense outputs); see the fault run below.
-
-In run 2 the fault check passed: the patched copy's macro bench counts 19 wrong bits in
+The planted circuit fault (level shifter of bit 0 on crossed sense-amplifier outputs, in the
+macro netlist) is caught: the patched copy's macro bench counts 19 wrong bits in
 function_typical at tt, against 0 on the product.
 
 The average VDDM current misses because every bit written from 0 to 1 charges the 0.86 pF on A
-from VDDM. The figure was 23.4 uA on the first-cut cell, which had no capacitor. At 1.08 V and
-ss a write of a 1 does not complete in the high phase (stretch row). Both are open in the
-failures log.
+from VDDM: that charge is 103 uA of the 197.2 uA. The figure was 23.4 uA on the first-cut cell,
+which had no capacitor. The failures log gives the charge by block and why neither a smaller
+capacitor nor charge recovery between the bit lines reaches 150 uA as the cell stands. At 1.08 V
+and ss a write of a 1 does not complete in the high phase (stretch row). Both are open.
 
-CPU time of run 2 per bench, from the start and end of each run's files (the fault run takes
-the rest of the 14,301 s):
+CPU time of run 5 per bench, from the start and end of each run's files:
 
 | bench | runs | CPU (s) |
 |---|---|---|
-| macro | 20 | 5,639 |
-| margin | 60 samples | 4,663 |
-| March | 5 | 2,598 |
-| strike | 5 | 982 |
-| access | 2 | 182 |
-| power | 1 | 154 |
+| macro | 20 | 5,656 |
+| March | 5 | 2,627 |
+| margin | 60 samples | 3,369 |
+| strike | 5 | 921 |
+| access | 2 | 175 |
+| power | 1 | 119 |
 | leakage | 1 | 23 |
-| column configuration | DRC, LVS, column bench | 476 |
+| column configuration | DRC, LVS, column bench | 417 |
 
 This is over both of CI's budgets (10,000 s of CPU and 30 minutes on 8 cores), and is listed in
-`signoff/pending`. `.ci/run` stopped at the first failing configuration in run 1, so
-`signoff/revlo_column.toml` ran only in run 2, where it passed; it now runs every configuration.
-
+`signoff/pending`. The macro and March runs hold most of it. A looser Newton tolerance with device
+bypass brought the total to 9,890 and 10,620 s (runs 3 and 4) but failed both benches at ff, and
+the tolerance alone still failed March there, so every bench keeps the default tolerances.
 
 ## Layout
 

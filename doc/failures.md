@@ -443,3 +443,13 @@ at 3576 time points, 19 s of factoring. Changes, each checked on the deck it tou
   Steps of at most 0.2 ns instead of 0.1 ns moved the read margin by at most 0.42 mV and the write
   slack by at most 76 ps (3.30 against 3.35 ns) and halved the time: 26 to 30 s a sample with
   other runs beside it, against 52 to 83 s.
+Result, CI run 5 (commit 338973c, default tolerances in every bench): `signoff/revlo.toml`
+SIGNOFF OPEN in 1913 s with 12,960 s of CPU (user) and 125 s (system), `signoff/revlo_column.toml`
+SIGNOFF PASS in 81 s with 417 s; CI took 2005 s. Per bench, from each run folder's file times:
+macro 20 runs 5656 s, March 5 runs 2627 s, margin 60 samples 3369 s (4663 s in run 2), strike
+921 s, access 175 s, power 119 s, leakage 23 s; the fault run took 213 s of wall time. Still over
+both budgets (10,000 s and 1800 s): the macro and March runs, 8283 s, are set by device
+evaluation of about 1760 kit transistors at the default tolerances, which the floating nodes
+need, and two of the twenty macro runs repeat a condition (function at ss and sf is
+pattern_1v14 at the same rails), since the sign-off command runs them under separate labels.
+Open (pending: ci-budget).
