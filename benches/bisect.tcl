@@ -142,10 +142,8 @@ proc bisect::widening {probe centre spans} {
 proc bisect::Counted {probe voff} {
     variable calls
     variable unsettled
-    set r [{*}$probe $voff]
+    set r [bisect::Probe $probe $voff]
     incr calls
-    if {[dict exists $r settled] && [string is double -strict [dict get $r settled]] && ![dict get $r settled]} {
-        incr unsettled
-    }
+    if {![dict get $r settled]} { incr unsettled }
     return $r
 }

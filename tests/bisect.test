@@ -211,5 +211,13 @@ test widening-bad-3 {no span fails} -body {
     proc wsearch0 {} { bisect::widening [list amp 0.16 0.0] 0.16 {} }
 } -returnCodes error -result {offset search: no span given}
 
+test widening-bad-4 {a garbled probe result fails with the probe's own message} -body {
+    bisect::widening [list amp_bad 0.160 0.020] 0.160 {{0.05 6} {0.15 8}}
+} -setup {
+    proc amp_bad {g0 vos voff} {
+        return [dict create read1 1 gap [expr {$g0 - $voff}] settled maybe]
+    }
+} -returnCodes error -match glob -result {offset search: probe at VREF +160.000 mV gave settled 'maybe', not a number}
+
 file delete -force $tmp
 cleanupTests
