@@ -69,14 +69,15 @@ proc open_pair {dir name} {
 }
 
 # ---- macro: checkerboard and inverse, written and read back, with Q held
-# ---- through a write with RE high (R5) and an idle cycle (R1)
+# ---- through a write with RE high (R5), an idle cycle (R1) and the writes after it
 proc gen_macro {dir} {
   set prog {}
   for {set i 0} {$i < 8} {incr i} { lappend prog [list w $i [checker $i]] }
   for {set i 7} {$i >= 0} {incr i -1} { lappend prog [list r $i 0] }
-  # last read is word 0 (0x55); WE = RE = 1 writes 0x0f to word 1; Q must hold 0x55
-  lappend prog {wr 1 0x0f} {idle 0 0} {r 1 0}
-  for {set i 0} {$i < 8} {incr i} { lappend prog [list w $i [expr {[checker $i] ^ 0xff}]] }
+  # last read is word 0 (0x55); its inverse goes in with WE = RE = 1, and Q must hold 0x55
+  # through that write, an idle cycle and the other seven writes of the inverse
+  lappend prog [list wr 0 [expr {[checker 0] ^ 0xff}]] {idle 0 0}
+  for {set i 1} {$i < 8} {incr i} { lappend prog [list w $i [expr {[checker $i] ^ 0xff}]] }
   for {set i 0} {$i < 8} {incr i} { lappend prog [list r $i 0] }
   set s [schedule $prog]
   lassign [open_pair $dir macro] fh sh
@@ -87,10 +88,10 @@ proc gen_macro {dir} {
   puts $sh "figure hold_errors hold"
   puts $sh "figure r5_errors r5"
   for {set k 8} {$k < 16} {incr k} { puts $sh [format "read %.3f %02x pattern" [strobe $s $k] [checker [expr {15 - $k}]]] }
-  puts $sh [format "read %.3f 55 hold" [strobe $s 16]]
-  puts $sh [format "read %.3f 55 hold" [strobe $s 17]]
-  puts $sh [format "read %.3f 0f r5" [strobe $s 18]]
-  for {set k 27} {$k < 35} {incr k} { puts $sh [format "read %.3f %02x pattern" [strobe $s $k] [expr {[checker [expr {$k - 27}]] ^ 0xff}]] }
+  for {set k 16} {$k < 25} {incr k} { puts $sh [format "read %.3f 55 hold" [strobe $s $k]] }
+  # word 0 read back: the write with RE high wrote the row
+  puts $sh [format "read %.3f %02x r5" [strobe $s 25] [expr {[checker 0] ^ 0xff}]]
+  for {set k 26} {$k < 33} {incr k} { puts $sh [format "read %.3f %02x pattern" [strobe $s $k] [expr {[checker [expr {$k - 25}]] ^ 0xff}]] }
   close $fh; close $sh
 }
 
