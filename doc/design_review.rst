@@ -25,8 +25,8 @@ CPU time.
        phase, so Q does not hold and March C- fails.
      - high
      - SO and SOB come from matched VDDM inverters, both low in reset.
-     - macro bench: a read, a write with RE high and an idle cycle, Q strobed after each
-       (hold_errors); function rows
+     - macro bench: a read, then a write with RE high, an idle cycle and seven writes, Q
+       strobed after each (hold_errors); function rows
    * - R2
      - A in a stored 0 floats near mid-rail with WBL idling high, so P1/P2 barely hold QB.
      - high

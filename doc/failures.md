@@ -259,6 +259,19 @@ two 0.86 pF nodes, a time constant of about 0.9 ns at tt and 1.3 ns at ss, so 1.
 returns about 40% (about 40 uA, which alone leaves about 157 uA) and costs 1.5 ns of write slack, whose mean is 3.56 ns at ss. It
 needs a tri-state write driver, a line shared by the eight columns, and the column redrawn; not
 built. The row stays pending: 197.2 uA in the CI run of commit 7e7161c, 194.1 uA at best (attempt 2).
+Charge sharing measured (scratch deck, commit 214a0d6, schematic leaves, tt 1.2 V, 27 C): two
+columns of eight cells with their bit-line wiring, one cell holding 1 and written 0, one holding 0
+and written 1 on the same wordline. Each write driver's output stage reaches WBL through an ideal
+switch that opens from the clock edge to ts after the wordline edge, while ideal switches join
+both WBLs to a 45 fF line. VDDM charge of the write, both columns, to 60 ns: 1.328 pC without the
+share; 0.895, 0.846, 0.832 and 0.828 pC with ts = 1, 1.5, 2 and 2.5 ns. The rising A reaches 0.44,
+0.50, 0.52 and 0.53 V in the share, so it settles faster than the estimate above. Write-0 time
+after the clock edge goes from 5.40 ns to 5.96, 6.40, 6.88 and 7.37 ns. With four such pairs in
+every write of the power bench, ts = 1.5 to 2 ns would take 48 to 50 uA off its 197.2 uA, about
+148 to 149 uA against 150, before the share switches' gate charge, their control and a tri-state
+driver are counted; at ss it would cost 1.5 to 2 ns of the 3.53 ns mean write slack. So the
+scheme reaches the limit only with ideal switches and about 1 uA to spare, and it holds only for
+writes that flip as many bits down as up. Not built; the row stays pending.
 
 ## Write of a 1 fails at ss with VDDM 1.08 V on the drawn column (open, stretch row)
 Macro bench at ss, VDDM 1.08 V, VDDL 1.62 V (extracted column; attempt 2, commit 3efd101, and
@@ -407,6 +420,29 @@ working and none needed a change.
 
 Slow and cold is the ss corner of the column's own configuration. The single cell's crossings are
 in the attempt-2 entry above.
+
+## Eleven margin samples solved each operating point by true gmin stepping
+Margin bench, CI run 5 (commit 338973c), ss: 11 of the 60 samples took 70 to 190 s where the
+rest took 30 to 45 s. In sample 44 each of its eight operating points failed dynamic gmin
+stepping and went on to true gmin stepping, about 1,700 Newton iterations and 11 to 15 s each,
+while the 11.6 ns transient after it took 1.6 s (scratch copy of the run folder, `rusage all`).
+Cause: the level shifter's latch holds a 0 with SO = SOB = 0, so its N2 floats on leakage (0.83 V
+in that sample, VDDL 1.62 V), and the .nodeset on N1 and N2 left the solution to gmin stepping.
+Found by holding groups of nodes at their solved values with .ic on a scratch copy: the cells'
+nodes alone, the decoder, the timer or the prewd did not help; N1 or N2 of the level shifter
+alone did. Fix: `.ic v(xls.n1)={vddl}` in place of the nodeset (N1 sits at VDDL, 1.6199999953 V
+in sample 44). Sample 44 then took 32 s of CPU instead of 160 s, sample 9 32 s, with margin.kv
+equal to 1e-11 V. The whole bench (`signoff sim signoff/revlo.toml margin --corner ss --at
+vdd=1.14 --samples 60`, commit 3c9e1a3, schematic): the four margin figures equal to CI run 5's,
+0.0987, 157.3 mV, 0.0487 and 3.53 ns, in 2202 + 55 s of CPU against 3369 s.
+Tried first and not kept: a first session solving the hold state and a second one holding all of
+its 296 circuit nodes but the reference path by .ic. Its operating points took about 100 Newton
+steps, but each cost ten times a transient step, and sample 9 took 55 s. Starting each probe from
+the held state with UIC left the sense amplifier's reference near 0 V at the sense edge.
+The strike bench at sf solves its operating point in 216 s of its 306 s (1,775 iterations, true
+gmin stepping; scratch copy of CI run 5's run folder). An .ic on the eight level shifters' N1 did
+not change that, and holding the cells' five nodes did (128 iterations), but in a stored 1 the
+bench must solve QB1, QB2, A and B at their leakage equilibrium, so it is not changed.
 
 ## CI over its CPU budget
 CI run 2 (commit 335f5c3) took 14,301 + 476 s of CPU and 2197 s on 8 cores. A macro run at tt
