@@ -68,18 +68,19 @@ which keeps the average VDDM current above its limit (below).
 
 ## Results
 
-Run 5 is the CI run of commit 338973c (`.ci/run` on a clean clone beside the project, empty HOME,
-2026-12-24): `signoff run signoff/revlo.toml` ended SIGNOFF OPEN (1913 s on 8 cores, 12,960 s of
-CPU user and 125 s system), with the planted fault caught, and `signoff run
-signoff/revlo_column.toml` SIGNOFF PASS (81 s, 417 s of CPU); CI took 2005 s in all. The macro
+Run 6 is the CI run of commit e4206a0 (`.ci/run` on a clean clone beside the project, empty HOME,
+2026-12-24): `signoff run signoff/revlo.toml` ended SIGNOFF OPEN (1895 s on 8 cores, 12,578 s of
+CPU user and 131 s system), with the planted fault caught, and `signoff run
+signoff/revlo_column.toml` SIGNOFF PASS (102 s, 511 s of CPU); CI took 2009 s in all. The macro
 benches simulate the extracted column (capacitance only) with every other block from its
 schematic; the margin and leakage benches use the schematic leaves, with the drawn bit-line
-wiring (`spice/revlo_bitline.spice`) on the margin bench's column. Runs 1 to 4 are in the failures
+wiring (`spice/revlo_bitline.spice`) on the margin bench's column. Runs 1 to 5 are in the failures
 log: run 1 ended FAIL on a margin check and a fault that no longer reached the macro, run 2 was
-the first OPEN, and runs 3 and 4 tried looser simulator tolerances, which failed ff. The state of
-each row is in `signoff/pending`.
+the first OPEN, runs 3 and 4 tried looser simulator tolerances, which failed ff, and run 5
+(commit 338973c) went back to the default tolerances. The state of each row is in
+`signoff/pending`.
 
-| row | figure | limit | run 5 (worst over its corners) | where | state |
+| row | figure | limit | run 6 (worst over its corners) | where | state |
 |---|---|---|---|---|---|
 | function_typical | checkerboard and inverse, wrong bits | 0 | 0 | tt 1.2 / 1.8 V, 27 C | met |
 | function | same, every corner at its rails | 0 | 0 | tt, ss, ff, fs, sf | met |
@@ -94,7 +95,7 @@ each row is in `signoff/pending`.
 | write_time_ratio / _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.049, 3.53 ns | ss 1.14 V, 0 C | met |
 | leakage | array VDDM current in hold, per bit | 4 nA | 0.643 nA | ff 1.2 V, 70 C | met |
 | vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 197.2 uA | tt 1.2 V, 27 C | not met |
-| pattern_1v08 (stretch) | checkerboard and inverse at VDDM 1.08 V | 0 | 72 at ss, 0 elsewhere | all five corners | not met |
+| pattern_1v08 (stretch) | checkerboard and inverse at VDDM 1.08 V | 0 | 100 at ss, 0 elsewhere | all five corners | not met |
 | model, logic and flow rows | | | not measured | | not built yet |
 
 Each strike figure counts the wrong bits of eight cases (QB1, QB2, A and B, each in both stored
@@ -108,34 +109,47 @@ The margin bench searches each sample's offset 50 mV either side of its read-1 g
 (150 mV in eight if that finds no bracket), at steps of at most 0.2 ns; on three samples this
 moved the read margin by at most 0.42 mV and the write slack by at most 76 ps against run 2's
 search and 0.1 ns steps (failures log). Run 2 gave 157.8 mV and 0.099, 3.56 ns and 0.048.
+Since run 6 the level shifter's latch is held by .ic in each operating point, which eleven
+samples had solved by true gmin stepping; the four margin figures are equal to run 5's.
+
+The macro bench writes the inverse of word 0 with RE high, then strobes Q after that write, an
+idle cycle and the seven writes that follow (hold_errors), and reads word 0 back (r5_errors):
+25 reads in 33 cycles. Run 5's bench took 35 cycles, with 0x0f written to word 1 with RE high;
+its pattern_1v08 figure at ss was 72 wrong bits of 19 reads, where every read of run 6's 25 at ss
+1.08 V returns 0.
 
 The planted circuit fault (level shifter of bit 0 on crossed sense-amplifier outputs, in the
-macro netlist) is caught: the patched copy's macro bench counts 19 wrong bits in
+macro netlist) is caught: the patched copy's macro bench counts 25 wrong bits in
 function_typical at tt, against 0 on the product.
 
 The average VDDM current misses because every bit written from 0 to 1 charges the 0.86 pF on A
 from VDDM: that charge is 103 uA of the 197.2 uA. The figure was 23.4 uA on the first-cut cell,
-which had no capacitor. The failures log gives the charge by block and why neither a smaller
-capacitor nor charge recovery between the bit lines reaches 150 uA as the cell stands. At 1.08 V
-and ss a write of a 1 does not complete in the high phase (stretch row). Both are open.
+which had no capacitor. The failures log gives the charge by block, why a smaller capacitor does
+not reach 150 uA, and a scratch measurement of sharing A's charge between falling and rising bits
+through the WBLs: with ideal switches it would leave about 148 to 149 uA, before the switches'
+own charge. It is not built. At 1.08 V and ss a write of a 1 does not complete in the high
+phase (stretch row). Both are open.
 
-CPU time of run 5 per bench, from the start and end of each run's files:
+CPU time of run 6 per bench, from the start and end of each run's files:
 
-| bench | runs | CPU (s) |
-|---|---|---|
-| macro | 20 | 5,656 |
-| March | 5 | 2,627 |
-| margin | 60 samples | 3,369 |
-| strike | 5 | 921 |
-| access | 2 | 175 |
-| power | 1 | 119 |
-| leakage | 1 | 23 |
-| column configuration | DRC, LVS, column bench | 417 |
+| bench | runs | CPU (s) | run 5 |
+|---|---|---|---|
+| macro | 20 | 5,795 | 5,656 |
+| March | 5 | 2,942 | 2,627 |
+| margin | 60 samples | 2,367 | 3,369 |
+| strike | 5 | 1,060 | 921 |
+| access | 2 | 205 | 175 |
+| power | 1 | 136 | 119 |
+| leakage | 1 | 21 | 23 |
+| column configuration | DRC, LVS, column bench | 511 | 417 |
 
-This is over both of CI's budgets (10,000 s of CPU and 30 minutes on 8 cores), and is listed in
-`signoff/pending`. The macro and March runs hold most of it. A looser Newton tolerance with device
-bypass brought the total to 9,890 and 10,620 s (runs 3 and 4) but failed both benches at ff, and
-the tolerance alone still failed March there, so every bench keeps the default tolerances.
+The fault run took 234 s alone at the end. The March, strike and access benches did not change
+between the two runs, yet took 12 to 17% more; the machine's speed varies by that much from run
+to run. This is over both of CI's budgets (10,000 s of CPU and 30 minutes on 8 cores), and is
+listed in `signoff/pending`. The macro and March runs hold most of it. A looser Newton tolerance
+with device bypass brought the total to 9,890 and 10,620 s (runs 3 and 4) but failed both
+benches at ff, and the tolerance alone still failed March there, so every bench keeps the default
+tolerances.
 
 ## Layout
 

@@ -295,6 +295,11 @@ CREF 9.5 x 2.0 um (41 fF) in the schematic and the drawn column, whose sign-off 
 then read a stored 1 of word 1 as 0 at ss and fs (4 wrong bits, RBL 1.21 V at the sense edge), because
 their RBL had no wiring and REF was now the heavier input. Fix: those columns carry the drawn
 RBL and WBL wiring as MIM stand-ins (41.5 and 56.4 fF), as the margin bench's column does.
+The column bench on the schematic column alone (`signoff sim signoff/revlo_column.toml column
+--schematic`, commit 2886fdf) reads every 1 as 0 at tt, VDDM 1.89 V, for the same reason:
+spice/revlo_column.spice carries no wiring, since LVS matches it against the drawn column. The
+sign-off column bench simulates the extraction; benches that build columns from the schematic
+leaves add spice/revlo_bitline.spice.
 
 ## Write edges 3 ps short of a cycle voided three margin samples
 CI run of commit 7e7161c, margin bench at ss, samples 16, 38 and 59: "w1_edge (42.17269509604256 ns)
@@ -488,4 +493,21 @@ both budgets (10,000 s and 1800 s): the macro and March runs, 8283 s, are set by
 evaluation of about 1760 kit transistors at the default tolerances, which the floating nodes
 need, and two of the twenty macro runs repeat a condition (function at ss and sf is
 pattern_1v14 at the same rails), since the sign-off command runs them under separate labels.
-Open (pending: ci-budget).
+Third round (this section's attempts 1 and 2 are the tolerances of runs 3 and 4 and the offset
+search of run 5):
+- Macro bench at tt, ngspice's account (scratch copy of a run folder, commit 2886fdf, one core):
+  4215 time points of which 604 rejected, 18,845 Newton iterations, 162 s of device load, 8.6 ms
+  an iteration for about 1,830 transistors. The time points crowd the clock edges and the input
+  changes; a 1 ns maximum step instead of 0.5 ns saved 2% of the iterations (18,501) and moved
+  Q's crossings by up to 0.19 ns, so it is not taken.
+- Margin bench: the level shifter's latch held by .ic in each operating point (entry above),
+  3369 s to 2367 s in CI.
+- Macro bench: 33 cycles instead of 35, the write with RE high now the first write of the inverse
+  pattern (commit 214a0d6; at ff every read right).
+Result, CI run 6 (commit e4206a0): `signoff/revlo.toml` SIGNOFF OPEN in 1895 s with 12,578 s of
+CPU (user) and 131 s (system), `signoff/revlo_column.toml` SIGNOFF PASS in 102 s with 511 s; CI
+took 2009 s. Per bench: macro 5795 s, March 2942 s, margin 2367 s, strike 1060 s, access 205 s,
+power 136 s, leakage 21 s; the fault run took 234 s alone at the end of the run. March, strike and
+access, unchanged since run 5, took 12 to 17% longer than in run 5, so the machine ran slower
+this time and the saving of the margin bench shows only in part. Still over both budgets; the
+macro and March runs alone, 8,737 s, nearly fill the 10,000 s. Open (pending: ci-budget).
