@@ -446,8 +446,9 @@ steps, but each cost ten times a transient step, and sample 9 took 55 s. Startin
 the held state with UIC left the sense amplifier's reference near 0 V at the sense edge.
 The strike bench at sf solves its operating point in 216 s of its 306 s (1,775 iterations, true
 gmin stepping; scratch copy of CI run 5's run folder). An .ic on the eight level shifters' N1 did
-not change that, and holding the cells' five nodes did (128 iterations), but in a stored 1 the
-bench must solve QB1, QB2, A and B at their leakage equilibrium, so it is not changed.
+not change that, nor did nodesets on the free nodes of the stored-1 cells (1,781 iterations).
+Holding the cells' five nodes did (128 iterations), but in a stored 1 the bench must solve QB1,
+QB2, A and B at their leakage equilibrium, so it is not changed.
 
 ## CI over its CPU budget
 CI run 2 (commit 335f5c3) took 14,301 + 476 s of CPU and 2197 s on 8 cores. A macro run at tt
