@@ -68,19 +68,20 @@ which keeps the average VDDM current above its limit (below).
 
 ## Results
 
-Run 6 is the CI run of commit e4206a0 (`.ci/run` on a clean clone beside the project, empty HOME,
-2026-12-24): `signoff run signoff/revlo.toml` ended SIGNOFF OPEN (1895 s on 8 cores, 12,578 s of
-CPU user and 131 s system), with the planted fault caught, and `signoff run
-signoff/revlo_column.toml` SIGNOFF PASS (102 s, 511 s of CPU); CI took 2009 s in all. The macro
-benches simulate the extracted column (capacitance only) with every other block from its
-schematic; the margin and leakage benches use the schematic leaves, with the drawn bit-line
-wiring (`spice/revlo_bitline.spice`) on the margin bench's column. Runs 1 to 5 are in the failures
+Run 7 is the CI run of commit a442ea8 (`.ci/run` on a clean clone beside the project, empty HOME,
+2026-12-24): `signoff run signoff/revlo.toml` ended SIGNOFF OPEN (1603 s on 8 cores, 10,714 s of
+CPU user and 108 s system), with the planted fault caught, and `signoff run
+signoff/revlo_column.toml` SIGNOFF PASS (74 s, 412 s of CPU); CI took 1690 s in all. Run 6, of
+commit e4206a0 with the same benches and circuits, gave the same figures in 2009 s and 13,225 s
+of CPU. The macro benches simulate the extracted column (capacitance only) with every other block
+from its schematic; the margin and leakage benches use the schematic leaves, with the drawn
+bit-line wiring (`spice/revlo_bitline.spice`) on the margin bench's column. Runs 1 to 5 are in the failures
 log: run 1 ended FAIL on a margin check and a fault that no longer reached the macro, run 2 was
 the first OPEN, runs 3 and 4 tried looser simulator tolerances, which failed ff, and run 5
 (commit 338973c) went back to the default tolerances. The state of each row is in
 `signoff/pending`.
 
-| row | figure | limit | run 6 (worst over its corners) | where | state |
+| row | figure | limit | run 7 (worst over its corners) | where | state |
 |---|---|---|---|---|---|
 | function_typical | checkerboard and inverse, wrong bits | 0 | 0 | tt 1.2 / 1.8 V, 27 C | met |
 | function | same, every corner at its rails | 0 | 0 | tt, ss, ff, fs, sf | met |
@@ -115,7 +116,7 @@ samples had solved by true gmin stepping; the four margin figures are equal to r
 The macro bench writes the inverse of word 0 with RE high, then strobes Q after that write, an
 idle cycle and the seven writes that follow (hold_errors), and reads word 0 back (r5_errors):
 25 reads in 33 cycles. Run 5's bench took 35 cycles, with 0x0f written to word 1 with RE high;
-its pattern_1v08 figure at ss was 72 wrong bits of 19 reads, where every read of run 6's 25 at ss
+its pattern_1v08 figure at ss was 72 wrong bits of 19 reads, where every read of run 7's 25 at ss
 1.08 V returns 0.
 
 The planted circuit fault (level shifter of bit 0 on crossed sense-amplifier outputs, in the
@@ -130,26 +131,26 @@ through the WBLs: with ideal switches it would leave about 148 to 149 uA, before
 own charge. It is not built. At 1.08 V and ss a write of a 1 does not complete in the high
 phase (stretch row). Both are open.
 
-CPU time of run 6 per bench, from the start and end of each run's files:
+CPU time per bench, from the start and end of each run's files:
 
-| bench | runs | CPU (s) | run 5 |
-|---|---|---|---|
-| macro | 20 | 5,795 | 5,656 |
-| March | 5 | 2,942 | 2,627 |
-| margin | 60 samples | 2,367 | 3,369 |
-| strike | 5 | 1,060 | 921 |
-| access | 2 | 205 | 175 |
-| power | 1 | 136 | 119 |
-| leakage | 1 | 21 | 23 |
-| column configuration | DRC, LVS, column bench | 511 | 417 |
+| bench | runs | run 7 CPU (s) | run 6 | run 5 |
+|---|---|---|---|---|
+| macro | 20 | 5,350 | 5,795 | 5,656 |
+| March | 5 | 2,433 | 2,942 | 2,627 |
+| margin | 60 samples | 1,820 | 2,367 | 3,369 |
+| strike | 5 | 790 | 1,060 | 921 |
+| access | 2 | 164 | 205 | 175 |
+| power | 1 | 88 | 136 | 119 |
+| leakage | 1 | 17 | 21 | 23 |
+| column configuration | DRC, LVS, column bench | 415 | 515 | 417 |
 
-The fault run took 234 s alone at the end. The March, strike and access benches did not change
-between the two runs, yet took 12 to 17% more; the machine's speed varies by that much from run
-to run. This is over both of CI's budgets (10,000 s of CPU and 30 minutes on 8 cores), and is
-listed in `signoff/pending`. The macro and March runs hold most of it. A looser Newton tolerance
-with device bypass brought the total to 9,890 and 10,620 s (runs 3 and 4) but failed both
-benches at ff, and the tolerance alone still failed March there, so every bench keeps the default
-tolerances.
+The fault run took 191 s alone at the end (234 s in run 6). Runs 6 and 7 hold the same benches
+and circuits, yet run 6 took 8 to 55% longer bench by bench: the machine's speed varies that much
+from run to run. Run 7 is within the 30 minutes on 8 cores and run 6 is not; both are over the
+10,000 s of CPU. Both budgets are listed in `signoff/pending`. The macro and March runs hold most
+of the CPU. A looser Newton tolerance with device bypass brought the total to 9,890 and 10,620 s
+(runs 3 and 4) but failed both benches at ff, and the tolerance alone still failed March there,
+so every bench keeps the default tolerances.
 
 ## Layout
 

@@ -510,5 +510,10 @@ CPU (user) and 131 s (system), `signoff/revlo_column.toml` SIGNOFF PASS in 102 s
 took 2009 s. Per bench: macro 5795 s, March 2942 s, margin 2367 s, strike 1060 s, access 205 s,
 power 136 s, leakage 21 s; the fault run took 234 s alone at the end of the run. March, strike and
 access, unchanged since run 5, took 12 to 17% longer than in run 5, so the machine ran slower
-this time and the saving of the margin bench shows only in part. Still over both budgets; the
-macro and March runs alone, 8,737 s, nearly fill the 10,000 s. Open (pending: ci-budget).
+this time and the saving of the margin bench shows only in part. CI run 7 (commit a442ea8, the
+same benches and circuits, a docs change after run 6) gave the same figures in 1603 s with
+10,714 + 108 s (`signoff/revlo.toml`) and 74 s with 412 + 3 s (`signoff/revlo_column.toml`); CI
+took 1690 s. Per bench: macro 5350 s, March 2433 s, margin 1820 s, strike 790 s, access 164 s,
+power 88 s, leakage 17 s; the fault run 191 s. Run 7 is within 1800 s and run 6 is not, and both
+are over 10,000 s of CPU: the macro and March runs alone take 7,783 to 8,737 s. Open (pending:
+ci-budget).
