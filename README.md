@@ -72,7 +72,7 @@ Run 7 is the CI run of commit a442ea8 (`.ci/run` on a clean clone beside the pro
 2026-12-24): `signoff run signoff/revlo.toml` ended SIGNOFF OPEN (1603 s on 8 cores, 10,714 s of
 CPU user and 108 s system), with the planted fault caught, and `signoff run
 signoff/revlo_column.toml` SIGNOFF PASS (74 s, 412 s of CPU); CI took 1690 s in all. Run 6, of
-commit e4206a0 with the same benches and circuits, gave the same figures in 2009 s and 13,225 s
+commit e4206a0 with the same benches and circuits, gave the same figures in 2009 s and 13,224 s
 of CPU. The macro benches simulate the extracted column (capacitance only) with every other block
 from its schematic; the margin and leakage benches use the schematic leaves, with the drawn
 bit-line wiring (`spice/revlo_bitline.spice`) on the margin bench's column. Runs 1 to 5 are in the failures
