@@ -126,9 +126,10 @@ function_typical at tt, against 0 on the product.
 The average VDDM current misses because every bit written from 0 to 1 charges the 0.86 pF on A
 from VDDM: that charge is 103 uA of the 197.2 uA. The figure was 23.4 uA on the first-cut cell,
 which had no capacitor. The failures log gives the charge by block, why a smaller capacitor does
-not reach 150 uA, and a scratch measurement of sharing A's charge between falling and rising bits
-through the WBLs: with ideal switches it would leave about 148 to 149 uA, before the switches'
-own charge. It is not built. At 1.08 V and ss a write of a 1 does not complete in the high
+not reach 150 uA, and a measurement of sharing A's charge between falling and rising bits
+through the WBLs (scratch deck of two columns from the schematic leaves with ideal switches, tt
+1.2 V, commit 214a0d6): 1.5 to 2 ns of sharing would leave the power bench at about 148 to
+149 uA, before the switches' own charge. It is not built. At 1.08 V and ss a write of a 1 does not complete in the high
 phase (stretch row). Both are open.
 
 CPU time per bench, from the start and end of each run's files:
@@ -146,8 +147,9 @@ CPU time per bench, from the start and end of each run's files:
 
 The fault run took 191 s alone at the end (234 s in run 6). Runs 6 and 7 hold the same benches
 and circuits, yet run 6 took 8 to 55% longer bench by bench: the machine's speed varies that much
-from run to run. Run 7 is within the 30 minutes on 8 cores and run 6 is not; both are over the
-10,000 s of CPU. Both budgets are listed in `signoff/pending`. The macro and March runs hold most
+from run to run. Run 7 is within the 30 minutes on 8 cores; run 6 and run 8 (commit 1416439,
+documents only since run 7: 1896 s, 12,838 s of CPU) are not. All three are over the 10,000 s of
+CPU. Both budgets are listed in `signoff/pending`. The macro and March runs hold most
 of the CPU. A looser Newton tolerance with device bypass brought the total to 9,890 and 10,620 s
 (runs 3 and 4) but failed both benches at ff, and the tolerance alone still failed March there,
 so every bench keeps the default tolerances.

@@ -515,5 +515,6 @@ same benches and circuits, a docs change after run 6) gave the same figures in 1
 10,714 + 108 s (`signoff/revlo.toml`) and 74 s with 412 + 3 s (`signoff/revlo_column.toml`); CI
 took 1690 s. Per bench: macro 5350 s, March 2433 s, margin 1820 s, strike 790 s, access 164 s,
 power 88 s, leakage 17 s; the fault run 191 s. Run 7 is within 1800 s and run 6 is not, and both
-are over 10,000 s of CPU: the macro and March runs alone take 7,783 to 8,737 s. Open (pending:
-ci-budget).
+are over 10,000 s of CPU: the macro and March runs alone take 7,783 to 8,737 s. CI run 8 (commit
+1416439, documents only since run 7) took 1896 s and 12,838 s of CPU with the same figures.
+Open (pending: ci-budget).
