@@ -44,13 +44,17 @@ cq7 q7 0 20f
 xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
 + done fail fa2 fa1 fa0 vddm vddl 0 revlo_macro
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-.tran 20p {t_end+12n} 0 0.5n
+* TMAX 0.1 s, so that the stopped-clock idles take few steps; the sources' corners and the
+* truncation error keep the steps short while anything switches
+.tran 20p {t_end+12n} 0 0.1
 .control
 * d_cosim drops trtol to 1; the ngspice default of 7 is restored, checked against 1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
+* 15 digits, so that the time column still resolves the strobes after the idles
+set numdgt=15
 wrdata reads.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 * quit here: in batch mode ngspice would otherwise run the .tran card a second time
 quit

@@ -518,3 +518,17 @@ power 88 s, leakage 17 s; the fault run 191 s. Run 7 is within 1800 s and run 6 
 are over 10,000 s of CPU: the macro and March runs alone take 7,783 to 8,737 s. CI run 8 (commit
 1416439, documents only since run 7) took 1896 s and 12,838 s of CPU with the same figures.
 Open (pending: ci-budget).
+
+## Read data lost in a stopped-clock idle
+Macro bench with its new 1 s stopped-clock idle after the last read (`signoff sim
+signoff/revlo.toml macro --corner ff --at vdd=1.89 --at vddl=1.62`, level shifter of commit
+6614fec, bench of this change): pattern_errors 4, all of them hold_errors. The 25 reads before the
+idle were right, and at the strobe 1 s later the four bits that had read 1 (word 7, 0x55) read 0.
+The same bench at tt also lost those four bits. Cause: after a read the shifter's inputs SO and SOB
+are both low, and its latch had p-channel loads only, so nothing held the low node and the off
+p-channel's leakage charged it until both nodes sat near VDDL. On the shifter alone
+(`signoff sim signoff/revlo.toml ls`, schematic, commit 7a78200) Q fell below 0.7 VDDL after a
+read of 1 in 6.2 us at ff 70 C, 3.0 us at fs 70 C with 1.14 / 1.98 V, 0.14 ms at fs, 0.67 ms at tt,
+and 33 to 88 ms at ss; at sf it still held after 1 s. No bench had strobed Q more than nine cycles
+after a read. Fix: n-channel keepers (0.42/0.15) on both latch nodes, each gated by the other
+node, so that the latch is a full cross-coupled pair (below).
