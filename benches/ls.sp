@@ -28,13 +28,18 @@ cq q 0 20f
 * trapezoidal rule rings on the old latch's floating node once the steps are that long.
 .option method=gear
 .tran 10p {2*t_idle} 0 10m
-.save v(so) v(sob) v(q) v(xls.n1) v(xls.n2)
+.save v(x) v(xb) v(so) v(sob) v(q) v(xls.n1) v(xls.n2)
 
-* SO to Q and SOB to Q, 50% to 50%
+* SO to Q and SOB to Q, 50% to 50%; and from the driving inverter's input, which also counts
+* the shifter's load on SO
 .meas tran so_q_rise trig v(so) val={vdd/2} rise=1 targ v(q) val={vddl/2} rise=1
 .meas tran sob_q_fall trig v(sob) val={vdd/2} rise=1 targ v(q) val={vddl/2} fall=1
+.meas tran x_q_rise trig v(x) val={vdd/2} fall=1 targ v(q) val={vddl/2} rise=1
+.meas tran xb_q_fall trig v(xb) val={vdd/2} fall=1 targ v(q) val={vddl/2} fall=1
 .meas tran so_q_rise_ns param='so_q_rise*1e9'
 .meas tran sob_q_fall_ns param='sob_q_fall*1e9'
+.meas tran x_q_rise_ns param='x_q_rise*1e9'
+.meas tran xb_q_fall_ns param='xb_q_fall*1e9'
 
 * hold: Q and the latch at the end of each idle, and Q's worst through it
 .meas tran q_hold1 find v(q) at={t_idle}
