@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 20 650 0 0 {name=l33 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} -20 680 0 0 {name=l34 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 20 710 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 680 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {0.42/0.15: holds N1 low against MP1's off leakage, which alone raised it in 6 us at ff 70 C. Minimum length because the fight with the set is short (MN2 turns it off first) and a long gate only loads N2. L = 1 moved MN1's fs flip limit from 0.9 to 0.85 but cost 0.14 ns SOB to Q at ss} 130 660 0 0 0.18 0.18 {}
+T {0.42/0.15: holds N1 low against MP1's off leakage, which alone raised it in 6 us at ff 70 C. Minimum length because the fight with the set is short (MN2 turns it off first) and a long gate only loads N2. L = 1 moved MN1's fs flip limit from 0.95 to 0.85 but cost 0.14 ns SOB to Q at ss} 130 660 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=MNK2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l37 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l38 sig_type=std_logic lab=N1}
