@@ -5,8 +5,9 @@ vvddm vddm 0 {vdd}
 vvddl vddl 0 {vddl}
 
 * SO and SOB from VDDM inverters sized like the sense amplifier's MPO1/MNO1, MPO2/MNO2, with
-* the p-channel low-Vt 0.84/0.35 as it is being changed to. Their inputs (X and XB) are high in idle and pulsed low for 5 ns with 100 ps edges. Reads: 1 at 2 ns and
-* 0 at 20 ns (the delays), 1 at 40 ns, then the idle, 0, and the idle again.
+* the p-channel low-Vt 0.84/0.35 as it is being changed to. Their inputs (X and XB) are high
+* in idle and pulsed low for 5 ns with 100 ps edges. Reads: 1 at 2 ns and 0 at 20 ns (the
+* delays), 1 at 40 ns, then the idle, 0, and the idle again.
 vs_x x 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 7n 0 7.1n {vdd} 40n {vdd} 40.1n 0 45n 0 45.1n {vdd})
 vs_xb xb 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 25n 0 25.1n {vdd}
 + {t_idle+2n} {vdd} {t_idle+2.1n} 0 {t_idle+7n} 0 {t_idle+7.1n} {vdd})
