@@ -167,15 +167,43 @@ proc gen_march {dir} {
 }
 
 # ---- strike: four strikes of eight cells each (one node, every bit of one word), each word
-# ---- read one cycle after onset, then a long hold with the clock stopped low and each struck word
-# ---- read again
+# ---- read one cycle after onset, then a long hold with the clock stopped low, a strobe of Q
+# ---- and each struck word read again
 set strike_nodes {qb1 qb2 a b}
 set strike_words {1 3 5 7}
 
-# Start of each bit of a struck word (0xaa, so even bits hold 0): the hold point, or continuous
-# writes of the other value to another word. Write-0 traffic keeps WBL at 0 V, its idle level, so
-# the write0 bits start exactly where the hold bits do.
-set strike_starts {hold hold write1 write0 hold hold write1 write0}
+# Data of words 0 to 7. The struck words are read in the order 1, 3, 5, 7, before and after the
+# hold, so each must differ from the one read before it: 5a and a5 are inverses, as are 6a and
+# 95, and 6a (95) differs from a5 (5a) in every bit but 4 and 5. A read that leaves Q as it was
+# still passes in bits 4 and 5 of the read of word 5 and of the first read after the hold, and
+# in no other bit. Each nibble of a struck word holds two 0s and two 1s, which give the four
+# starts below once on the drawn columns and once on the schematic ones. The words not struck
+# hold the same four values in another order, so that every column holds four 0s and four 1s
+# and no word equals a neighbour.
+set strike_data {0x6a 0x5a 0x95 0xa5 0x5a 0x6a 0xa5 0x95}
+
+# Start of each bit of a struck word: the hold point, or continuous writes of the other value to
+# another word. In each nibble the lower 0 starts from the hold point and the higher one under
+# write-1 traffic, the lower 1 from the hold point and the higher one under write-0 traffic.
+# Write-0 traffic keeps WBL at 0 V, its idle level, so the write0 bits start exactly where the
+# hold bits do.
+proc strike_starts {word} {
+  set names {{hold write1} {hold write0}}
+  set starts {}
+  foreach base {0 4} {
+    set count {0 0}
+    for {set j $base} {$j < $base + 4} {incr j} {
+      set v [expr {($word >> $j) & 1}]
+      lappend starts [lindex $names $v [lindex $count $v]]
+      lset count $v [expr {[lindex $count $v] + 1}]
+    }
+    if {$count ne {2 2}} {
+      error [format "gen_strike: data %02x holds %d 0s and %d 1s in bits %d to %d, not two of each" \
+                 $word {*}$count $base [expr {$base + 3}]]
+    }
+  }
+  return $starts
+}
 
 # 1 when the configuration gives revlo_column a layout, so that the sign-off run puts the
 # extraction in place of columns 0 to 3
@@ -230,10 +258,16 @@ proc strike_cell {col word drawn} {
 }
 
 proc gen_strike {dir hold_ns config} {
-  global strike_nodes strike_words strike_starts
+  global strike_nodes strike_words strike_data
   set drawn [column_drawn $config]
+  if {[llength $strike_data] != 8} { error "gen_strike: [llength $strike_data] data words, not 8" }
   set words {}
-  for {set i 0} {$i < 8} {incr i} { lappend words [checker $i] }
+  foreach x $strike_data {
+    if {![regexp {^0x[0-9a-fA-F]{1,2}$} $x]} { error "gen_strike: bad data word '$x' (a byte such as 0x5a)" }
+    lappend words [expr {$x}]
+  }
+  set starts_of [dict create]
+  foreach w $strike_words { dict set starts_of $w [strike_starts [lindex $words $w]] }
 
   # Word k is struck in cycle k and read in cycle k + 1, while word k + 1 is struck. A struck
   # cell sits on an unselected row, so another word's read does not reach it. After the hold
@@ -250,6 +284,8 @@ proc gen_strike {dir hold_ns config} {
   set hold_end [lindex $starts [expr {$nstruck + 1}]]
   set late [expr {$hold_start + 0.9 * $hold_ns}]
   set end [expr {$hold_end - 1.0}]
+  set first_word [lindex $words [lindex $strike_words 0]]
+  set last_word [lindex $words [lindex $strike_words end]]
 
   lassign [open_pair $dir strike] fh sh
   set ch [open [file join $dir strike_cases.spice] w]
@@ -274,7 +310,7 @@ proc gen_strike {dir hold_ns config} {
   }
   foreach w $strike_words {
     for {set j 0} {$j < 8} {incr j} {
-      set start [lindex $strike_starts $j]
+      set start [lindex [dict get $starts_of $w] $j]
       set stored [expr {([lindex $words $w] >> $j) & 1}]
       if {$start eq "write1" && $stored} { error "gen_strike: word $w bit $j holds 1, not a write1 start" }
       if {$start eq "write0" && !$stored} { error "gen_strike: word $w bit $j holds 0, not a write0 start" }
@@ -282,6 +318,14 @@ proc gen_strike {dir hold_ns config} {
       set c [strike_cell $j $w $drawn]
       puts $fh "btraffic_${w}_$j ${c}a 0 i = (time > 0 ? 0 : 1m*(v(${c}a) - v(xprobe0.a)))"
     }
+  }
+
+  # Q starts at the inverse of the first word read, so that this read must change every bit.
+  # With SO = SOB = 0 neither side of the level shifter's latch is driven, so both are set
+  # (Q is the inverse of N1).
+  for {set j 0} {$j < 8} {incr j} {
+    set q [expr {!(($first_word >> $j) & 1)}]
+    puts $fh ".ic v(xdut.xls$j.n1)=[expr {$q ? 0 : "{vddl}"}] v(xdut.xls$j.n2)=[expr {$q ? "{vddl}" : 0}]"
   }
 
   # 500 fC, double exponential 50 ps rise, 164 ps fall: I(t) = I0 (exp(-t/164p) - exp(-t/50p)),
@@ -292,6 +336,7 @@ proc gen_strike {dir hold_ns config} {
   puts $fh ".save v(vddm) v(xdut.sae)[join [lmap j {0 1 2 3 4 5 6 7} { string cat " v(xdut.xcol$j.rbl)" }] {}]"
   puts $sh "# generated by benches/stim.tcl: reads of the strike bench"
   foreach n $strike_nodes { puts $sh "figure errors_$n $n" }
+  puts $sh "figure q_hold_errors q_hold"
   puts $ch "* generated by benches/stim.tcl: per case, RBL at the sense edge of its read, Q, A and B"
   puts $ch "* at the end of the hold, the drift of A and B over its last tenth in mV, and the cells of"
   puts $ch "* the other words that lost their bit"
@@ -315,15 +360,18 @@ proc gen_strike {dir hold_ns config} {
       set st [expr {([lindex $words $w] >> $j) & 1}]
       set onset [expr {$first + $st}]
       set c [strike_cell $j $w $drawn]
-      set start [lindex $strike_starts $j]
+      set start [lindex [dict get $starts_of $w] $j]
       set flavour [expr {$j < 4 ? "revlo_column" : "revlo_column_schematic"}]
 
-      # The node's own junction collects: a node holding 1 loses charge at its n+ drain (out of
-      # the node), a node holding 0 gains it at its p+ drain (into the node). B has only n+
-      # drains, so B holding 0 is struck out of the node as well.
-      set holds [expr {$node in {qb1 qb2} ? !$st : $st}]
-      set out [expr {$holds || $node eq "b"}]
-      puts $fh "* case $s: bit $j ($flavour), $node holding $holds (Q = $st), $start start, charge [expr {$out ? "out of" : "into"}] the node"
+      # The node's own junction collects: a node at 1 loses charge at its n+ drain (out of the
+      # node), a node at 0 gains it at its p+ drain (into the node). B has only n+ drains, so it
+      # is struck out of the node in both states. B of a stored 1 and A of a stored 0 are held
+      # by nothing and float near 0 V.
+      set level [expr {$node in {qb1 qb2} ? !$st : ($node eq "a" ? $st : 0)}]
+      set out [expr {$level || $node eq "b"}]
+      set floating [expr {($node eq "b" && $st) || ($node eq "a" && !$st)}]
+      set state [expr {$floating ? "$node floating low" : "$node holding $level"}]
+      puts $fh "* case $s: bit $j ($flavour), $state (Q = $st), $start start, charge [expr {$out ? "out of" : "into"}] the node"
       if {$out} {
         puts $fh "istrike$s $c$node nstrike$s EXP(0 {i0_strike} ${onset}n 50p ${onset}n 164p)"
       } else {
@@ -361,6 +409,10 @@ proc gen_strike {dir hold_ns config} {
     }
     puts $sh [format "read %.3f %02x %s" [strobe $sc [expr {$k + 1}]] [lindex $words $w] $node]
   }
+
+  # Q at the end of the hold still holds the last read before it, and is counted with that
+  # read's node as well
+  puts $sh [format "read %.3f %02x %s q_hold" $end $last_word [lindex $strike_nodes end]]
   foreach node $strike_nodes w $strike_words k [lsearch -all $strike_words *] {
     puts $sh [format "read %.3f %02x %s" [strobe $sc [expr {$nstruck + 1 + $k}]] [lindex $words $w] $node]
   }

@@ -30,6 +30,28 @@ proc stim {config} {
     list 0 [file join $here out]
 }
 
+# stim.tcl sourced into an interpreter of its own in a folder with the project's configuration
+# (it writes every stimulus into out), then script run there -> {exit-code result-or-message}
+proc stim_with {script} {
+    set here [file join $::tmp stim[incr ::stims]]
+    file mkdir [file join $here signoff]
+    file copy [file join $::root signoff revlo.toml] [file join $here signoff revlo.toml]
+    set i [interp create]
+    $i eval [list set argv [list out]]
+    set old [pwd]
+    cd $here
+    set code [catch {
+        $i eval [list source [file join $::root benches stim.tcl]]
+        $i eval $script
+    } msg]
+    cd $old
+    interp delete $i
+    list $code $msg
+}
+
+# the strike data of words 0 to 7
+set data {0x6a 0x5a 0x95 0xa5 0x5a 0x6a 0xa5 0x95}
+
 
 # the macro copy: columns 4 to 7 on the schematic copy, the copy equal to revlo_column
 test strike-netlist-1 {columns 4 to 7 become revlo_column_schematic, 0 to 3 stay} -body {
@@ -79,10 +101,10 @@ test strike-stim-1 {every bit of words 1, 3, 5, 7 struck once, 32 cases, each wi
 } -result {0 32 32 32 32 {xb1. xb1_ xb3. xb3_ xb5. xb5_ xb7. xb7_}}
 
 test strike-stim-2 {charge into a node holding 0, out of a node holding 1, out of B in both states} -body {
-    # word 1 is 0xaa: bit 0 holds 0 (QB1 at VDDM, A at 0), bit 1 holds 1; columns 0 to 3 drawn
+    # word 1 is 0x5a: bits 0 and 5 hold 0 (QB1 at VDDM, A at 0), bit 1 holds 1; columns 0 to 3 drawn
     list [regexp -line {^istrike0 xdut\.xcol0\.xb1_qb1 nstrike0 } $spice] \
         [regexp -line {^istrike1 nstrike1 xdut\.xcol1\.xb1_qb1 } $spice] \
-        [regexp -line {^istrike5 nstrike5 xdut\.xcol5\.xb1\.qb1 } $spice] \
+        [regexp -line {^istrike5 xdut\.xcol5\.xb1\.qb1 nstrike5 } $spice] \
         [regexp -line {^istrike16 nstrike16 xdut\.xcol0\.xb5_a } $spice] \
         [regexp -line {^istrike17 xdut\.xcol1\.xb5_a nstrike17 } $spice] \
         [regexp -line {^istrike24 xdut\.xcol0\.xb7_b nstrike24 } $spice] \
@@ -95,26 +117,49 @@ test strike-stim-3 {500 fC: I0 = 500 fC / (164 ps - 50 ps), 50 ps rise, 164 ps f
         [regexp -all -line {^istrike\d+ \S+ \S+ EXP\(0 \{i0_strike\} ([0-9.]+)n 50p \1n 164p\)$} $spice]
 } -result {1 32}
 
-test strike-stim-4 {write-1 traffic start: A of the struck cells in bits 2 and 6 only, from the probe} -body {
+test strike-stim-4 {write-1 traffic start: A of the struck write1 cells only, from the probe} -body {
     set cells {}
     foreach {- c} [regexp -all -inline -line {^btraffic_\S+ (\S+a) 0 i = \(time > 0 \? 0 : 1m\*\(v\(\1\) - v\(xprobe0\.a\)\)\)$} $spice] {
         lappend cells $c
     }
     list [regexp -all -line {^btraffic} $spice] $cells
-} -result {8 {xdut.xcol2.xb1_a xdut.xcol6.xb1.a xdut.xcol2.xb3_a xdut.xcol6.xb3.a xdut.xcol2.xb5_a xdut.xcol6.xb5.a xdut.xcol2.xb7_a xdut.xcol6.xb7.a}}
+} -result {8 {xdut.xcol2.xb1_a xdut.xcol7.xb1.a xdut.xcol3.xb3_a xdut.xcol6.xb3.a xdut.xcol2.xb5_a xdut.xcol7.xb5.a xdut.xcol3.xb7_a xdut.xcol6.xb7.a}}
 
 test strike-stim-5 {start: Q of every cell held, QB1 and QB2 of a stored 0 too, the traffic cells hold 0} -body {
-    list [regexp -all -line {^\.ic v\(xdut\.xcol[26]\.xb[1357][._]q\)=0 v\(\S+[._]qb1\)=\{vdd\} v\(\S+[._]qb2\)=\{vdd\}$} $spice] \
-        [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb\d[._]q\)=0 v\(xdut\.xcol\d\.xb\d[._]qb1\)=\{vdd\} v\(xdut\.xcol\d\.xb\d[._]qb2\)=\{vdd\}$} $spice] \
-        [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb\d[._]q\)=\{vdd\}$} $spice] \
-        [regexp -line {^\.ic v\(xdut\.xcol0\.xb0_q\)=\{vdd\}$} $spice] \
-        [regexp -line {^\.ic v\(xdut\.xcol0\.xb1_q\)=0 } $spice]
-} -result {8 32 32 1 1}
+    set traffic 0
+    foreach {- c} [regexp -all -inline -line {^btraffic_\S+ (\S+)a 0 } $spice] {
+        set c [string map {. \\.} $c]
+        incr traffic [regexp -line "^\\.ic v\\(${c}q\\)=0 v\\(${c}qb1\\)=\\{vdd\\} v\\(${c}qb2\\)=\\{vdd\\}\$" $spice]
+    }
+    # every cell against the data words
+    set wrong {}
+    for {set i 0} {$i < 8} {incr i} {
+        for {set j 0} {$j < 8} {incr j} {
+            set c [expr {$j < 4 ? "xdut.xcol$j.xb${i}_" : "xdut.xcol$j.xb$i."}]
+            set want [expr {([lindex $data $i] >> $j) & 1 ? ".ic v(${c}q)={vdd}" : ".ic v(${c}q)=0 v(${c}qb1)={vdd} v(${c}qb2)={vdd}"}]
+            if {[lsearch -exact [split $spice \n] $want] < 0} { lappend wrong $i.$j }
+        }
+    }
+    list $traffic [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb\d[._]q\)=0 v\(xdut\.xcol\d\.xb\d[._]qb1\)=\{vdd\} v\(xdut\.xcol\d\.xb\d[._]qb2\)=\{vdd\}$} $spice] \
+        [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb\d[._]q\)=\{vdd\}$} $spice] $wrong
+} -result {8 32 32 {}}
+
+test strike-stim-14 {Q starts at a5, the inverse of word 1: N1 of the level shifter low where Q is 1} -body {
+    set start {}
+    for {set j 0} {$j < 8} {incr j} {
+        if {[regexp -line "^\\.ic v\\(xdut\\.xls$j\\.n1\\)=(\\S+) v\\(xdut\\.xls$j\\.n2\\)=(\\S+)\$" $spice -> n1 n2]} {
+            append start " $n1/$n2"
+        } else {
+            append start " -"
+        }
+    }
+    string trim $start
+} -result {0/{vddl} {vddl}/0 0/{vddl} {vddl}/0 {vddl}/0 0/{vddl} {vddl}/0 0/{vddl}}
 
 test strike-stim-6 {the bits that hold 1 struck 1 ns after those that hold 0, each word read one cycle on} -body {
     set gaps {}
     foreach {- w first} [regexp -all -inline -line {^\* word (\d): \S+ struck in the bits that hold 0 at ([0-9.]+) ns, in those that hold 1 a nanosecond later$} $spice] tag {qb1 qb2 a b} {
-        regexp -line "^read (\\S+) aa $tag\$" $sched -> t
+        regexp -line "^read (\\S+) \[0-9a-f\]{2} $tag\$" $sched -> t
         set onsets {}
         foreach {- o} [regexp -all -inline -line "^istrike\\d+ \\S*xb$w\[._\]\\S+ \\S+ EXP\\(0 \\S+ (\[0-9.\]+)n " $spice] { lappend onsets $o }
         foreach {- o} [regexp -all -inline -line "^istrike\\d+ \\S+ \\S*xb$w\[._\]\\S+ EXP\\(0 \\S+ (\[0-9.\]+)n " $spice] { lappend onsets $o }
@@ -123,15 +168,24 @@ test strike-stim-6 {the bits that hold 1 struck 1 ns after those that hold 0, ea
     set gaps
 } -result {8 32.5 31.5 8 32.5 31.5 8 32.5 31.5 8 32.5 31.5}
 
-test strike-stim-7 {reads: each struck word once after its strike and once after the hold} -body {
+test strike-stim-7 {reads: each struck word once after its strike and once after the hold, Q strobed between} -body {
     regexp -line {^\.param t_hold=(\S+)n$} $spice -> hold
     set before {}
     set after {}
-    foreach {- t byte tag} [regexp -all -inline -line {^read (\S+) (\S+) (\S+)$} $sched] {
-        if {$t > $hold} { lappend after $byte $tag } else { lappend before $byte $tag }
+    foreach {- t byte tags} [regexp -all -inline -line {^read (\S+) (\S+) (.+)$} $sched] {
+        if {$t > $hold} { lappend after $byte $tags } else { lappend before $byte $tags }
     }
     list [regexp -all -line {^figure errors_(qb1|qb2|a|b) \1$} $sched] $before $after
-} -result {4 {aa qb1 aa qb2 aa a aa b} {aa qb1 aa qb2 aa a aa b}}
+} -result {4 {5a qb1 a5 qb2 6a a 95 b} {95 {b q_hold} 5a qb1 a5 qb2 6a a 95 b}}
+
+test strike-stim-15 {Q strobed 1 ns before the hold ends, for the last word read before it, as its own figure} -body {
+    regexp -line {^\.param t_hold=(\S+)n$} $spice -> hold
+    set strobes [regexp -all -inline -line {^read (\S+) (\S+) b q_hold$} $sched]
+    lassign $strobes - t byte
+    set next [lindex [regexp -all -inline -line {^read (\S+) 5a qb1$} $sched] 3]
+    list [llength $strobes] [format %.3f [expr {$t - $hold}]] $byte [format %.1f [expr {$next - $t}]] \
+        [regexp -all -line {^figure q_hold_errors q_hold$} $sched] [regexp -all -line {^read .*q_hold} $sched]
+} -result {3 99.000 95 30.5 1 1}
 
 test strike-stim-8 {word k + 1 struck in the cycle that reads word k} -body {
     set firsts {}
@@ -139,13 +193,13 @@ test strike-stim-8 {word k + 1 struck in the cycle that reads word k} -body {
         lappend firsts $first
     }
     set reads {}
-    foreach {- t} [regexp -all -inline -line {^read (\S+) aa (?:qb1|qb2|a|b)$} $sched] { lappend reads $t }
+    foreach {- t} [regexp -all -inline -line {^read (\S+) [0-9a-f]{2} (?:qb1|qb2|a|b)$} $sched] { lappend reads $t }
     list $firsts [lrange $reads 0 3]
 } -result {{17.0 37.0 57.0 77.0} {49.500 69.500 89.500 109.500}}
 
 test strike-stim-9 {the hold: 50 s with the clock stopped, reads after its end} -body {
     regexp -line {^\.param t_hold=(\S+)n$} $spice -> hold
-    set first [lindex [regexp -all -inline -line {^read (\S+) aa qb1$} $sched] 3]
+    set first [lindex [regexp -all -inline -line {^read (\S+) 5a qb1$} $sched] 3]
     regexp -line {^vs_clk s_clk 0 pwl\((.*)\)\s*$} $spice -> clk
     set inside 0
     foreach {t v} $clk {
@@ -177,9 +231,10 @@ test strike-stim-12 {worst Q from onset to the read's clock edge: the maximum of
     set wrong {}
     foreach {- s kind node from to} [regexp -all -inline -line {^\.meas tran qworst_(\d+) (min|max) v\((\S+)\) from=(\S+)n to=(\S+)n$} $spice] {
         set j [expr {$s % 8}]
-        set want [expr {$j % 2 ? "min" : "max"}]
+        set stored [expr {([lindex $data [expr {2 * ($s / 8) + 1}]] >> $j) & 1}]
+        set want [expr {$stored ? "min" : "max"}]
         set edge [expr {30 + 20 * ($s / 8)}]
-        if {$kind ne $want || ![string match "*xb*q" $node] || $from != 17 + 20 * ($s / 8) + $j % 2 || $to != $edge} {
+        if {$kind ne $want || ![string match "*xb*q" $node] || $from != 17 + 20 * ($s / 8) + $stored || $to != $edge} {
             lappend wrong $s
         }
     }
@@ -243,14 +298,14 @@ test strike-drift-2 {the same two drifts the other way round} -body {
     cases_run drift2 [dict create xdut.xcol4.xb5.b $steps5 xdut.xcol5.xb1.a $steps20] $drift_names
 } -result {{-7.000 0.000 0.000 3.000 7.000} 0}
 
-# Q of the 32 cells in the words not struck (0x55): right, then one 0 and one 1 lost, and all
-# wrong; VDDM/2 is 0.6 V
+# Q of the 32 cells in the words not struck: right, then one 0 and one 1 lost, and all wrong;
+# VDDM/2 is 0.6 V
 proc other_waves {good bad} {
     set waves [dict create]
     foreach i {0 2 4 6} {
         for {set j 0} {$j < 8} {incr j} {
             set c [expr {$j < 4 ? "xdut.xcol$j.xb${i}_q" : "xdut.xcol$j.xb$i.q"}]
-            set stored [expr {(0x55 >> $j) & 1}]
+            set stored [expr {([lindex $::data $i] >> $j) & 1}]
             set v [expr {$stored == $good ? 1.1 : 0.1}]
             if {"$i $j" in $bad} { set v [expr {1.2 - $v}] }
             dict set waves $c "0 $v"
@@ -293,13 +348,141 @@ test strike-worst-2 {the same excursions in the other order} -body {
     cases_run worst2 [dict create xdut.xcol0.xb1_q $down_up xdut.xcol1.xb1_q $one_up_down] {qworst_0 qworst_1}
 } -result {{0.400 0.700} 0}
 
+# the cases: word, bit, column, node state, stored value, start and charge of every strike
+test strike-cases-1 {every case's start and charge direction, from the data words 5a, a5, 6a, 95} -body {
+    set rows {}
+    foreach {- s j kind state q start dir} [regexp -all -inline -line {^\* case (\d+): bit (\d) \((\S+)\), (.*) \(Q = (\d)\), (\S+) start, charge (out of|into) the node$} $spice] {
+        regexp -line "^istrike$s (\\S+) (\\S+) EXP" $spice -> from to
+        set cell [expr {$from eq "nstrike$s" ? $to : $from}]
+        regexp {xcol(\d)\.xb(\d)[._]} $cell -> col word
+        set wired [expr {$from eq "nstrike$s" ? "into" : "out"}]
+        lappend rows [list $s $word $j [expr {$col == $j}] [expr {$kind eq "revlo_column" ? "drawn" : "schematic"}] \
+                          $state $q $start [lindex $dir 0] $wired]
+    }
+    join $rows \n
+} -result [join {
+    {0 1 0 1 drawn {qb1 holding 1} 0 hold out out}
+    {1 1 1 1 drawn {qb1 holding 0} 1 hold into into}
+    {2 1 2 1 drawn {qb1 holding 1} 0 write1 out out}
+    {3 1 3 1 drawn {qb1 holding 0} 1 write0 into into}
+    {4 1 4 1 schematic {qb1 holding 0} 1 hold into into}
+    {5 1 5 1 schematic {qb1 holding 1} 0 hold out out}
+    {6 1 6 1 schematic {qb1 holding 0} 1 write0 into into}
+    {7 1 7 1 schematic {qb1 holding 1} 0 write1 out out}
+    {8 3 0 1 drawn {qb2 holding 0} 1 hold into into}
+    {9 3 1 1 drawn {qb2 holding 1} 0 hold out out}
+    {10 3 2 1 drawn {qb2 holding 0} 1 write0 into into}
+    {11 3 3 1 drawn {qb2 holding 1} 0 write1 out out}
+    {12 3 4 1 schematic {qb2 holding 1} 0 hold out out}
+    {13 3 5 1 schematic {qb2 holding 0} 1 hold into into}
+    {14 3 6 1 schematic {qb2 holding 1} 0 write1 out out}
+    {15 3 7 1 schematic {qb2 holding 0} 1 write0 into into}
+    {16 5 0 1 drawn {a floating low} 0 hold into into}
+    {17 5 1 1 drawn {a holding 1} 1 hold out out}
+    {18 5 2 1 drawn {a floating low} 0 write1 into into}
+    {19 5 3 1 drawn {a holding 1} 1 write0 out out}
+    {20 5 4 1 schematic {a floating low} 0 hold into into}
+    {21 5 5 1 schematic {a holding 1} 1 hold out out}
+    {22 5 6 1 schematic {a holding 1} 1 write0 out out}
+    {23 5 7 1 schematic {a floating low} 0 write1 into into}
+    {24 7 0 1 drawn {b floating low} 1 hold out out}
+    {25 7 1 1 drawn {b holding 0} 0 hold out out}
+    {26 7 2 1 drawn {b floating low} 1 write0 out out}
+    {27 7 3 1 drawn {b holding 0} 0 write1 out out}
+    {28 7 4 1 schematic {b floating low} 1 hold out out}
+    {29 7 5 1 schematic {b holding 0} 0 hold out out}
+    {30 7 6 1 schematic {b holding 0} 0 write1 out out}
+    {31 7 7 1 schematic {b floating low} 1 write0 out out}
+} \n]
+
+test strike-starts-1 {starts from a word's data: in each nibble the lower 0 and 1 from the hold point} -body {
+    list [stim_with {strike_starts 0x33}] [stim_with {strike_starts 0xc3}]
+} -result {{0 {hold write0 hold write1 hold write0 hold write1}} {0 {hold write0 hold write1 hold write1 hold write0}}}
+
+test strike-starts-2 {a struck word without two 0s and two 1s in each nibble fails} -body {
+    list [stim_with {set strike_data {0x6a 0x5b 0x95 0xa5 0x5a 0x6a 0xa5 0x95}; gen_strike out 50e9 signoff/revlo.toml}] \
+        [stim_with {set strike_data {0x6a 0x5a 0x95 0xa5 0x5a 0x6a 0xa5 0xf5}; gen_strike out 50e9 signoff/revlo.toml}]
+} -result {{1 {gen_strike: data 5b holds 1 0s and 3 1s in bits 0 to 3, not two of each}} {1 {gen_strike: data f5 holds 0 0s and 4 1s in bits 4 to 7, not two of each}}}
+
+test strike-starts-3 {a word not struck may hold any data, and its cells start from it} -body {
+    lassign [stim_with {set strike_data {0xff 0x5a 0x00 0xa5 0x5a 0x6a 0xa5 0x95}; gen_strike out 50e9 signoff/revlo.toml}] code
+    set text [slurp [file join $tmp stim$stims out strike.spice]]
+    list $code [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb0[._]q\)=\{vdd\}$} $text] \
+        [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb2[._]q\)=0 } $text]
+} -result {0 8 8}
+
+test strike-starts-4 {a write1 start on a stored 1 and a write0 start on a stored 0 are refused} -body {
+    list [stim_with {proc strike_starts {word} { lrepeat 8 write1 }; gen_strike out 50e9 signoff/revlo.toml}] \
+        [stim_with {proc strike_starts {word} { lrepeat 8 write0 }; gen_strike out 50e9 signoff/revlo.toml}]
+} -result {{1 {gen_strike: word 1 bit 1 holds 1, not a write1 start}} {1 {gen_strike: word 1 bit 0 holds 0, not a write0 start}}}
+
+test strike-data-bad {garbled data words fail: a bad digit, a decimal number, seven words} -body {
+    list [stim_with {set strike_data {0x6a 0x5g 0x95 0xa5 0x5a 0x6a 0xa5 0x95}; gen_strike out 50e9 signoff/revlo.toml}] \
+        [stim_with {set strike_data {0x6a 90 0x95 0xa5 0x5a 0x6a 0xa5 0x95}; gen_strike out 50e9 signoff/revlo.toml}] \
+        [stim_with {set strike_data {0x6a 0x5a 0x95 0xa5 0x5a 0x6a 0xa5}; gen_strike out 50e9 signoff/revlo.toml}]
+} -result {{1 {gen_strike: bad data word '0x5g' (a byte such as 0x5a)}} {1 {gen_strike: bad data word '90' (a byte such as 0x5a)}} {1 {gen_strike: 7 data words, not 8}}}
+
+# The schedule through benches/reads.tcl on made-up Q waves at VDDL 1.8 V. Q starts at a5 and
+# takes each read's byte 12 ns before its strobe; a read listed in stale leaves Q as it was,
+# and lost clears Q from the middle of the hold to its first read after it.
+proc strike_reads {name stale lost} {
+    global sched tmp root
+    set changes [list 0.0 0xa5]
+    set k 0
+    set q 0xa5
+    foreach {- t byte tags} [regexp -all -inline -line {^read (\S+) (\S+) (.+)$} $sched] {
+        if {"q_hold" in $tags} {
+            if {$lost} { lappend changes [expr {$t / 2}] 0 }
+            continue
+        }
+        if {$k ni $stale} { set q 0x$byte }
+        if {$k ni $stale} { lappend changes [expr {$t - 12}] $q }
+        incr k
+    }
+    set rows "time [join [lmap b {0 1 2 3 4 5 6 7} { string cat v(q$b) }]]\n"
+    set prev 0xa5
+    foreach {t byte} $changes {
+        foreach {tt v} [list [expr {$t - 0.1}] $prev $t $byte] {
+            if {$tt < 0} continue
+            append rows [format %.15e [expr {$tt * 1e-9}]]
+            for {set b 0} {$b < 8} {incr b} { append rows " [expr {($v >> $b) & 1 ? 1.8 : 0.0}]" }
+            append rows \n
+        }
+        set prev $byte
+    }
+    append rows [format "%.15e" [expr {([lindex $changes end-1] + 100) * 1e-9}]]
+    for {set b 0} {$b < 8} {incr b} { append rows " [expr {($prev >> $b) & 1 ? 1.8 : 0.0}]" }
+    append rows \n
+    set wave [file join $tmp $name.txt]
+    set fh [open $wave w]
+    puts -nonewline $fh $rows
+    close $fh
+    set fh [open [file join $tmp $name.sched] w]
+    puts -nonewline $fh $sched
+    close $fh
+    set out [exec [info nameofexecutable] [file join $root benches reads.tcl] $wave [file join $tmp $name.sched] 1.8]
+    regexp -all -inline -line {^\S+ = \d+$} $out
+}
+
+test strike-reads-1 {every read right, and Q kept through the hold: no errors in nine reads} -body {
+    strike_reads reads1 {} 0
+} -result {{errors_qb1 = 0} {errors_qb2 = 0} {errors_a = 0} {errors_b = 0} {q_hold_errors = 0} {reads_checked = 9}}
+
+test strike-reads-2 {Q lost in the hold: the four 1s of 95 counted in q_hold_errors and errors_b} -body {
+    strike_reads reads2 {} 1
+} -result {{errors_qb1 = 0} {errors_qb2 = 0} {errors_a = 0} {errors_b = 4} {q_hold_errors = 4} {reads_checked = 9}}
+
+test strike-reads-3 {a read that leaves Q as it was: 8 wrong bits on word 3, 6 on word 5 and on word 1 after the hold} -body {
+    list [strike_reads reads3 {1} 0] [strike_reads reads4 {2 4} 0]
+} -result {{{errors_qb1 = 0} {errors_qb2 = 8} {errors_a = 0} {errors_b = 0} {q_hold_errors = 0} {reads_checked = 9}} {{errors_qb1 = 6} {errors_qb2 = 0} {errors_a = 6} {errors_b = 0} {q_hold_errors = 0} {reads_checked = 9}}}
+
 # the configuration: columns 0 to 3 drawn or not
 proc probes {config} {
     lassign [stim $config] code out
     if {$code} { return [list $code $out] }
     set text [slurp [file join $out strike.spice]]
     list 0 [regexp -line {^istrike0 xdut\.xcol0\.xb1_qb1 nstrike0 } $text] \
-        [regexp -line {^istrike4 xdut\.xcol4\.xb1\.qb1 nstrike4 } $text] \
+        [regexp -line {^istrike4 nstrike4 xdut\.xcol4\.xb1\.qb1 } $text] \
         [regexp -all {xdut\.xcol[0-3]\.xb\d\.} $text] [regexp -all {xdut\.xcol[4-7]\.xb\d_} $text]
 }
 
