@@ -4,10 +4,10 @@ Revlo level shifter bench: set 1, stopped idle, set 0, stopped idle; hold levels
 vvddm vddm 0 {vdd}
 vvddl vddl 0 {vddl}
 
-* SO and SOB from VDDM inverters sized like the sense amplifier's MPO1/MNO1, MPO2/MNO2, with
-* the p-channel low-Vt 0.84/0.35 as it is being changed to. Their inputs (X and XB) are high
-* in idle and pulsed low for 5 ns with 100 ps edges. Reads: 1 at 2 ns and 0 at 20 ns (the
-* delays), 1 at 40 ns, then the idle, 0, and the idle again.
+* SO and SOB from VDDM inverters sized like the sense amplifier's MPO1/MNO1, MPO2/MNO2 (low-Vt
+* p-channel 0.84/0.35). Their inputs (X and XB) are high in idle and pulsed low for 5 ns with
+* 100 ps edges. Reads: 1 at 2 ns and 0 at 20 ns (the delays), 1 at 40 ns, then the idle, 0, and
+* the idle again.
 vs_x x 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 7n 0 7.1n {vdd} 40n {vdd} 40.1n 0 45n 0 45.1n {vdd})
 vs_xb xb 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 25n 0 25.1n {vdd}
 + {t_idle+2n} {vdd} {t_idle+2.1n} 0 {t_idle+7n} 0 {t_idle+7.1n} {vdd})
@@ -26,7 +26,7 @@ cq q 0 20f
 .ic v(xls.n1)={vddl} v(xls.n2)=0
 
 * Nothing switches through the idles, so the step may grow to 10 ms there. Gear, because the
-* trapezoidal rule rings on the old latch's floating node once the steps are that long.
+* trapezoidal rule rang on a floating latch node (the shifter before its keepers) at such steps.
 .option method=gear
 .tran 10p {2*t_idle} 0 10m
 .save v(x) v(xb) v(so) v(sob) v(q) v(xls.n1) v(xls.n2)

@@ -532,3 +532,33 @@ read of 1 in 6.2 us at ff 70 C, 3.0 us at fs 70 C with 1.14 / 1.98 V, 0.14 ms at
 and 33 to 88 ms at ss; at sf it still held after 1 s. No bench had strobed Q more than nine cycles
 after a read. Fix: n-channel keepers (0.42/0.15) on both latch nodes, each gated by the other
 node, so that the latch is a full cross-coupled pair (below).
+
+## Level-shifter keepers
+Fix of the entry above, on the shifter's own bench (`signoff sim signoff/revlo.toml ls`,
+schematic, commit 902841d; SO and SOB from VDDM inverters sized like the sense amplifier's, Q into
+a buf_2 and 20 fF). MNK1 and MNK2 (nfet 0.42/0.15) hold the low latch node, each gated by the
+other node. Q stayed at VDDL through the 1 s idle after a 1, and within 11 uV of 0 V after a 0, at
+tt, ss (both VDDL ends), ff, fs and sf, and at the crossings fs 1.14 / 1.98 V at 0 and 70 C, ff
+1.14 / 1.62 V and fs 70 C 1.14 / 1.62 V. The keepers are minimum length because the keeper that
+fights a set is gated by the node being pulled down, so it turns off early. At L = 1 they cost 0.14 ns from SOB to Q at ss. At
+fs, 1.14 / 1.98 V, MN1 still flips the latch down to W = 0.95 um (0.9 fails at 0 C), so its 2 um
+keep 2.1 times margin. The output inverter's p-channel went from 2 to 1 um, which lowers its trip
+on N1 and balances the edges: at ss, 1.14 / 1.62 V, SO to Q rise 0.240 to 0.331 ns and SOB to Q
+fall 0.422 to 0.399 ns, the slower edge 23 ps faster. Macro access at ss moved from 7.40 to
+7.34 ns (VDDL 1.62 V) and 6.59 to 6.55 ns (1.98 V) with the shifter alone changed.
+
+## Trapezoidal ringing on a floating latch node
+Level-shifter bench, first draft, on the shifter before its keepers (fs 70 C, 1.14 / 1.98 V):
+once the steps grew to milliseconds in the idle, Q, N1 and N2 alternated from step to step and N1
+swung to -0.3 V for one step. Fix: `.option method=gear` in that bench. The macro bench keeps the
+trapezoidal rule, because its only floating nodes through the idle are the cells' A and B and
+Q is strobed from the kept latch.
+
+## A read after a 1 s step never reached Q
+Macro bench drafts at tt (commit 6614fec's circuits, TMAX 0.1 s, scratch run folders): with a read
+of word 0 after a first 1 s idle, one run left Q at 0x00 and a copy of the same deck with more
+saved nodes read 0xaa right. The cells still held their data. The co-simulated logic's inputs
+change 1 ns into that cycle, right after the longest step of the run, and the run printed no
+error. We did not find the cause. Fix: the bench reads nothing after its idle, which comes last,
+and the last word read (0x55) leaves four bits of Q high and four low.
+
