@@ -44,8 +44,11 @@ cq7 q7 0 20f
 xdut clk a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we re tm vref q7 q6 q5 q4 q3 q2 q1 q0
 + done fail fa2 fa1 fa0 vddm vddl 0 revlo_macro
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-* TMAX 0.1 s, so that the stopped-clock idles take few steps; the sources' corners and the
-* truncation error keep the steps short while anything switches
+* TMAX 0.1 s, so that the stopped-clock idle takes few steps; the sources' corners and the
+* truncation error keep the steps short while anything switches. Plain trapezoidal steps rang
+* on one Q (1.16 V and 0.93 V on alternate steps) once they grew to milliseconds at ff with
+* VDDM 1.14 V, so the rule is damped (xmu 0.4, where 0.5 is the plain rule).
+.option xmu=0.4
 .tran 20p {t_end+12n} 0 0.1
 .control
 * d_cosim drops trtol to 1; the ngspice default of 7 is restored, checked against 1

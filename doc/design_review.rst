@@ -167,3 +167,50 @@ CPU time.
      - The strike bench keeps a column built from the schematic leaves beside the extracted one
        and adds its errors to the same four figures.
      - strike rows, columns 4 to 7 of the strike bench (run 7)
+   * - R21
+     - After a read SO and SOB are both low, and the level shifter's latch held its low node by
+       nothing: Q fell below 0.7 VDDL after a read of 1 in 5.8 us at ff 70 C, 0.68 ms at tt and
+       70 ms at ss (shifter alone, buf_2 and 20 fF on Q). No bench strobed Q more than nine
+       cycles after a read.
+     - high
+     - n-channel keepers (0.42/0.15) on both latch nodes, each gated by the other node; the
+       output inverter's p-channel 1 um, so the slower edge got 23 ps faster at ss.
+     - macro bench: a 1 s stopped-clock idle after the last read, Q strobed at its end
+       (hold_errors, in the function and pattern rows at every corner); strike bench: Q strobed
+       at the end of its 50 s hold (q_hold_errors, in strike_b); shifter bench (ls) at every
+       corner and crossing
+   * - R22
+     - Access 7.40 ns at ss 1.14 V, VDDL 1.62 V, extracted, against 8 ns: SAE fired at 3.6 to 4.9
+       times VDDM - VREF of read-0 swing, the sense amplifier's standard p-channel output
+       inverters took about 4 ns from SAE to Q at ss, and the timer's replica cell had P3/P4 at
+       4.0/0.15 where the cell has 6.0/0.15.
+     - medium
+     - READ_FIX
+     - access row at ss, both VDDL ends; read_margin and write_time rows; access bench at every
+       corner and crossing (read timer document)
+   * - R23
+     - Every struck word held 0xaa and the struck words were read back to back, so a read that
+       left Q as it was still passed the strike rows.
+     - medium
+     - The struck words hold 5a, a5, 6a and 95 (words 1, 3, 5, 7), read in that order: consecutive
+       reads differ in 8, 6 and 8 bits, the two bits that repeat lie on schematic columns, and
+       each bit's start (hold, or write traffic of the other value) follows its stored value, so
+       every node keeps its eight cases. Q is set to the inverse of the first word at the start.
+       B in a stored 1 is labelled floating low.
+     - strike rows at every corner; tests/strike.test (case table, unbalanced and garbled words)
+   * - R24
+     - A strike on A in a stored 1 must not move A more than about |Vtp| of P1/P2, so A holds
+       about 500 fC between VDDM and 0.45 to 0.55 V: the linear 0.86 pF costs 1.03 pC per bit
+       written to 1, and the rest of the macro draws about 94 uA at the power row.
+     - high
+     - Not fixed yet: MOS capacitance on A and the rest of the macro's charge cut are the next
+       change to the cell; the power row stays open.
+     - vddm_current row (pending)
+   * - R25
+     - 991 um2 a bit: the cell's devices are drawn in one row and its three MIM plates lie side by
+       side.
+     - low
+     - Not fixed yet: a compact cell with MOS capacitance under stacked MIM is the next change to
+       the cell.
+     - column area in the column configuration (pending: cell-area)
+

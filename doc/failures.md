@@ -550,9 +550,15 @@ fall 0.422 to 0.399 ns, the slower edge 23 ps faster. Macro access at ss moved f
 ## Trapezoidal ringing on a floating latch node
 Level-shifter bench, first draft, on the shifter before its keepers (fs 70 C, 1.14 / 1.98 V):
 once the steps grew to milliseconds in the idle, Q, N1 and N2 alternated from step to step and N1
-swung to -0.3 V for one step. Fix: `.option method=gear` in that bench. The macro bench keeps the
-trapezoidal rule, because its only floating nodes through the idle are the cells' A and B and
-Q is strobed from the kept latch.
+swung to -0.3 V for one step. Fix: `.option method=gear` in that bench. The macro bench met the same ringing with the kept latch:
+at ff, VDDM 1.14 V, VDDL 1.62 V (`signoff sim signoff/revlo.toml macro --corner ff`, commit
+44324c1) Q7 alternated between 1.16 and 0.93 V from 9 ms into the idle, and the strobe counted
+one undecided bit. Scratch runs of that run folder outside the sign-off command, one core each:
+the plain rule 179 s of CPU, gear 215 s, the damped trapezoidal rule (`.option xmu=0.4`) 161 s,
+the last two with Q7 flat at 11 uV and every read right. Fix: xmu 0.4 in the macro bench. Its Q
+crossings before the idle moved by at most 0.45 ns against the plain rule, which is less than two
+runs of the plain rule differ inside and outside the sign-off command (0.48 ns, with and without
+its start-up file).
 
 ## A read after a 1 s step never reached Q
 Macro bench drafts at tt (commit 6614fec's circuits, TMAX 0.1 s, scratch run folders): with a read
