@@ -568,3 +568,49 @@ change 1 ns into that cycle, right after the longest step of the run, and the ru
 error. We did not find the cause. Fix: the bench reads nothing after its idle, which comes last,
 and the last word read (0x55) leaves four bits of Q high and four low.
 
+## CI runs 1 to 9
+Each run is `.ci/run` on a clean clone beside the project with an empty HOME, on this project's
+own 8-core machine. Runs 1 to 5 are in the entries above: run 1 ended FAIL on a margin check and
+on a planted fault that no longer reached the macro, run 2 was the first OPEN, runs 3 and 4 tried
+looser simulator tolerances, which failed ff, and run 5 (commit 338973c) went back to the default
+tolerances. Runs 6 to 9 hold the same benches and circuits (commit e4206a0 and documents after
+it) and gave the same figures, except the stretch row pattern_1v08, whose bench made 25 reads from
+run 6 on instead of 19 (72 wrong bits at ss in run 5, 100 from run 6 on, where every read at ss
+1.08 V returned 0).
+
+| run | commit | `signoff/revlo.toml` | `signoff/revlo_column.toml` | CI wall | CPU of all it ran |
+|---|---|---|---|---|---|
+| 5 | 338973c | OPEN, 1913 s | PASS, 81 s | 2005 s | about 13,500 s |
+| 6 | e4206a0 | OPEN, 1895 s | PASS, 102 s | 2009 s | 13,224 s |
+| 7 | a442ea8 | OPEN, 1603 s | PASS, 74 s | 1690 s | 11,237 s |
+| 8 | 1416439 | OPEN, 1798 s | PASS, 89 s | 1896 s | 12,838 s |
+| 9 | 6614fec | OPEN, 1827 s | PASS, 85 s | 1923 s | 12,943 s |
+
+CPU per bench, from the start and end times of each run folder's files:
+
+| bench | runs | run 9 | run 8 | run 7 | run 6 | run 5 |
+|---|---|---|---|---|---|---|
+| macro | 20 | 5,676 s | 5,353 s | 5,350 s | 5,795 s | 5,656 s |
+| March | 5 | 2,950 s | 2,967 s | 2,433 s | 2,942 s | 2,627 s |
+| margin | 60 samples | 2,210 s | 2,220 s | 1,820 s | 2,367 s | 3,369 s |
+| strike | 5 | 1,120 s | 1,252 s | 790 s | 1,060 s | 921 s |
+| access | 2 | 206 s | 221 s | 164 s | 205 s | 175 s |
+| power | 1 | 133 s | 136 s | 88 s | 136 s | 119 s |
+| leakage | 1 | 17 s | 18 s | 17 s | 21 s | 23 s |
+| column configuration | | 471 s | 508 s | 415 s | 515 s | 417 s |
+
+The planted fault's run took 191 to 234 s alone at the end. Run 6 took 8 to 55% longer than run 7
+bench by bench with the same benches and circuits, so the machine's speed varies that much from
+run to run. A run of commit 6614fec on another machine took 1082 s and 6,404 s
+of CPU in all, so one machine can be 1.7 to 2 times slower than another.
+
+Figures of runs 6 to 9 (worst over each row's corners): every function, pattern_1v14, march and
+strike row 0 wrong bits or a pass at all five corners; access at ss 7.40 ns (VDDL 1.62 V) and
+6.59 ns (1.98 V); read margin sigma/mean 0.099 with mean 157.3 mV; write slack sigma/mean 0.049
+with mean 3.53 ns; leakage 0.643 nA per bit; vddm_current 197.2 uA (not met); pattern_1v08
+(stretch) 100 wrong bits at ss and 0 elsewhere. The margin bench's figures since run 5 come from
+its narrower offset search and 0.2 ns steps, which moved the read margin by at most 0.42 mV and the
+write slack by at most 76 ps on three samples against run 2 (157.8 mV and 0.099, 3.56 ns and
+0.048). Since run 6 the level shifter's latch is held by .ic in each of that bench's operating
+points. The macro bench took 35 cycles up to run 5, with 0x0f written to word 1 with RE high.
+
