@@ -105,19 +105,19 @@ C {devices/lab_pin.sym} 1180 -300 0 0 {name=l_MP4_-200 lab=SAE}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=l_MP4_2030 lab=XB}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l_MP4_200 lab=VDDM}
 T {reset of XB while SAE is low} 1260 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=MPO1 L=0.2 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -100 0 0 {name=MPO1 L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -130 0 1 {name=l_MPO1_20-30 lab=VDDM}
 C {devices/lab_pin.sym} 1780 -100 0 0 {name=l_MPO1_-200 lab=X}
 C {devices/lab_pin.sym} 1820 -70 0 1 {name=l_MPO1_2030 lab=SO}
 C {devices/lab_pin.sym} 1820 -100 0 1 {name=l_MPO1_200 lab=VDDM}
-T {output inverter: SO high once X falls; matched to MPO2 so X and XB see equal load} 1860 -110 0 0 0.2 0.2 {}
+T {output inverter: SO high once X falls; matched to MPO2 so X and XB see equal load. lvt at its minimum L: a standard device has little drive at 1.14 V ss 0 C. W 1.26 drives the level shifter input; 0.84 was 0.12 ns slower} 1860 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNO1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l_MNO1_20-30 lab=SO}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l_MNO1_-200 lab=X}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l_MNO1_2030 lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l_MNO1_200 lab=VSS}
 T {} 1860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MPO2 L=0.2 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=MPO2 L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l_MPO2_20-30 lab=VDDM}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l_MPO2_-200 lab=XB}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l_MPO2_2030 lab=SOB}

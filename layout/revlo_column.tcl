@@ -221,8 +221,8 @@ set rows(revlo_sa) {
     {riser VSS} {riser X} {riser XB}
     ntap
     {space 0.3}
-    {MPO1 pfet_01v8 0.84 0.2 X SO VDDM}
-    {MPO2 pfet_01v8 0.84 0.2 XB VDDM SOB}
+    {MPO1 pfet_01v8_lvt 1.26 0.35 X SO VDDM}
+    {MPO2 pfet_01v8_lvt 1.26 0.35 XB VDDM SOB}
     {space 0.3}
     {MP3 pfet_01v8_lvt 0.42 0.35 SAE VDDM X}
     {MP1 pfet_01v8_lvt 0.84 0.35 XB X VDDM}
