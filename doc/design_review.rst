@@ -3,8 +3,8 @@ Design review
 
 Revlo's blocks, rails, cycle, benches and budgets were reviewed against the Revlo specification
 before the first cut was built (R1 to R15), again once the first-cut cell existed (R16 to R20,
-worked on single-cell decks), and a second reading of the blocks and benches gave two more cases
-(C1, C2). Each row gives the failing
+worked on single-cell decks), a second reading of the blocks and benches gave two more cases
+(C1, C2), and a third reading of the macro as built gave R21 to R25. Each row gives the failing
 case, its severity, the fix, and the bench, test or row that shows it. Run 7 is the whole CI run named in the README. Figures are in the README's results table and in
 the failures log; ``signoff/pending`` lists what is still open.
 
@@ -185,7 +185,10 @@ CPU time.
        inverters took about 4 ns from SAE to Q at ss, and the timer's replica cell had P3/P4 at
        4.0/0.15 where the cell has 6.0/0.15.
      - medium
-     - READ_FIX
+     - Three replica cells equal to the bitcell (P3/P4 hvt 6.0/0.15, P5 added) discharge the
+       dummy RBL, so SAE fires at 2.4 to 3.3 times VDDM - VREF of read-0 swing, chosen so that the
+       read-0 spread stays clear of the read-1 margin; low-Vt output inverters (1.26/0.35) in the
+       sense amplifier, drawn; the level shifter's slower edge 23 ps faster.
      - access row at ss, both VDDL ends; read_margin and write_time rows; access bench at every
        corner and crossing (read timer document)
    * - R23

@@ -568,6 +568,64 @@ change 1 ns into that cycle, right after the longest step of the run, and the ru
 error. We did not find the cause. Fix: the bench reads nothing after its idle, which comes last,
 and the last word read (0x55) leaves four bits of Q high and four low.
 
+## The strike bench passed a read that left Q unchanged
+Strike bench up to commit 6614fec: every struck word held 0xaa and the four struck words were
+read back to back, so a read that never reached Q passed. Fix (commit d055a84): the struck words
+hold 5a, a5, 6a and 95, consecutive reads differ in 8, 6 and 8 bits (95 to 5a across the hold in
+6), the bits that repeat (4 and 5) lie on schematic columns, the shifter starts at the inverse of
+the first word read, and each bit's start follows its stored value (the lower 0 of each nibble
+from the hold, the higher under write-1 traffic, and the same for the 1s with write-0 traffic), so
+every node keeps two cases of each kind. Q is also strobed at the end of the 50 s hold
+(q_hold_errors, counted in strike_b). A stored 1's B and a stored 0's A are labelled floating low.
+
+## QB2 struck high in a stored 1 misread at ss with the new strike data
+Strike bench at ss, VDDM 1.14 V (`signoff sim signoff/revlo.toml strike --corner ss --at
+vdd=1.14`, commit d055a84, read timer of commit 6614fec): bits 0 and 2 of word 3 (drawn columns)
+read 0. After the strike QB2 stays near 1.75 V and N4 holds Q at 0.60 V at the read, so RBL was at
+1.004 V at the sense edge against VREF 0.99 V and still falling, and the sense amplifier stayed
+undecided for about 3.5 ns before it resolved to 0. With 0xaa the same case left RBL at 1.019 V
+and resolved to 1, where Q already held 1, so the old data hid how close it was (the attempt-3
+entry's 21 mV). Fix: the earlier SAE of the read timer below. With it the case leaves RBL at
+1.116 V at the sense edge at ss (commit 01dfcb2), and the strike rows read no wrong bit at any of
+the five corners.
+
+## Read timer: SAE earlier without a larger detector
+Access bench at ss, VDDM 1.14 V, VDDL 1.62 V (scratch runs on the netlists of commit 6614fec with
+the replica's P3/P4 at 6.0): a larger swing detector fires later, not earlier, because its low-Vt
+p-channel input still needs about 0.5 V of gate drive and its gate loads the dummy RBL. MPDT 6.0
+with MNDT at L 4.0 gave SAE at 4.08 ns against 3.57 ns, and MNDT at L 3.0 with the NAND pair at
+3.36 gave 3.97 ns. Fix: several replica read paths on the dummy RBL, in the place of as many of
+its dummy drains and replica RWL gates, so that it falls faster on the same load.
+Four replica cells (commit 6ae9e2a, NAND pair 2.52) gave 4.57 / 3.85 ns but a read-0 RBL only 2.03
+times VDDM - VREF down at fs, VDDL 1.62 V, and the margin bench at ss gave a read-margin
+sigma/mean of 0.161 (limit 1/6), mean 140.2 mV, with the read-0 side setting 35 of the 60 samples.
+Cause: the cell's own read current spreads the read-0 RBL far more than the offset does (at 0.30 V
+of swing a sigma of 32 mV below REF against 16 mV of offset). Fix (commit b425b80): three replica
+cells and the NAND back at 1.68 / 1.0, which gave 0.0918 and 156.5 mV.
+
+## Replica cell unlike the cell
+The timer's replica cell had P3/P4 at hvt 4.0/0.15 while the cell has had 6.0/0.15 since attempt
+3. With 6.0 the dummy RBL led RBL by about 40 ps at 0.4 V of swing at ss (one replica, scratch
+run), where the 4.0 devices had happened to offset the heavier MIM stand-ins at capacitors high.
+Fix: every replica device on Q as in the cell, P5 added (lvt 0.42/0.8, off).
+
+## Where a macro run spends its CPU
+The macro and March runs held 8,626 of run 9's 12,943 s, so we looked at one macro run before
+trying anything else (commit 6614fec, tt, the sign-off run folder rerun by hand on one core with
+the sign-off command's start-up file and `rusage all`): 146 s of CPU, of which 109 s device load
+(75%), 15 s factoring, 4 s solving and 5 s truncation error. It took 17,618 Newton iterations at
+3,971 time points, 572 of them rejected, so 4.4 iterations a point and 6.2 ms of device load an
+iteration. By the phase of the 20 ns cycle, 18% of the accepted points lie in the first
+nanosecond after CLK falls, 18% in the half nanosecond after the pins change (1 ns into the
+cycle), 14% in the half nanosecond after CLK rises and 50% elsewhere. The pin edges and the
+co-simulated logic's events are breakpoints, after which ngspice cuts the step, so we moved the
+pin edges onto the falling clock edge (scratch copy, `signoff sim ... macro --corner tt`, one
+core each): 141 s against 140 s, the same wrong-bit counts, nothing saved. A stopped-clock idle
+of 1 s with a 0.1 s maximum step cost nothing either (192.6 against 192.0 s, scratch runs). So
+the CPU goes into evaluating some 1,830 kit transistors at every iteration while the circuit
+switches, and what would cut it is fewer iterations a point or fewer devices in the matrix while
+most of them are idle, not the stimulus. Open (pending: ci-budget).
+
 ## CI runs 1 to 9
 Each run is `.ci/run` on a clean clone beside the project with an empty HOME, on this project's
 own 8-core machine. Runs 1 to 5 are in the entries above: run 1 ended FAIL on a margin check and
