@@ -125,7 +125,7 @@ xsl7 rblx vref sae sol7 sobl7 clki vddm 0 revlo_sa
 .nodeset v(xl3.a)={q0*vdd} v(xl3.b)=0 v(xl4.a)={q0*vdd} v(xl4.b)=0
 .nodeset v(xl5.a)={q0*vdd} v(xl5.b)=0 v(xl6.a)={q0*vdd} v(xl6.b)=0
 .nodeset v(xl7.a)={q0*vdd} v(xl7.b)=0
-* The level shifter's latch holds a 0 (SO = SOB = 0 in reset): N1 at VDDL by .ic, since its
-* other side floats on leakage and a nodeset left some samples' operating point to gmin stepping
+* The level shifter's latch holds a 0 (SO = SOB = 0 in reset): N1 at VDDL by .ic, since with
+* only a nodeset some samples' operating points went to gmin stepping
 .ic v(xls.n1)={vddl}
 
