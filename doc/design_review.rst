@@ -5,7 +5,7 @@ Revlo's blocks, rails, cycle, benches and budgets were reviewed against the Revl
 before the first cut was built (R1 to R15), again once the first-cut cell existed (R16 to R20,
 worked on single-cell decks), a second reading of the blocks and benches gave two more cases
 (C1, C2), and a third reading of the macro as built gave R21 to R25. Each row gives the failing
-case, its severity, the fix, and the bench, test or row that shows it. Run 7 is the whole CI run named in the README. Figures are in the README's results table and in
+case, its severity, the fix, and the bench, test or row that shows it. Run 10 is the whole CI run named in the README. Figures are in the README's results table and in
 the failures log; ``signoff/pending`` lists what is still open.
 
 Severity: *high* breaks a binding row, *medium* hides a failure from a row, *low* costs margin or
@@ -73,7 +73,7 @@ CPU time.
      - Each strike is collected by the node's own junction; the bench prints the charge and the
        struck node's peak. The QB nodes still run about 1 V past a rail (2.43 V and -1.06 V at ss),
        which is open in the failures log.
-     - strike bench qinj and vpk per case (run 7)
+     - strike bench qinj and vpk per case (run 10)
    * - R10
      - A write that never completes, if dropped, leaves mean/sigma passing.
      - medium
@@ -113,7 +113,7 @@ CPU time.
        bench. Looser Newton tolerances and bypass were tried and failed the macro and March
        benches at ff, so the default tolerances stay; the total is still over 10,000 s and the
        run over 1800 s (pending: ci-budget).
-     - CI log totals and per-bench CPU times (run 7)
+     - CI log totals and per-bench CPU times (run 10)
    * - R16
      - After a long hold B in a stored 1 sits at 0.14 V (ss 0 C) to 0.23 V (ff 70 C), so N1/N2
        restore nothing, and A in a stored 0 at 0.56 V with WBL idling at VDDM; at ss the first cut
@@ -121,7 +121,7 @@ CPU time.
      - high
      - WBL idles at 0 V; P3/P4 (hvt 6.0/0.15) much stronger than N3/N4 (0.42/2.5); P5 lvt
        0.42/0.8; 0.86 pF on A and 20 fF on B.
-     - strike rows at every corner, both starts, drawn and schematic columns (run 7); cell bench
+     - strike rows at every corner, both starts, drawn and schematic columns (run 10); cell bench
        at each corner
    * - R17
      - At fs, 1.89 / 1.62 V, N6 lifts A only to about 0.75 V, so P1/P2 beat N1/N2 and a 1 is not
@@ -129,19 +129,19 @@ CPU time.
      - high
      - N1/N2 2.0/0.15 against P1/P2 2.0/0.25 with A still low; N5 0.42/2.0; a 24 um WBL pull-up,
        since A must be charged through N6.
-     - function and march rows at fs (run 7); cell bench at fs, VDDM 1.89 V (write1_ns)
+     - function and march rows at fs (run 10); cell bench at fs, VDDM 1.89 V (write1_ns)
    * - R18
      - Wide standard P3/P4 leak 15.9 nA per bit at ff 1.2 V 70 C; hvt P1 to P4 lose QB1 struck in
        a stored 0 at ff.
      - high
      - hvt only for P3/P4 (7 pA/um); P1/P2 pfet_01v8 at L=0.25; lvt only for P5, which has no
        voltage across it in hold, and for N6/N7.
-     - leakage row and strike rows on the same sizes (run 7)
+     - leakage row and strike rows on the same sizes (run 10)
    * - R19
      - 2 pF through an lvt 0.84/0.15 N6 took 9.4 ns to write a 0 at ss.
      - high
      - 0.86 pF through N6 lvt 2.0/0.15 and a 10 um WBL pull-down.
-     - write_time rows over 60 samples (run 7)
+     - write_time rows over 60 samples (run 10)
    * - R20
      - Every bit written from 0 to 1 charges the capacitor on A from VDDM, about 120 uA per pF in
        the power row.
@@ -152,7 +152,7 @@ CPU time.
        would leave about 148 to 149 uA before the switches' own charge, and needs a tri-state
        write driver and a redrawn column; not built (pending, with the charge by block in the
        failures log).
-     - vddm_current row on a power bench whose every write flips its word (run 7); cell bench
+     - vddm_current row on a power bench whose every write flips its word (run 10); cell bench
        prints the charge of each write
    * - C1
      - Write traffic to another word moves A and B; a strike bench that starts only from the hold
@@ -160,13 +160,13 @@ CPU time.
      - high
      - Write-0 traffic leaves WBL at 0 V, the hold start; under write-1 traffic A settles at
        0.05 to 0.09 V, and the affected cases are also struck from that start.
-     - strike bench, second start (run 7); cell bench traffic cases
+     - strike bench, second start (run 10); cell bench traffic cases
    * - C2
      - Once the column is drawn, no row runs the strike on the schematic.
      - medium
      - The strike bench keeps a column built from the schematic leaves beside the extracted one
        and adds its errors to the same four figures.
-     - strike rows, columns 4 to 7 of the strike bench (run 7)
+     - strike rows, columns 4 to 7 of the strike bench (run 10)
    * - R21
      - After a read SO and SOB are both low, and the level shifter's latch held its low node by
        nothing: Q fell below 0.7 VDDL after a read of 1 in 5.8 us at ff 70 C, 0.68 ms at tt and

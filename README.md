@@ -10,7 +10,8 @@ March C- self-test for a production tester.
 
 Rails: the array rail VDDM runs from 1.14 to 1.89 V, the logic rail VDDL from 1.62 to 1.98 V.
 Temperature 0 to 70 C. Inputs are latched while CLK is low; one access per 50 MHz cycle, the
-access in the high phase. Read data Q hold the last read through writes and idle cycles.
+access in the high phase. Read data Q hold the last read through writes, idle cycles and a
+stopped clock.
 
 ## Block diagram
 
@@ -66,22 +67,42 @@ um, and its pitch in the column is 54.1 x 18.31 um (991 um2 a bit, of which 427 
 dielectric). It also costs current: every bit written from 0 to 1 charges the 0.86 pF from VDDM,
 which keeps the average VDDM current above its limit (below).
 
+## Pins
+
+| pin | rail | function |
+|---|---|---|
+| CLK | VDDL | clock, 50 MHz, 50% duty; stop it low |
+| A2..A0, D7..D0, WE, RE, TM | VDDL | latched while CLK is low; WE and RE both high is a write |
+| VREF | analog | sense reference, VDDM - 0.15 V through 1 kOhm |
+| Q7..Q0 | VDDL | read data, held until the next read |
+| DONE, FAIL, FA2..FA0 | VDDL | test mode: March C- done, a miscompare seen, first failing address |
+| VDDM, VDDL, VSS | | array rail 1.14 to 1.89 V, logic rail 1.62 to 1.98 V, ground |
+
+## The read path
+
+A read cycle raises the selected RWL and, through the same last NAND and driver, the read
+timer's replica RWL. Three replica cells, each with the cell's own devices on Q, discharge a dummy
+RBL loaded like a drawn RBL, so it falls three times as fast as a read-0 RBL. A low-Vt swing
+detector on it fires SAE once a read-0 RBL is 2.4 to 3.3 times VDDM - VREF down, depending on the
+corner. The swing was chosen from the margin bench's spread: with four replica cells the read-0
+spread ate into the margin (`doc/revlo_timer.md`). The sense amplifier latches RBL against REF,
+which sampled VREF in the low phase onto a load like the drawn RBL, and its low-Vt output
+inverters (1.26/0.35) raise SO or SOB. The level shifter is a cross-coupled latch on VDDL set by
+SO and reset by SOB, with weak n-channel keepers on both nodes, so Q holds the last read through
+writes, idle cycles and a stopped clock for as long as VDDL is up.
+
 ## Results
 
-Run 7 is the CI run of commit a442ea8 (`.ci/run` on a clean clone beside the project, empty HOME,
-2026-12-24): `signoff run signoff/revlo.toml` ended SIGNOFF OPEN (1603 s on 8 cores, 10,714 s of
-CPU user and 108 s system), with the planted fault caught, and `signoff run
-signoff/revlo_column.toml` SIGNOFF PASS (74 s, 412 s of CPU); CI took 1690 s in all. Run 6, of
-commit e4206a0 with the same benches and circuits, gave the same figures in 2009 s and 13,224 s
-of CPU. The macro benches simulate the extracted column (capacitance only) with every other block
-from its schematic; the margin and leakage benches use the schematic leaves, with the drawn
-bit-line wiring (`spice/revlo_bitline.spice`) on the margin bench's column. Runs 1 to 5 are in the failures
-log: run 1 ended FAIL on a margin check and a fault that no longer reached the macro, run 2 was
-the first OPEN, runs 3 and 4 tried looser simulator tolerances, which failed ff, and run 5
-(commit 338973c) went back to the default tolerances. The state of each row is in
-`signoff/pending`.
+Run 10 is the CI run of commit e2dbd13 (`.ci/run` on a clean clone beside the project, empty
+HOME, 2026-12-25, this project's 8-core machine). `signoff run signoff/revlo.toml` ended SIGNOFF
+OPEN in 932 s with 5,922 + 88 s of CPU, the planted fault caught (26 wrong bits in
+function_typical at tt), and `signoff run signoff/revlo_column.toml` ended SIGNOFF PASS in 38 s
+with 178 s of CPU. CI took 976 s. The macro benches simulate the drawn column extracted
+(capacitance only) with every other block from its schematic, and the margin and leakage benches
+use the schematic leaves. Figures are the worst over each row's corners. The history of runs 1 to
+9 is in `doc/failures.md` ("CI runs 1 to 9").
 
-| row | figure | limit | run 7 (worst over its corners) | where | state |
+| row | figure | limit | run 10 | where | state |
 |---|---|---|---|---|---|
 | function_typical | checkerboard and inverse, wrong bits | 0 | 0 | tt 1.2 / 1.8 V, 27 C | met |
 | function | same, every corner at its rails | 0 | 0 | tt, ss, ff, fs, sf | met |
@@ -91,68 +112,48 @@ the first OPEN, runs 3 and 4 tried looser simulator tolerances, which failed ff,
 | strike_qb2 | 500 fC on QB2: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
 | strike_a | 500 fC on A: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
 | strike_b | 500 fC on B: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
-| access | clock edge to valid Q | 8 ns | 7.40 ns (VDDL 1.62 V), 6.59 ns (1.98 V) | ss 1.14 V, 0 C | met |
-| read_margin_ratio / _mean | 60 mismatch samples: sigma/mean, mean | 1/6, 0 mV | 0.099, 157.3 mV | ss 1.14 V, 0 C | met |
-| write_time_ratio / _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.049, 3.53 ns | ss 1.14 V, 0 C | met |
+| access | clock edge to valid Q | 8 ns | 4.73 ns (VDDL 1.62 V), 3.98 ns (1.98 V) | ss 1.14 V, 0 C | met |
+| read_margin_ratio / _mean | 60 mismatch samples: sigma/mean, mean | 1/6, 0 mV | 0.092, 156.5 mV | ss 1.14 V, 0 C | met |
+| write_time_ratio / _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.055, 3.46 ns | ss 1.14 V, 0 C | met |
 | leakage | array VDDM current in hold, per bit | 4 nA | 0.643 nA | ff 1.2 V, 70 C | met |
-| vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 197.2 uA | tt 1.2 V, 27 C | not met |
-| pattern_1v08 (stretch) | checkerboard and inverse at VDDM 1.08 V | 0 | 100 at ss, 0 elsewhere | all five corners | not met |
+| vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 198.1 uA | tt 1.2 V, 27 C | not met |
+| pattern_1v08 (stretch) | checkerboard and inverse at VDDM 1.08 V | 0 | 104 at ss, 0 elsewhere | all five corners | not met |
 | model, logic and flow rows | | | not measured | | not built yet |
 
-Each strike figure counts the wrong bits of eight cases (QB1, QB2, A and B, each in both stored
-states, from the hold start and from write traffic of the other value to another word), struck
-on the extracted columns 0 to 3 and on columns 4 to 7 built from the schematic leaves. Each word
-is read one cycle after its strikes and again after a 50 s hold with the clock stopped. The
-bench prints for every case the injected charge (499 to 543 fC), the struck node's peak, the
-start levels of Q, A and B, RBL at the sense edge and the worst Q before the read.
-
-The margin bench searches each sample's offset 50 mV either side of its read-1 gap in six steps
-(150 mV in eight if that finds no bracket), at steps of at most 0.2 ns; on three samples this
-moved the read margin by at most 0.42 mV and the write slack by at most 76 ps against run 2's
-search and 0.1 ns steps (failures log). Run 2 gave 157.8 mV and 0.099, 3.56 ns and 0.048.
-Since run 6 the level shifter's latch is held by .ic in each operating point, which eleven
-samples had solved by true gmin stepping; the four margin figures are equal to run 5's.
-
-The macro bench writes the inverse of word 0 with RE high, then strobes Q after that write, an
-idle cycle and the seven writes that follow (hold_errors), and reads word 0 back (r5_errors):
-25 reads in 33 cycles. Run 5's bench took 35 cycles, with 0x0f written to word 1 with RE high;
-its pattern_1v08 figure at ss was 72 wrong bits of 19 reads, where every read of run 7's 25 at ss
-1.08 V returns 0.
-
-The planted circuit fault (level shifter of bit 0 on crossed sense-amplifier outputs, in the
-macro netlist) is caught: the patched copy's macro bench counts 25 wrong bits in
-function_typical at tt, against 0 on the product.
+The function and pattern rows count 26 reads each: the checkerboard and its inverse, Q strobed
+through a write with RE high, an idle cycle and seven writes, and Q strobed again at the end of a
+1 s stopped-clock idle (hold_errors). Each strike figure counts the wrong bits of eight cases
+(QB1, QB2, A and B in both stored states, from the hold start and under write traffic of the other
+value to another word), struck on the extracted columns 0 to 3 and on columns 4 to 7 built from
+the schematic leaves. The struck words hold 5a, a5, 6a and 95, so that a read that leaves Q as it
+was fails. Each is read one cycle after its strikes and again after a 50 s hold with the clock
+stopped, and Q is strobed at the end of that hold.
 
 The average VDDM current misses because every bit written from 0 to 1 charges the 0.86 pF on A
-from VDDM: that charge is 103 uA of the 197.2 uA. The figure was 23.4 uA on the first-cut cell,
-which had no capacitor. The failures log gives the charge by block, why a smaller capacitor does
-not reach 150 uA, and a measurement of sharing A's charge between falling and rising bits
-through the WBLs (scratch deck of two columns from the schematic leaves with ideal switches, tt
-1.2 V, commit 214a0d6): 1.5 to 2 ns of sharing would leave the power bench at about 148 to
-149 uA, before the switches' own charge. It is not built. At 1.08 V and ss a write of a 1 does not complete in the high
-phase (stretch row). Both are open.
+from VDDM, about 103 uA of the figure. A cell with MOS capacitance on A and a smaller share for the
+rest of the macro are the next change to the cell, and the failures log has the analysis. At
+1.08 V and ss a write of a 1 does not complete in the high phase (stretch row).
 
-CPU time per bench, from the start and end of each run's files:
+CPU time per bench in run 10, from the start and end of each run folder's files:
 
-| bench | runs | run 7 CPU (s) | run 6 | run 5 |
-|---|---|---|---|---|
-| macro | 20 | 5,350 | 5,795 | 5,656 |
-| March | 5 | 2,433 | 2,942 | 2,627 |
-| margin | 60 samples | 1,820 | 2,367 | 3,369 |
-| strike | 5 | 790 | 1,060 | 921 |
-| access | 2 | 164 | 205 | 175 |
-| power | 1 | 88 | 136 | 119 |
-| leakage | 1 | 17 | 21 | 23 |
-| column configuration | DRC, LVS, column bench | 415 | 515 | 417 |
+| bench | runs | CPU (s) |
+|---|---|---|
+| macro | 20 | 2,799 |
+| March | 5 | 1,511 |
+| margin | 60 samples | 951 |
+| strike | 5 | 503 |
+| access | 2 | 96 |
+| power | 1 | 52 |
+| leakage | 1 | 9 |
+| column configuration | DRC, LVS, column bench | 178 |
 
-The fault run took 191 s alone at the end (234 s in run 6). Runs 6 and 7 hold the same benches
-and circuits, yet run 6 took 8 to 55% longer bench by bench: the machine's speed varies that much
-from run to run. Run 7 is within the 30 minutes on 8 cores; run 6 and run 8 (commit 1416439,
-documents only since run 7: 1896 s, 12,838 s of CPU) are not. All three are over the 10,000 s of
-CPU. Both budgets are listed in `signoff/pending`. The macro and March runs hold most
-of the CPU. A looser Newton tolerance with device bypass brought the total to 9,890 and 10,620 s
-(runs 3 and 4) but failed both benches at ff, and the tolerance alone still failed March there,
-so every bench keeps the default tolerances.
+The fault run took 142 s alone at the end. Run 10 is within both budgets (976 s and 6,195 s in
+all), but run 9 of the circuits before this change took 1923 s and 12,943 s on the same machine,
+which runs up to twice as fast on one day as on another.
+
+The macro and March runs hold most of the CPU. A macro run spends three quarters of it
+evaluating some 1,830 kit transistors at every Newton iteration (failures log, "Where a macro run
+spends its CPU"). The budgets of 1800 s on 8 cores and 10,000 s of CPU are in `signoff/pending`.
 
 ## Layout
 
@@ -170,7 +171,7 @@ with its contacts moved aside has not been drawn, so the capacitors set the cell
 | bitcell with its capacitors | 50.37 x 16.31 um |
 | bit pitch in the column | 54.1 x 18.31 um (991 um2) |
 | MIM dielectric per bit | 427 um2 |
-| column | 9741 um2 |
+| column | 54.95 x 178.51 um (9809 um2) |
 
 The column's own configuration, `signoff/revlo_column.toml`, checks DRC, LVS and the column bench
 on the extraction (capacitance only). The column bench writes and reads a 0 and a 1 in each of the
@@ -183,7 +184,7 @@ REF) is caught by LVS. The macro benches simulate the extracted column. The draw
 ![Drawn column](doc/revlo_column.png)
 
 The picture is made by `make layout-png` (`layout/revlo_column_png.py`, KLayout) from the GDS that
-`make layout` writes. It shows wells, diffusion, poly, local interconnect, the metals and the MIM
+`make layout` writes (`make layout-png` was run on commit e2dbd13). It shows wells, diffusion, poly, local interconnect, the metals and the MIM
 layers, with the sense amplifier at the bottom.
 
 ## Commands

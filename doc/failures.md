@@ -671,4 +671,7 @@ its narrower offset search and 0.2 ns steps, which moved the read margin by at m
 write slack by at most 76 ps on three samples against run 2 (157.8 mV and 0.099, 3.56 ns and
 0.048). Since run 6 the level shifter's latch is held by .ic in each of that bench's operating
 points. The macro bench took 35 cycles up to run 5, with 0x0f written to word 1 with RE high.
+Run 10 (commit e2dbd13, the keepers, the three-cell read timer and the new strike data) is the
+README's: 976 s and 6,195 s of CPU on the same machine, whose speed that day was about twice run
+9's (macro 2,799 s against 5,676 s, for the same 33 cycles and a stopped-clock idle).
 
