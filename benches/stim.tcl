@@ -329,7 +329,7 @@ proc gen_strike {dir hold_ns config} {
   }
 
   # Q starts at the inverse of the first word read, so that this read must change every bit.
-  # With SO = SOB = 0 neither side of the level shifter's latch is driven, so both are set
+  # With SO = SOB = 0 the level shifter's latch is bistable, so both of its nodes are set
   # (Q is the inverse of N1).
   for {set j 0} {$j < 8} {incr j} {
     set q [expr {!(($first_word >> $j) & 1)}]
