@@ -5,15 +5,15 @@ vvddm vddm 0 {vdd}
 vvddl vddl 0 {vddl}
 
 * SO and SOB from VDDM inverters sized like the sense amplifier's MPO1/MNO1, MPO2/MNO2 (low-Vt
-* p-channel 0.84/0.35). Their inputs (X and XB) are high in idle and pulsed low for 5 ns with
+* p-channel 1.26/0.35). Their inputs (X and XB) are high in idle and pulsed low for 5 ns with
 * 100 ps edges. Reads: 1 at 2 ns and 0 at 20 ns (the delays), 1 at 40 ns, then the idle, 0, and
 * the idle again.
 vs_x x 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 7n 0 7.1n {vdd} 40n {vdd} 40.1n 0 45n 0 45.1n {vdd})
 vs_xb xb 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 25n 0 25.1n {vdd}
 + {t_idle+2n} {vdd} {t_idle+2.1n} 0 {t_idle+7n} 0 {t_idle+7.1n} {vdd})
-xpo1 so x vddm vddm sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpo1 so x vddm vddm sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xno1 so x 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpo2 sob xb vddm vddm sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpo2 sob xb vddm vddm sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xno2 sob xb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xls so sob q vddl 0 revlo_ls

@@ -45,7 +45,8 @@ notes: `doc/design_review.rst` (the review findings and how each is shown), `doc
 The cell keeps the 13 transistors of the dual-driven separated-feedback cell and their roles. In
 hold one of the feedback nodes floats: B in a stored 1 settles at 2 to 17 mV, and A in a stored 0
 at a few millivolts with WBL idling at 0 V, or at 54 to 88 mV under continuous writes of a 1 to
-another word. So the cell is sized for N1/N2 off in a stored 1, and a MIM capacitor on A keeps a
+another word (start state of the strike bench in run 10, below, VDDM 1.14 V, extracted and
+schematic columns). So the cell is sized for N1/N2 off in a stored 1, and a MIM capacitor on A keeps a
 500 fC strike from pulling A far enough to turn P1/P2 on. The sizes came from three attempts,
 which `doc/failures.md` records case by case.
 
@@ -84,7 +85,7 @@ A read cycle raises the selected RWL and, through the same last NAND and driver,
 timer's replica RWL. Three replica cells, each with the cell's own devices on Q, discharge a dummy
 RBL loaded like a drawn RBL, so it falls three times as fast as a read-0 RBL. A low-Vt swing
 detector on it fires SAE once a read-0 RBL is 2.4 to 3.3 times VDDM - VREF down, depending on the
-corner. The swing was chosen from the margin bench's spread: with four replica cells the read-0
+corner (access bench on the extracted column, VDDM 1.14 V, commit b425b80). The swing was chosen from the margin bench's spread: with four replica cells the read-0
 spread ate into the margin (`doc/revlo_timer.md`). The sense amplifier latches RBL against REF,
 which sampled VREF in the low phase onto a load like the drawn RBL, and its low-Vt output
 inverters (1.26/0.35) raise SO or SOB. The level shifter is a cross-coupled latch on VDDL set by
@@ -130,7 +131,8 @@ was fails. Each is read one cycle after its strikes and again after a 50 s hold 
 stopped, and Q is strobed at the end of that hold.
 
 The average VDDM current misses because every bit written from 0 to 1 charges the 0.86 pF on A
-from VDDM, about 103 uA of the figure. A cell with MOS capacitance on A and a smaller share for the
+from VDDM, about 103 uA of the figure (charge by block on scratch decks of the extracted column,
+tt 1.2 V, commit 6eea047, in the failures log). A cell with MOS capacitance on A and a smaller share for the
 rest of the macro are the next change to the cell, and the failures log has the analysis. At
 1.08 V and ss a write of a 1 does not complete in the high phase (stretch row).
 

@@ -545,7 +545,10 @@ fs, 1.14 / 1.98 V, MN1 still flips the latch down to W = 0.95 um (0.9 fails at 0
 keep 2.1 times margin. The output inverter's p-channel went from 2 to 1 um, which lowers its trip
 on N1 and balances the edges: at ss, 1.14 / 1.62 V, SO to Q rise 0.240 to 0.331 ns and SOB to Q
 fall 0.422 to 0.399 ns, the slower edge 23 ps faster. Macro access at ss moved from 7.40 to
-7.34 ns (VDDL 1.62 V) and 6.59 to 6.55 ns (1.98 V) with the shifter alone changed.
+7.34 ns (VDDL 1.62 V) and 6.59 to 6.55 ns (1.98 V) with the shifter alone changed. The bench first drove SO and SOB
+from 0.84/0.35 low-Vt inverters. Once the sense amplifier's outputs went to 1.26/0.35 the bench
+followed (`signoff sim signoff/revlo.toml ls --corner ss,ff`, schematic): at ss SO to Q 0.307 ns
+and SOB to Q 0.380 ns, at ff 0.137 and 0.168 ns, and Q held both values through both idles.
 
 ## Trapezoidal ringing on a floating latch node
 Level-shifter bench, first draft, on the shifter before its keepers (fs 70 C, 1.14 / 1.98 V):
