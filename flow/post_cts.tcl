@@ -1,0 +1,7 @@
+# Port budgets against the built tree, then the repair that the flow skipped
+set ::clock_tree_built 1
+source $::env(REVLO_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
