@@ -63,6 +63,11 @@ build/stim/revlo_macro_strike.spice: benches/strike_netlist.tcl spice/revlo_colu
 test:
 	tclsh tests/all.tcl
 
+# the logic through the stock OpenROAD flow, and its figures; not part of all
+flow:
+	sh flow/run.sh build/flow
+	tclsh benches/flow.tcl build/flow
+
 sim-macro: all
 	signoff sim signoff/revlo.toml macro --corner tt
 
@@ -72,4 +77,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all cells rtl stim layout layout-png test sim-macro signoff clean
+.PHONY: all cells rtl stim layout layout-png test flow sim-macro signoff clean
