@@ -97,7 +97,7 @@ proc flow::Close {path slack borrow} {
     return [expr {$slack + [dict get $borrow max] - [dict get $borrow actual]}]
 }
 
-# check_setup's findings: anything but the header leaves the slack undecided.
+# check_setup's findings: anything below the header leaves the slack undecided.
 proc flow::check_clean {path corner} {
     set lines [split [string trimright [slurp $path "setup check"]] \n]
     if {[lindex $lines 0] ne "# check $corner"} { error "$path: header '[lindex $lines 0]' is not that of corner $corner" }
@@ -143,7 +143,7 @@ proc flow::antenna_count {path} {
     return [expr {$nets}]
 }
 
-# The figures from the reports of one run: dict dir (reports of ours), drc, log.
+# The three figures, from the sessions' reports, the router's DRC report and the antenna log
 proc flow::figures {dir drc log} {
     set setup {}
     set hold {}
@@ -157,7 +157,7 @@ proc flow::figures {dir drc log} {
                 [tcl::mathfunc::min {*}$setup] [tcl::mathfunc::min {*}$hold] $violations]
 }
 
-# ---- sessions in openroad, one corner each
+# ---- sessions in openroad, one corner each, and one for antennas
 
 proc flow::session {} {
     set out $::env(FLOW_OUT)

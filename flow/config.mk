@@ -12,7 +12,8 @@ export VERILOG_FILES      = $(REVLO_ROOT)/rtl/revlo_ctrl.sv $(REVLO_ROOT)/rtl/re
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_SRC)/revlo_ctrl.sdc
 
-# timing corners
+# Timing corners around VDDL 1.62 to 1.98 V and 0 to 70 C. At 1.60 V the cells are slower cold
+# than hot, so both ends are the kit's -40 C files.
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib

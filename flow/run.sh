@@ -11,7 +11,9 @@ work=$(cd "$work" && pwd)
 : "${FLOW_HOME:=/opt/orfs/flow}"
 export PDK_ROOT FLOW_HOME
 
+# ORFS does not track its configuration: start each run clean
 cd "$work"
+rm -rf results logs reports objects slack flow.log
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   NUM_CORES="${NUM_CORES:-2}" finish > "$work/flow.log" 2>&1 || {
   tail -n 40 "$work/flow.log" >&2
