@@ -1,0 +1,94 @@
+// Access bench of the model: 20 ns cycle, VREF at VDDM - 0.15 V
+`timescale 1ns/1ps
+
+module model_access;
+
+  real  vddm, vddl, vref;
+  logic clk = 0, tm = 0, we = 0, re = 0;
+  logic [2:0] a = 0;
+  logic [7:0] d = 0;
+  wire  [7:0] q;
+  wire  done, fail;
+  wire  [2:0] fa;
+
+  revlo_model dut (
+    .VDDM(vddm), .VDDL(vddl), .VREF(vref),
+    .CLK(clk), .TM(tm), .WE(we), .RE(re), .A(a), .D(d),
+    .Q(q), .DONE(done), .FAIL(fail), .FA(fa)
+  );
+
+  always #10 clk = ~clk;
+
+  // last change of each Q bit
+  realtime changed [8];
+  for (genvar b = 0; b < 8; b++) begin : watch
+    always @(q[b]) changed[b] = $realtime;
+  end
+
+  int  problems = 0;
+  real access_worst = 0;
+
+  // Inputs change 2 ns after the falling edge and are latched at the next rise.
+  task automatic cycle(logic write_enable, logic read_enable, logic [2:0] word, logic [7:0] data);
+    @(negedge clk);
+    #2;
+    we = write_enable;
+    re = read_enable;
+    a  = word;
+    d  = data;
+    @(posedge clk);
+  endtask
+
+  // Every bit must change, so the read is a 0 after 1 or a 1 after 0 on each of them.
+  task automatic read_check(logic [2:0] word, logic [7:0] want);
+    realtime rise;
+    logic [7:0] previous;
+    @(negedge clk);
+    previous = q;
+    #2;
+    we = 0;
+    re = 1;
+    a  = word;
+    @(posedge clk);
+    rise = $realtime;
+    @(negedge clk);
+    if (q !== want || previous !== ~want) begin
+      $display("note: read of word %0d gave %h after %h, want %h after %h",
+               word, q, previous, want, ~want);
+      problems++;
+    end
+    for (int b = 0; b < 8; b++)
+      if (changed[b] - rise > access_worst) access_worst = changed[b] - rise;
+  endtask
+
+  initial begin
+    if (!$value$plusargs("vddm=%f", vddm)) $fatal(1, "model_access: no +vddm=V");
+    if (!$value$plusargs("vddl=%f", vddl)) $fatal(1, "model_access: no +vddl=V");
+    vref = vddm - 0.15;
+
+    // 0x00 in even words and 0xFF in odd ones, read in turn, then the inverse
+    for (int w = 0; w < 8; w++) cycle(1, 0, w, (w % 2) ? 8'hFF : 8'h00);
+    cycle(0, 1, 7, 0);
+    for (int w = 0; w < 8; w++) read_check(w, (w % 2) ? 8'hFF : 8'h00);
+    for (int w = 0; w < 8; w++) cycle(1, 0, w, (w % 2) ? 8'h00 : 8'hFF);
+    cycle(0, 1, 7, 0);
+    for (int w = 0; w < 8; w++) read_check(w, (w % 2) ? 8'h00 : 8'hFF);
+    @(negedge clk);
+
+    if (dut.errors > 0 || problems > 0)
+      $fatal(1, "model_access: %0d model errors, %0d wrong reads", dut.errors, problems);
+
+    $display("access_ns = %.4f", access_worst);
+    $display("t_sae_ns = %.4f", revlo_params::at(revlo_params::T_SAE, vddm, vddl));
+    $display("t_sense_ns = %.4f", revlo_params::at(revlo_params::T_SENSE, vddm, vddl));
+    $display("t_shift_ns = %.4f", revlo_params::at(revlo_params::T_SHIFT, vddm, vddl));
+    $display("t_rwl_ns = %.4f", revlo_params::at(revlo_params::T_RWL, vddm, vddl));
+    $display("margin_mv = %.4f", dut.margin_mv(vddm, vddl));
+    $display("write_ns = %.4f", dut.write_ns(vddm, vddl));
+    $display("leakage_na_per_bit = %.4f", dut.hold_current_na() / 64);
+    if (dut.worst_recovery_ns(1.14) >= 0)
+      $display("strike_recovery_ns = %.4f", dut.worst_recovery_ns(1.14));
+    $finish(0);
+  end
+
+endmodule
