@@ -53,7 +53,10 @@ module revlo_model (
   logic [7:0][7:0] array = 'x;
   realtime         struck_until [8][8];
 
-  initial Q = 'x;
+  initial begin
+    load_from_plusarg();
+    Q = 'x;
+  end
 
   // flags for the benches
   bit rails_bad = 0;   // an excursion is in progress
