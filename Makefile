@@ -63,6 +63,18 @@ build/stim/revlo_macro_strike.spice: benches/strike_netlist.tcl spice/revlo_colu
 test:
 	tclsh tests/all.tcl
 
+# Long records in the model, outside CI. The tables are the model bench's, one folder a
+# corner; PARAMS_DIR=tests/cases/model runs them on the test table.
+PARAMS_DIR ?= build/signoff/revlo/spec/model
+
+march-sweep:
+	tclsh benches/march_sweep.tcl -command "make march-sweep PARAMS_DIR=$(PARAMS_DIR)" \
+	  $(PARAMS_DIR) doc/records/march_sweep.md
+
+strike-campaign:
+	tclsh benches/strike_campaign.tcl -command "make strike-campaign PARAMS_DIR=$(PARAMS_DIR)" \
+	  $(PARAMS_DIR) doc/records/strike_campaign.md
+
 sim-macro: all
 	signoff sim signoff/revlo.toml macro --corner tt
 
@@ -72,4 +84,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all cells rtl stim layout layout-png test sim-macro signoff clean
+.PHONY: all cells rtl stim layout layout-png test march-sweep strike-campaign sim-macro signoff clean

@@ -4,17 +4,22 @@ package require Tcl 8.6
 
 namespace eval figures {}
 
-# figures::parse text source names -> dict of name and value
-# A line is a figure, a note ("note: ..."), a failed check ("fail: ...") or blank. Any other
-# line fails, as does a figure printed twice, one not in names, a value that is not a whole
-# number, or a name that is never printed.
-proc figures::parse {text source names} {
+# figures::parse text source names ?allowed? -> dict of name and value
+# A line is a figure, a note ("note: ..."), a failed check ("fail: "), blank, or matches one of
+# the regular expressions in allowed. Any other line fails, as does a figure printed twice,
+# one not in names, a value that is not a whole number, or a name that is never printed.
+proc figures::parse {text source names {allowed {}}} {
     set found [dict create]
     set lineno 0
     foreach line [split $text \n] {
         incr lineno
         set line [string trimright $line]
         if {$line eq "" || [regexp {^(note|fail): } $line]} continue
+        set skip 0
+        foreach pattern $allowed {
+            if {[regexp -- $pattern $line]} { set skip 1 }
+        }
+        if {$skip} continue
         if {![regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value]} {
             error "$source:$lineno: unparsed line: '$line'"
         }
