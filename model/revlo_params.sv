@@ -70,7 +70,8 @@ package revlo_params;
   int    point_line [MAX_POINTS];
 
   function automatic void fail(string message);
-    $fatal(1, "%s:%0d: %s", file_name, line_number, message);
+    if (line_number > 0) $fatal(1, "%s:%0d: %s", file_name, line_number, message);
+    else $fatal(1, "%s: %s", file_name, message);
   endfunction
 
   // Icarus takes "\r" as a plain r: compare codes.
