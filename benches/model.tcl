@@ -171,3 +171,35 @@ proc model::back_on_side {w name t_on t_end mid} {
     if {!$inside} { return "" }
     return [expr {$back - $t_on}]
 }
+
+# model::figures text source names -> dict name value, from the model's access bench
+#
+# Every line is a figure `name = number` or a note; any other line, a name not in names, a
+# figure printed twice or one never printed fails. strike_recovery_ns may be absent.
+proc model::figures {text source names} {
+    set found [dict create]
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trimright $line]
+        if {$line eq "" || [string match "note: *" $line]} continue
+        if {![regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value]} {
+            error "$source:$n: unparsed line: '$line'"
+        }
+        if {$name ni $names} { error "$source:$n: unknown figure '$name'" }
+        if {[dict exists $found $name]} { error "$source:$n: $name printed twice" }
+        dict set found $name [wave::number $value "$source:$n: $name"]
+    }
+    foreach name $names {
+        if {$name ne "strike_recovery_ns" && ![dict exists $found $name]} {
+            error "$source: no figure '$name'"
+        }
+    }
+    return $found
+}
+
+# model::error_pct model transistor -> |model - transistor| / transistor, in percent
+proc model::error_pct {model transistor} {
+    if {!($transistor > 0)} { error "transistor access $transistor ns is not positive" }
+    return [expr {abs($model - $transistor) / $transistor * 100.0}]
+}

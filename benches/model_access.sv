@@ -86,8 +86,12 @@ module model_access;
     $display("margin_mv = %.4f", dut.margin_mv(vddm, vddl));
     $display("write_ns = %.4f", dut.write_ns(vddm, vddl));
     $display("leakage_na_per_bit = %.4f", dut.hold_current_na() / 64);
-    if (dut.worst_recovery_ns(1.14) >= 0)
+    if (dut.worst_recovery_ns(1.14) >= 0) begin
+      if (dut.recovery_unbounded(1.14))
+        $display("note: a struck node was not back on its side by the end of the %.0f ns strike window; strike_recovery_ns is that window, the least it can be",
+                 revlo_params::strike_window_ns);
       $display("strike_recovery_ns = %.4f", dut.worst_recovery_ns(1.14));
+    end
     $finish(0);
   end
 

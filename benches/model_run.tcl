@@ -59,7 +59,11 @@ proc block_point {vddm vddl tag} {
     set ww [wave::read write_$tag.txt]
     lassign [write_time $ww [expr {$e0 * 1e9}] 0 $vddm] t_w0 ok0
     lassign [write_time $ww [expr {$e1 * 1e9}] 1 $vddm] t_w1 ok1
-    if {!$ok0 || !$ok1} { error "block run $tag: a write is not complete by the edge + 20 ns" }
+    # a write not complete by the edge + 20 ns is written as 20 ns, which the model takes as a
+    # failed write (ss 1.08 V: the write of a 1 does not complete)
+    foreach ok [list $ok0 $ok1] bit {0 1} {
+        if {!$ok} { puts stderr "note: block run $tag: the write of $bit is not complete by the edge + 20 ns" }
+    }
     # hold current of the measured column before the first edge, per bit
     set leak [expr {-[wave::avg $w i(vvddmc) 0.5e-9 1.9e-9] / 8.0}]
     return [dict create r1 $r1 r0 $r0 t_write0 $t_w0 t_write1 $t_w1 leak $leak]
@@ -235,9 +239,39 @@ wave::main model_run "tclsh benches/model_run.tcl (as a command bench)" 0 {
     }
     set tr [model::worst $events]
 
+    # the model in Icarus on that table, at the corner's rails
+    set sources {}
+    foreach f {model/revlo_params.sv model/revlo_model.sv rtl/revlo_ctrl.sv rtl/revlo_bist.sv benches/model_access.sv} {
+        lappend sources [file join $::root $f]
+    }
+    if {[catch {exec iverilog -g2012 -o model_access.vvp {*}$sources 2>@1} msg]} {
+        error "iverilog failed on the model: $msg"
+    }
+    if {[catch {exec vvp -n model_access.vvp +revlo_params=params.txt +vddm=$vddm +vddl=$vddl 2>@1} text]} {
+        error "the model failed at VDDM $vddm V, VDDL $vddl V: $text"
+    }
+    set fh [open model.txt w]
+    puts -nonewline $fh $text
+    close $fh
+    set names {access_ns t_sae_ns t_sense_ns t_shift_ns t_rwl_ns margin_mv write_ns leakage_na_per_bit strike_recovery_ns}
+    set m [model::figures $text model.txt $names]
+
+    # each term of the model beside the transistor figure
     set out ""
-    foreach k {t_access t_sae t_sense t_shift} {
-        append out [format "tr_%s_ns = %.4f\n" [string range $k 2 end] [expr {[dict get $tr $k] * 1e9}]]
+    foreach line [split $text \n] {
+        if {[string match "note: *" $line]} { append out $line \n }
+    }
+    foreach {name key} {access t_access sae t_sae sense t_sense shift t_shift} {
+        set mine [expr {$name eq "access" ? [dict get $m access_ns] : [dict get $m t_${name}_ns]}]
+        append out [format "%s_ns = %.4f\n" $name $mine]
+        append out [format "tr_%s_ns = %.4f\n" $name [expr {[dict get $tr $key] * 1e9}]]
+    }
+    append out [format "access_error_pct = %.3f\n" [model::error_pct [dict get $m access_ns] [expr {[dict get $tr t_access] * 1e9}]]]
+    foreach name {t_rwl_ns margin_mv write_ns leakage_na_per_bit} {
+        append out [format "%s = %.4f\n" $name [dict get $m $name]]
+    }
+    if {[dict exists $m strike_recovery_ns]} {
+        append out [format "strike_recovery_ns = %.4f\n" [dict get $m strike_recovery_ns]]
     }
     set out
 }

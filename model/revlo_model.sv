@@ -90,17 +90,36 @@ module revlo_model (
     return 64 * at(LEAK, VDDM, VDDL);
   endfunction
 
-  // worst recovery of any node and state at vddm, or -1 when the table has no such supply
+  // Worst recovery of any struck node at vddm, or -1 when the table has no such supply. A
+  // node that was not back within the strike runs' window counts as the window, the least
+  // its recovery can be, and recovery_unbounded() says so.
   function automatic real worst_recovery_ns(real vddm);
     int r;
-    real worst = 0;
+    real t, worst;
+    worst = 0;
     load_from_plusarg();
     r = recovery_row(vddm);
     if (r < 0) return -1;
     for (int n = 0; n < 4; n++)
-      for (int s = 0; s < 2; s++)
-        if (recovery_t[r][n][s] > worst) worst = recovery_t[r][n][s];
+      for (int s = 0; s < 2; s++) begin
+        t = recovery_t[r][n][s];
+        if (t < 0) t = strike_window_ns;
+        if (t > worst) worst = t;
+      end
     return worst;
+  endfunction
+
+  function automatic bit recovery_unbounded(real vddm);
+    int r;
+    bit open;   // Icarus 13 crashes on a return from inside the loops
+    open = 0;
+    load_from_plusarg();
+    r = recovery_row(vddm);
+    if (r >= 0)
+      for (int n = 0; n < 4; n++)
+        for (int s = 0; s < 2; s++)
+          if (recovery_t[r][n][s] < 0) open = 1;
+    return open;
   endfunction
 
   // rails
@@ -183,9 +202,11 @@ module revlo_model (
     array[word] = (fall_time > rise) ? 8'hxx : data;
   endtask
 
-  // Strike on one node of one cell during hold: the cell reads unknown for the table's
-  // recovery time of that node and stored bit, then holds its data again. Returns the
-  // recovery time, or -1 when the strike cannot be modelled.
+  // Strike on one node of one cell during hold: the cell reads unknown until its Q is back
+  // (the table's Q recovery for that node and stored bit), then holds its data again, as
+  // the transistor strike runs found. The struck node itself may take far longer to return
+  // to its logic side while Q holds. Returns the Q recovery time, or -1 when the strike
+  // cannot be modelled.
   task automatic strike(input int word, input int column, input string node,
                         output real recovery_ns);
     int r, n;
@@ -208,7 +229,7 @@ module revlo_model (
       $error("revlo_model: strike on word %0d bit %0d, which holds no known bit", word, column);
       errors++;
     end else begin
-      recovery_ns = recovery_t[r][n][stored];
+      recovery_ns = recovery_q[r][n][stored];
       struck_until[word][column] = $realtime + recovery_ns;
     end
   endtask

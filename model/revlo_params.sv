@@ -56,7 +56,10 @@ package revlo_params;
 
   int  recovery_supplies = 0;
   real recovery_v [MAX_SUPPLIES];
-  real recovery_t [MAX_SUPPLIES][4][2];
+  real recovery_t [MAX_SUPPLIES][4][2];   // struck node, -1 when not back within the window
+  real recovery_q [MAX_SUPPLIES][4][2];   // Q
+  real strike_window_ns = 0;
+  int  unbounded_line = 0;
   bit  recovery_set [MAX_SUPPLIES][4][2];
 
   // parsing state
@@ -190,19 +193,29 @@ package revlo_params;
     points++;
   endfunction
 
+  // recovery VDDM NODE BIT T_NODE T_Q: the struck node back on its logic side (or none
+  // within the strike runs' window) and Q back within 10% of its rail, both in ns
   function automatic void read_recovery();
-    real v, t;
+    real v, t, tq;
     int node, state, r;
-    expect_fields(5);
+    string node_time;
+    expect_fields(6);
     v = number(1);
     node = node_index(fields[2]);
     if (node < 0) fail($sformatf("unknown node '%s' (qb1, qb2, a or b)", fields[2]));
     if (fields[3] == "0") state = 0;
     else if (fields[3] == "1") state = 1;
     else fail($sformatf("stored bit must be 0 or 1, got '%s'", fields[3]));
-    t = number(4);
+    node_time = fields[4];
+    if (node_time == "none") t = -1;
+    else begin
+      t = number(4);
+      if (t < 0) fail($sformatf("recovery time is negative: %s", fields[4]));
+    end
+    tq = number(5);
     if (v <= 0) fail($sformatf("recovery supply is not positive: %s", fields[1]));
-    if (t < 0) fail($sformatf("recovery time is negative: %s", fields[4]));
+    if (tq < 0) fail($sformatf("Q recovery time is negative: %s", fields[5]));
+    if (t < 0) unbounded_line = line_number;
     r = -1;
     for (int i = 0; i < recovery_supplies; i++) if (recovery_v[i] == v) r = i;
     if (r < 0) begin
@@ -214,6 +227,14 @@ package revlo_params;
       fail($sformatf("recovery of %s holding %0d at %s V given twice", fields[2], state, fields[1]));
     recovery_set[r][node][state] = 1;
     recovery_t[r][node][state] = t;
+    recovery_q[r][node][state] = tq;
+  endfunction
+
+  function automatic void read_window();
+    expect_fields(2);
+    if (strike_window_ns > 0) fail("second strike_window_ns line");
+    strike_window_ns = number(1);
+    if (strike_window_ns <= 0) fail($sformatf("strike window is not positive: %s", fields[1]));
   endfunction
 
   // The points must fill the rectangle of every VDDM value with every VDDL value.
@@ -259,6 +280,7 @@ package revlo_params;
       else if (keyword == "columns") read_columns();
       else if (keyword == "point") read_point();
       else if (keyword == "recovery") read_recovery();
+      else if (keyword == "strike_window_ns") read_window();
       else fail($sformatf("unknown keyword '%s'", keyword));
     end
     $fclose(fd);
@@ -266,6 +288,10 @@ package revlo_params;
     if (corner == "") fail("no corner line");
     if (points == 0) fail("no point lines");
     build_grid();
+    if (unbounded_line > 0 && strike_window_ns <= 0) begin
+      line_number = unbounded_line;
+      fail("a recovery of none needs the strike_window_ns line");
+    end
     for (int r = 0; r < recovery_supplies; r++)
       for (int n = 0; n < 4; n++)
         for (int s = 0; s < 2; s++)

@@ -81,6 +81,18 @@ test model-7 {no recovery at 1.14 V: no strike figure} -body {
     list $code [figure $out strike_recovery_ns] [figure $out access_ns]
 } -result {0 none 2.5500}
 
+test model-6b {a node not back within the window counts as the window, with a note} -body {
+    set open [variant open.txt "recovery 1.14 qb1 0 0.40" "strike_window_ns 5000\nrecovery 1.14 qb1 0 none"]
+    lassign [access $open 1.34 1.80] code out
+    list $code [figure $out strike_recovery_ns] [regexp -line {^note: a struck node was not back} $out]
+} -result {0 5000.0000 1}
+
+test model-6c {a recovery of none with no window fails, naming the line} -body {
+    set open [variant nowindow.txt "recovery 1.14 qb1 0 0.40" "recovery 1.14 qb1 0 none"]
+    lassign [access $open 1.34 1.80] code out
+    list $code [string match "*nowindow.txt:8: a recovery of none needs the strike_window_ns line*" $out]
+} -result {1 1}
+
 test model-8 {a read margin at 0 mV reads unknown, and the bench fails} -body {
     set flat [variant flat.txt "150.0 100.0" "150.0 0.0"]
     lassign [access $flat 1.14 1.62] code out

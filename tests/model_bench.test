@@ -178,5 +178,35 @@ test side-not-back {a node still across mid-rail at the end is not back} -body {
     model::back_on_side [pwl s4.txt $STRIKE] v(x) 2e-9 100e-9 0.57
 } -result {}
 
+# the model's figures
+test figures-read {figures and notes are read, strike recovery may be absent} -body {
+    set d [model::figures "note: a note\naccess_ns = 3.5\nt_sae_ns = 2\n" m.txt {access_ns t_sae_ns strike_recovery_ns}]
+    list [dict get $d access_ns] [dict get $d t_sae_ns] [dict exists $d strike_recovery_ns]
+} -result {3.5 2.0 0}
+
+test figures-missing {a figure never printed fails} -body {
+    model::figures "access_ns = 3.5\n" m.txt {access_ns t_sae_ns}
+} -returnCodes error -result "m.txt: no figure 't_sae_ns'"
+
+test figures-garbled {an unparsed line fails} -body {
+    model::figures "access_ns = 3.5\nWARNING: something\n" m.txt {access_ns}
+} -returnCodes error -result "m.txt:2: unparsed line: 'WARNING: something'"
+
+test figures-twice {a figure printed twice fails} -body {
+    model::figures "access_ns = 3.5\naccess_ns = 3.6\n" m.txt {access_ns}
+} -returnCodes error -result "m.txt:2: access_ns printed twice"
+
+test figures-nan {a value that is not a number fails} -body {
+    model::figures "access_ns = nan\n" m.txt {access_ns}
+} -returnCodes error -result "m.txt:1: access_ns: not a number: 'nan'"
+
+test error-both-sides {the error is the distance either side of the transistor figure} -body {
+    list [format %.3f [model::error_pct 4.6 4.0]] [format %.3f [model::error_pct 3.4 4.0]] [format %.3f [model::error_pct 8.0 4.0]]
+} -result {15.000 15.000 100.000}
+
+test error-zero {a transistor figure that is not positive fails} -body {
+    model::error_pct 3.0 0
+} -returnCodes error -result "transistor access 0 ns is not positive"
+
 file delete -force $tmp
 cleanupTests
