@@ -41,6 +41,11 @@ build/column/revlo_column.spice: spice/revlo_column.spice build/cells/revlo_bitc
 layout-png: build/layout/revlo_column.gds
 	klayout -zz -r layout/revlo_column_png.py -rd gds=build/layout/revlo_column.gds -rd png=doc/revlo_column.png
 
+# the datasheet's curves from one run's spec folder; committed, so run by hand after a CI run
+plots:
+	@test -n "$(SPEC)" || { echo "usage: make plots SPEC=build/signoff/revlo/spec"; exit 1; }
+	tclsh benches/plots.tcl $(SPEC) doc
+
 # the column bench's load, as a subcircuit
 build/column/revlo_ls.spice: build/cells/revlo_ls.spice
 	@mkdir -p build/column
@@ -72,4 +77,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all cells rtl stim layout layout-png test sim-macro signoff clean
+.PHONY: all cells rtl stim layout layout-png plots test sim-macro signoff clean
