@@ -445,12 +445,12 @@ proc plots::Terminal {png} {
 
 proc plots::Gnuplot {script png} {
     set exe [auto_execok gnuplot]
-    if {$exe eq ""} {
-        error "gnuplot not found (Debian package gnuplot-nox)"
-    }
     file delete -force $png
     if {[catch {exec {*}$exe << $script 2>@1} msg]} {
         error "gnuplot for $png: $msg"
+    }
+    if {[string trim $msg] ne ""} {
+        puts "gnuplot for $png: [string trim $msg]"
     }
     if {![file isfile $png] || [file size $png] == 0} {
         error "gnuplot wrote no $png"
@@ -619,12 +619,16 @@ proc plots::main {spec outdir} {
     set header [file join $strike_dir header.spice]
     if {[file exists $header]} {
         set vddm [header_param $header vdd]
+        puts "strike: VDDM $vddm V from $header"
     } else {
         # the strike condition of the rows, used while the folder has no header
         set vddm 1.14
         puts "strike: $header missing, VDDM taken as 1.14 V"
     }
 
+    if {[auto_execok gnuplot] eq ""} {
+        error "gnuplot not found (Debian package gnuplot-nox)"
+    }
     file mkdir $outdir
     set png [file join $outdir access_vddm.png]
     set size [draw_access $model $png]

@@ -1,0 +1,4 @@
+* tt
+.temp 27
+.param vddl=1.8
+.param vdd=1.2
