@@ -281,7 +281,6 @@ proc plots::values {path} {
     close $fh
     set out {}
     set n 0
-    set header {}
     foreach line [split [string trimright $text \n] \n] {
         incr n
         set line [string trimright $line \r]
@@ -462,15 +461,22 @@ proc plots::draw_access {model png} {
     set corners [dict get $model corners]
     set s [Terminal $png]
     append s "set xlabel 'VDDM (V)'\nset ylabel 'read access (ns)'\n"
-    append s "set key outside right top spacing 1.1\nset grid lc rgb '#dddddd'\n"
+    append s "set key outside right top Left reverse samplen 2 spacing 1.1\nset grid lc rgb '#dddddd'\n"
+    set left 1.14
+    set right 1.89
     set top 8.0
     dict for {corner entry} $corners {
-        dict for {vddl pts} [dict get $entry lines] {
-            foreach {x y} $pts { set top [expr {max($top, $y)}] }
+        set pts [dict get $entry mark]
+        dict for {vddl line} [dict get $entry lines] { lappend pts {*}$line }
+        foreach {x y} $pts {
+            set left [expr {min($left, $x)}]
+            set right [expr {max($right, $x)}]
+            set top [expr {max($top, $y)}]
         }
-        foreach {x y} [dict get $entry mark] { set top [expr {max($top, $y)}] }
     }
-    append s "set xrange \[1.05:1.92\]\nset yrange \[0:[expr {int(ceil($top * 1.12))}]\]\nset mxtics 2\n"
+    set pad [expr {0.04 * ($right - $left)}]
+    append s "set xrange \[[expr {$left - $pad}]:[expr {$right + $pad}]\]\n"
+    append s "set yrange \[0:[expr {int(ceil($top * 1.12))}]\]\nset mxtics 2\n"
     set plot {}
     set k 0
     set marks {}
@@ -501,7 +507,7 @@ proc plots::draw_access {model png} {
     return [Gnuplot $s $png]
 }
 
-# Bin edges on a round step, about twelve bins over the data.
+# Histogram on a round bin width, about twelve bins over the data -> {width {centre count ...}}.
 proc plots::Bins {xs} {
     set lo [tcl::mathfunc::min {*}$xs]
     set hi [tcl::mathfunc::max {*}$xs]
@@ -582,7 +588,7 @@ proc plots::draw_strike {waves node vddm png} {
     set label [string toupper $node]
     set s [Terminal $png]
     append s "set xlabel 'time (ns)'\nset ylabel 'voltage (V)'\n"
-    append s "set key outside right top spacing 1.1\nset grid lc rgb '#dddddd'\n"
+    append s "set key outside right top Left reverse samplen 2 spacing 1.1\nset grid lc rgb '#dddddd'\n"
     append s "set xrange \[0:20\]\nset offsets 0, 0, 0.1, 0.1\n"
     # the rail first and wide, so that it shows beside a Q lying on it
     set plot [list "$vddm with lines lc rgb '#c8c8c8' lw 5 title 'VDDM $vddm V'"]
