@@ -39,7 +39,7 @@ proc block_point {vddm vddl tag} {
     ng::send "reset"
     ng::send [format "alter vvref = %.9f" [expr {$vddm - 0.15}]]
     ng::send "tran 20p 83n 0 $::tmax"
-    ng::send "wrdata blocks_$tag.txt v(vddm) v(vddl) v(vref_s) v(clk) v(rwl0) v(sae) v(xcol.rbl) v(xcol.xsa_ref) v(so) v(sob) v(dout) i(vvddmc)"
+    ng::send "wrdata blocks_$tag.txt v(vddm) v(vddl) v(vref_s) v(clk) v(rwl0) v(sae) v(xcol.rbl) v(xcol.xsa_ref) v(so) v(sob) v(dout)"
     ng::send "let q = v(xcol.xb0_q)"
     ng::send "let qb1 = v(xcol.xb0_qb1)"
     ng::send "let qb2 = v(xcol.xb0_qb2)"
@@ -64,9 +64,7 @@ proc block_point {vddm vddl tag} {
     foreach ok [list $ok0 $ok1] bit {0 1} {
         if {!$ok} { puts stderr "note: block run $tag: the write of $bit is not complete by the edge + 20 ns" }
     }
-    # hold current of the measured column before the first edge, per bit
-    set leak [expr {-[wave::avg $w i(vvddmc) 0.5e-9 1.9e-9] / 8.0}]
-    return [dict create r1 $r1 r0 $r0 t_write0 $t_w0 t_write1 $t_w1 leak $leak]
+    return [dict create r1 $r1 r0 $r0 t_write0 $t_w0 t_write1 $t_w1]
 }
 
 # Word 0 holding 1, read with VREF raised by voff, cycle 0 alone
@@ -91,6 +89,19 @@ proc offset_at {vddm vddl gap1} {
     ng::send "reset"
     set search [bisect::widening [list probe_read1 $vddm] $gap1 {{0.05 6} {0.15 8}}]
     return [dict get $search vos]
+}
+
+# Hold current per bit of the column (cells, precharge and write driver, sense amplifier) at
+# vddm, averaged over the second microsecond of a 2 us hold, as the leakage bench does
+proc hold_current {vddm} {
+    ng::send "alterparam vdd=$vddm"
+    ng::send "reset"
+    ng::send "tran 10n 2u 0 20n"
+    ng::send "wrdata hold.txt v(vddmc) i(vvddmc)"
+    ng::send "destroy all"
+    set w [wave::read hold.txt]
+    if {abs([wave::at $w v(vddmc) 1e-6] - $vddm) > 1e-6} { error "hold run: VDDM is not $vddm V" }
+    return [expr {-[wave::avg $w i(vvddmc) 1e-6 2e-6] / 8.0}]
 }
 
 # Recovery of the eight strike cases at vddm: the struck node back on its logic side of
@@ -141,6 +152,8 @@ proc macro_deck {file header netlist} {
     set wr 0
     foreach line [lrange $body 1 end] {
         if {[regexp -nocase {^\s*\.include} $line]} continue
+        # the deck's defaults for a hand run would override the corner's rails
+        if {[regexp -nocase {^\s*\.param vdd=} $line]} continue
         if {[regexp {^wrdata access.txt } $line]} {
             set line "$line $extra"
             incr wr
@@ -186,6 +199,18 @@ wave::main model_run "tclsh benches/model_run.tcl (as a command bench)" 0 {
     }
     ng::stop
 
+    set fh [open hold.sp w]
+    puts $fh "Revlo model bench: hold runs"
+    puts $fh ".include $header"
+    puts $fh ".include $netlist"
+    puts $fh ".include [file join $::here model_leak.sp]"
+    puts $fh ".end"
+    close $fh
+    ng::start hold.sp hold_ngspice.log
+    set leak [dict create]
+    foreach vm $::grid_vddm { dict set leak $vm [hold_current $vm] }
+    ng::stop
+
     set fh [open strike.sp w]
     puts $fh "Revlo model bench: strike runs"
     puts $fh ".include $header"
@@ -214,7 +239,7 @@ wave::main model_run "tclsh benches/model_run.tcl (as a command bench)" 0 {
         set t_shift [expr {max([dict get $r1 t_shift], [dict get $r0 t_shift])}]
         puts $fh [format "point %s %s %s %s %s %s %.4f %.4f %.2f %.2f %.4f" $vm $vl \
                       [interp_ns $t_rwl] [interp_ns $t_sae] [interp_ns $t_sense] [interp_ns $t_shift] \
-                      [dict get $p t_write0] [dict get $p t_write1] $m0 $m1 [expr {[dict get $p leak] * 1e9}]]
+                      [dict get $p t_write0] [dict get $p t_write1] $m0 $m1 [expr {[dict get $leak $vm] * 1e9}]]
     }
     puts $fh [format "strike_window_ns %.0f" [expr {$::strike_window * 1e9}]]
     foreach {node bit t_node t_q} $recovery {
