@@ -4,11 +4,14 @@ package require Tcl 8.6
 
 namespace eval records {}
 
-# records::tables dir -> list of corner and params.txt path, one folder per corner
+# records::tables dir -> list of corner and params.txt path, one folder per corner. Folders
+# named CORNER_vdd_V are the same corner run again at one row's supply (the strike recovery
+# row's ss_vdd_1.14), so they are left out.
 proc records::tables {dir} {
     if {![file isdirectory $dir]} { error "no folder '$dir' of parameter tables" }
     set found {}
     foreach folder [lsort [glob -nocomplain -type d -directory $dir *]] {
+        if {[string match *_vdd_* [file tail $folder]]} continue
         set params [file join $folder params.txt]
         if {[file isfile $params]} { lappend found [file tail $folder] $params }
     }

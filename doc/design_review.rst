@@ -101,9 +101,12 @@ CPU time.
      - Model access taken from unloaded block runs, or fitted to the comparison run, is short or
        circular.
      - medium
-     - Block runs with the extracted column's loads and real slopes; an independent transistor
-       run to compare.
-     - model bench (not built yet; pending: model)
+     - Block runs of the decoder, the read timer, one extracted column and a level shifter, with
+       the other seven columns' devices and their extracted port wiring as load and kit buffers
+       driving the pins, over the supply rectangle at each corner; the model sums their terms;
+       an independent whole-macro transistor access run on the extracted column compares.
+     - model bench: model_access row at every corner, each term printed beside the transistor
+       figure; planted fault sae_wire_slip
    * - R15
      - About 40 whole-macro transients would not fit CI's time.
      - low

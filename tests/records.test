@@ -58,6 +58,13 @@ test sweep-2 {failures listed as they fell, in two corners} -body {
         [regexp {\| low \| 1.14 \| 1.62 \| FAIL, FA 0 \|\n\| low \| 1.14 \| 1.98 \| FAIL, FA 0 \|} $text]
 } -result {0 {fail: low 1.14 1.62: FAIL, FA 0} 1 1}
 
+test sweep-3 {a folder run again at one row's supply is not a corner} -body {
+    set dir [corners sweep3 ss $SMALL ss_vdd_1.14 $SMALL]
+    lassign [run march_sweep.tcl -vddm {1.14} -vddl {1.62} $dir $record] code out
+    set text [slurp $record]
+    list $code $out [regexp {## Corner ss\n} $text] [regexp {ss_vdd} $text]
+} -result [list 0 "points_pass = 1\npoints_outside = 0\npoints_failed = 0\nrecord = $record" 1 0]
+
 test sweep-bad-1 {a missing folder fails} -body {
     lassign [run march_sweep.tcl [file join $tmp none] $record] code out
     list $code [string match {march_sweep: no folder *} $out]

@@ -34,11 +34,13 @@ stopped clock.
 Sources: leaf cells as xschem schematics in `cells/` (netlisted by `make`), with the reason for
 each size beside its device; hand-written SPICE above them in `spice/` (`revlo_column.spice`,
 `revlo_macro.spice`, `revlo_logic.spice`); the logic in `rtl/` (SystemVerilog, run in ngspice
-through d_cosim with Icarus Verilog); benches in `benches/` (plain ngspice decks, Tcl measurement
-scripts, and `stim.tcl`, which generates the pin stimulus); tests of the measurement scripts in
-`tests/`; the drawn column in `layout/` (a Magic Tcl script, built by `make layout`). Design
-notes: `doc/design_review.rst` (the review findings and how each is shown), `doc/failures.md`
-(design failures, cause and fix), `doc/revlo_timer.md` (the read timer).
+through d_cosim with Icarus Verilog); the real-number model in `model/`; the logic's OpenROAD
+flow in `flow/`; benches in `benches/` (plain ngspice decks, Tcl measurement scripts, the model's
+and the logic's SystemVerilog testbenches, and `stim.tcl`, which generates the pin stimulus); tests
+of the measurement scripts in `tests/`; the drawn column in `layout/` (a Magic Tcl script, built by
+`make layout`). The datasheet is `doc/datasheet.md`. Design notes: `doc/design_review.rst` (the
+review findings and how each is shown), `doc/failures.md` (design failures, cause and fix),
+`doc/revlo_timer.md` (the read timer), and the long records of the model in `doc/records/`.
 
 ## The bitcell
 
@@ -91,6 +93,30 @@ which sampled VREF in the low phase onto a load like the drawn RBL, and its low-
 inverters (1.26/0.35) raise SO or SOB. The level shifter is a cross-coupled latch on VDDL set by
 SO and reset by SOB, with weak n-channel keepers on both nodes, so Q holds the last read through
 writes, idle cycles and a stopped clock for as long as VDDL is up.
+
+## The model
+
+`model/revlo_model.sv` is a real-number SystemVerilog model of the macro at its pins, with VDDM,
+VDDL and VREF as real inputs and the macro's own logic inside. Its read access is t_sae + t_sense +
+t_shift, and reads, writes and struck bits go unknown where the transistors would fail (the
+datasheet gives its equations). The `model` bench (`benches/model_run.tcl`) builds its table at
+each corner from block runs of the decoder, the read timer, one extracted column and a level
+shifter, loaded with the other seven columns, over VDDM 1.08 to 1.89 V and VDDL 1.62 to 1.98 V. It
+then runs the model in Icarus at the corner's rails, and an independent whole-macro transistor
+access run on the extracted column, and prints each term beside the transistor figure.
+`make march-sweep` and `make strike-campaign` run the long records on a sign-off run's tables
+(`doc/records/`).
+
+## Logic and flow
+
+`rtl/revlo_ctrl.sv` holds the transparent-low input latches, the test mux and the access decode
+(RD = RE and not WE, WR = WE), and `rtl/revlo_bist.sv` the March C- self-test. The `logic` bench
+runs a self-checking testbench around the model in Icarus (normal mode, the self-test, a stuck
+cell that March C- must find with its address) and a reset test that counts unknown outputs.
+`flow/run.sh` takes the two modules through the stock OpenROAD flow on sky130hd, timed at slow and
+fast Liberty corners with a 5% derate at 50 MHz, and the `flow` bench reads the routed design's
+setup and hold slack, each corner in its own timing session, and its routing and antenna
+violations. Parasitics are the flow's one nominal extraction at both corners.
 
 ## Results
 

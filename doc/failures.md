@@ -629,6 +629,75 @@ the CPU goes into evaluating some 1,830 kit transistors at every iteration while
 switches, and what would cut it is fewer iterations a point or fewer devices in the matrix while
 most of them are idle, not the stimulus. Open (pending: ci-budget).
 
+## Sense offset searched from the read-1 side at high VDDM
+Model bench, first block runs (the working tree before commit ff1b83a, tt models, scratch harness): the offset search that
+the margin bench uses, VREF raised about the read-1 gap, found no bracket at VDDM 1.89 V. Cause:
+a read-1 RBL sits within about 0.15 V of VDDM there, VREF must be raised past the rail to reach
+it, and the p-channel reference switch cannot follow, so the amplifier decided on a reference
+pinned at the rail and read 1 with RBL 146 mV below it. A search from the read-0 side failed at
+1.5 V instead, because a read-0 RBL still falls 0.3 V through the decision, so the gap at the SAE
+edge no longer predicts the outcome. Fix: the offset is found once per corner at VDDM 1.14 V, where
+the margins are specified, and stands for the whole table (its comment line says so).
+
+## Transistor access run at the wrong rails
+Model bench on all five corners (`signoff sim ... model`, the working tree before commit 1b4ea32): the model
+missed the transistor access by 26 to 31% at ss, ff and fs and met it at tt and sf. Cause: the
+transistor run's deck was made from the access bench, whose `.param vdd=1.2 vddl=1.8` line for hand
+runs came after the corner's rails and won, so every transistor run was at the typical rails.
+Fix: the bench leaves that line out. The error is now 0.9 to 3.4%.
+
+## Struck floating nodes do not come back
+Model bench strike runs (tt and ss, VDDM 1.14 V, 1 ms hold): QB1 of a stored 1, lifted to 2.2 V by
+the strike, was still at 1.2 V after 1 ms, and A of a stored 0 stayed above mid-rail as long. Both
+float in hold (N1 off with B low, P1 off with A high; N6 off with WBL low), so nothing drives them
+back, while Q stays within 2% of its rail because the cell is sized for a stuck QB node. A first
+window of 40 ns, and one of 2 us with a 2 ns maximum step, which skipped most of the strike, gave
+no recovery either. Fix: a node's recovery is the time until it stays on its own side of mid-rail,
+written as none when that does not happen within the 1 ms hold, and Q's own recovery is what the
+model uses for reads. The stretch row model_strike_recovery (2 ns) is missed: its figure is the 1 ms
+window, the least it can be.
+
+## Write of a 1 at ss 1.08 V in the block runs
+Model bench at ss: the block run at VDDM 1.08 V, VDDL 1.62 V stopped the bench because the write
+of a 1 was not complete 20 ns after the edge, the same failure as the stretch row pattern_1v08.
+Fix: such a write is written as 20 ns into the table, so the model loses that write, as the
+transistors do, instead of the bench failing.
+
+## Planted model fault: two that were not caught
+A timer slip, the first replica cell's N3 at 0.15 um for 2.5 um, moved SAE by 1.6% at tt and the
+model row stayed at 3.4% (scratch copy, `signoff sim ... model --corner tt`). Cause: the replica's
+read current is limited by its access device, not by N3, and a slip inside a block moves the model
+and the transistors alike. A level-shifter slip, the cross-coupled pull-ups at 4.2 um for 0.42 um,
+stopped the block runs at VDDM 1.08 V at every corner (CI run 12), but the sign-off command counts
+a fault as caught only when a row goes from pass to a measured fail, and a bench that stops gives
+no value. A SAE wire load at ten times its area moved the transistor access by 5 to 13% (scratch
+copy, four corners), under the row's 15%. Fix: the planted fault is the SAE wire load in the
+macro netlist with W and L both at 36.2 um for 3.62 um (2.6 pF). The model's block runs keep the
+designed load, so at ff and fs the model misses the transistor access by 42% and 39% (scratch copy,
+`signoff sim ... model`), and at tt, ss and sf the transistor run finds no read at all.
+
+## Sense amplifiers' hold current at ff
+The model bench's hold runs gave 55 nA a bit at ff, 70 C, VDDM 1.2 V, where the leakage row gives
+0.64 nA (array and precharge only). A sense amplifier alone in reset drew 438 nA there (operating
+point, ff netlist of the model run). Cause: the low-Vt output pull-ups (1.26/0.35), drawn for access
+(R22), leak with their gates at VDDM at ff and 70 C. No row covers it, and the leakage row is met,
+but the macro's hold current at ff and 70 C is about 3.5 uA, nearly all of it in the eight sense
+amplifiers. Open: a regular-Vt output stage with a longer or gated pull-up is the candidate.
+
+## Model, logic and flow: smaller failures on the way
+- Icarus 13: `inside`, `within`, `expect` and `before` are keywords; a string queue, a `case` on
+  strings, method calls on array elements and a `return` from inside nested loops crashed or
+  miscompiled. The model keeps fixed string arrays with a count, compares copies and sets a flag
+  in loops.
+- The model's access bench first sampled Q before the priming read landed (two false wrong reads).
+  It samples at the falling edge.
+- The logic bench's run that TM cuts short had no expected list at first (29 false failures).
+- The flow's transparent-low latches borrow time, so OpenSTA reports their inputs at exactly 0.00
+  slack and the stock flow's worst slack reads 0.00. The flow bench judges each latch input against
+  the edge that closes it, and the path out of the latch as its own endpoint.
+- The flow's one conb_1 breaks npc.2 without one site of padding on each side (the closing notes'
+  setting, applied before every legalisation).
+
 ## CI runs 1 to 9
 Each run is `.ci/run` on a clean clone beside the project with an empty HOME, on this project's
 own 8-core machine. Runs 1 to 5 are in the entries above: run 1 ended FAIL on a margin check and
