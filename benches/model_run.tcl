@@ -139,7 +139,9 @@ proc macro_deck {file header netlist} {
         set fh [open [file join $::root $f]]
         foreach line [split [read $fh] \n] {
             if {[regexp -nocase {^\s*\.include} $line]} continue
-            append text [string map [list {$ROOT} $::root] $line] \n
+            # ngspice lowercases the deck, so the logic is reached through a link in the run
+            # folder rather than by the project's own path
+            append text [string map [list {$ROOT/build/rtl/revlo_cosim.vvp} revlo_cosim.vvp] $line] \n
         }
         close $fh
     }
@@ -251,9 +253,19 @@ wave::main model_run "tclsh benches/model_run.tcl (as a command bench)" 0 {
 
     # transistor access run on the extracted column
     macro_deck access.sp $header $netlist
+    file delete revlo_cosim.vvp
+    file link -symbolic revlo_cosim.vvp [file join $::root build rtl revlo_cosim.vvp]
+    if {![file readable revlo_cosim.vvp]} { error "no build/rtl/revlo_cosim.vvp: run make rtl" }
     if {[catch {exec ngspice -b access.sp > access_ngspice.log 2>@1} msg]} {
         error "transistor access run failed: $msg"
     }
+    foreach line [split [read [set fh [open access_ngspice.log]]] \n] {
+        if {[regexp $ng::fatal $line]} {
+            close $fh
+            error "transistor access run: [string trim $line] (access_ngspice.log)"
+        }
+    }
+    close $fh
     set w [wave::read access.txt]
     set events {}
     foreach item [wave::lines [file join $::root build stim access.sched] "schedule"] {

@@ -106,7 +106,7 @@ CPU time.
        driving the pins, over the supply rectangle at each corner; the model sums their terms;
        an independent whole-macro transistor access run on the extracted column compares.
      - model bench: model_access row at every corner, each term printed beside the transistor
-       figure; planted fault sae_wire_slip
+       figure; planted fault clock_wire_slip
    * - R15
      - About 40 whole-macro transients would not fit CI's time.
      - low

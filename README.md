@@ -120,16 +120,16 @@ violations. Parasitics are the flow's one nominal extraction at both corners.
 
 ## Results
 
-Run 10 is the CI run of commit e2dbd13 (`.ci/run` on a clean clone beside the project, empty
-HOME, 2026-12-25, this project's 8-core machine). `signoff run signoff/revlo.toml` ended SIGNOFF
-OPEN in 932 s with 5,922 + 88 s of CPU, the planted fault caught (26 wrong bits in
-function_typical at tt), and `signoff run signoff/revlo_column.toml` ended SIGNOFF PASS in 38 s
-with 178 s of CPU. CI took 976 s. The macro benches simulate the drawn column extracted
-(capacitance only) with every other block from its schematic, and the margin and leakage benches
-use the schematic leaves. Figures are the worst over each row's corners. The history of runs 1 to
-9 is in `doc/failures.md` ("CI runs 1 to 9").
+Run 14 is the CI run of commit RUNCOMMIT (`.ci/run` on a clean clone beside the project, empty
+HOME, 2026-12-25, this project's 8-core machine). RUNSUMMARY The macro benches simulate the drawn
+column extracted (capacitance only) with every other block from its schematic, the margin and
+leakage benches use the schematic leaves, the model row compares the model with the extracted
+macro, and the logic and flow rows judge the RTL and the routed logic. Figures are the worst over
+each row's corners. The datasheet (`doc/datasheet.md`) gives the same table with its sources, the
+model's terms at each corner and the curves. The history of runs 1 to 9 is in `doc/failures.md`
+("CI runs 1 to 9"); runs 10 to 13 gave the same row figures.
 
-| row | figure | limit | run 10 | where | state |
+| row | figure | limit | run 14 | where | state |
 |---|---|---|---|---|---|
 | function_typical | checkerboard and inverse, wrong bits | 0 | 0 | tt 1.2 / 1.8 V, 27 C | met |
 | function | same, every corner at its rails | 0 | 0 | tt, ss, ff, fs, sf | met |
@@ -144,8 +144,14 @@ use the schematic leaves. Figures are the worst over each row's corners. The his
 | write_time_ratio / _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.055, 3.46 ns | ss 1.14 V, 0 C | met |
 | leakage | array VDDM current in hold, per bit | 4 nA | 0.643 nA | ff 1.2 V, 70 C | met |
 | vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 198.1 uA | tt 1.2 V, 27 C | not met |
+| model_access | model access against the extracted macro's | 15% | 3.4% | tt; 0.9 to 3.4% at the five corners | met |
+| logic_bench | failed checks of the logic's testbench | 0 | 0 | Icarus | met |
+| logic_reset | unknown outputs after reset | 0 | 0 | Icarus | met |
+| flow_setup | worst setup slack, slow and fast, 5% derate | 0 ns | 1.46 ns | slow Liberty | met |
+| flow_hold | worst hold slack, slow and fast, 5% derate | 0 ns | 0.27 ns | fast Liberty | met |
+| flow_violations | routing and antenna violations | 0 | 0 | routed logic | met |
 | pattern_1v08 (stretch) | checkerboard and inverse at VDDM 1.08 V | 0 | 104 at ss, 0 elsewhere | all five corners | not met |
-| model, logic and flow rows | | | not measured | | not built yet |
+| model_strike_recovery (stretch) | struck node back on its side | 2 ns | not within 1 ms | ss 1.14 V | not met |
 
 The function and pattern rows count 26 reads each: the checkerboard and its inverse, Q strobed
 through a write with RE high, an idle cycle and seven writes, and Q strobed again at the end of a
@@ -158,30 +164,26 @@ stopped, and Q is strobed at the end of that hold.
 
 The average VDDM current misses because every bit written from 0 to 1 charges the 0.86 pF on A
 from VDDM, about 103 uA of the figure (charge by block on scratch decks of the extracted column,
-tt 1.2 V, commit 6eea047, in the failures log). A cell with MOS capacitance on A and a smaller share for the
-rest of the macro are the next change to the cell, and the failures log has the analysis. At
-1.08 V and ss a write of a 1 does not complete in the high phase (stretch row).
+tt 1.2 V, commit 6eea047, in the failures log). A cell with MOS capacitance on A and a smaller
+share for the rest of the macro are the next change to the cell, and the failures log has the
+analysis. At 1.08 V and ss a write of a 1 does not complete in the high phase (stretch row). A
+struck QB1 of a stored 1 or A of a stored 0 floats on the wrong side of mid-rail for over 1 ms
+while Q holds, so the model's strike recovery row is missed by far.
 
-CPU time per bench in run 10, from the start and end of each run folder's files:
+The planted faults are each caught: ls_inputs_crossed (bit 0's shifter inputs crossed) by
+function_typical, bist_fa_not_first (FA loaded on every miscompare) by logic_bench, and
+clock_wire_slip (the clock wire load at ten times its width in the macro netlist) by model_access.
+The column's layout fault is caught by LVS in `signoff/revlo_column.toml`.
 
-| bench | runs | CPU (s) |
-|---|---|---|
-| macro | 20 | 2,799 |
-| March | 5 | 1,511 |
-| margin | 60 samples | 951 |
-| strike | 5 | 503 |
-| access | 2 | 96 |
-| power | 1 | 52 |
-| leakage | 1 | 9 |
-| column configuration | DRC, LVS, column bench | 178 |
+CPU time per bench in run 14, from the start and end of each run folder's files:
 
-The fault run took 142 s alone at the end. Run 10 is within both budgets (976 s and 6,195 s in
-all), but run 9 of the circuits before this change took 1923 s and 12,943 s on the same machine,
-which runs up to twice as fast on one day as on another.
+CPUTABLE
 
-The macro and March runs hold most of the CPU. A macro run spends three quarters of it
-evaluating some 1,830 kit transistors at every Newton iteration (failures log, "Where a macro run
-spends its CPU"). The budgets of 1800 s on 8 cores and 10,000 s of CPU are in `signoff/pending`.
+The budgets of 1800 s on 8 cores and 10,000 s of CPU are in `signoff/pending`: run 14 is within
+both on this machine, whose speed varies up to twofold from day to day, so a slow day or another
+machine can miss them. The macro and March runs hold most of the CPU; a macro run spends three
+quarters of it evaluating some 1,830 kit transistors at every Newton iteration (failures log,
+"Where a macro run spends its CPU").
 
 ## Layout
 
@@ -221,6 +223,10 @@ From a fresh clone, on a machine with the tools below:
 
     make sim-macro     # builds, then runs the main bench (macro) at the typical corner
     make test          # the measurement scripts' tcltest tests: last line 'N passed, N failed'
+    make flow          # the logic through the stock OpenROAD flow, and its slack and violations
+    make march-sweep PARAMS_DIR=build/signoff/revlo/spec/model       # long record, in the model
+    make strike-campaign PARAMS_DIR=build/signoff/revlo/spec/model   # long record, in the model
+    make plots SPEC=build/signoff/revlo/spec                          # the datasheet's curves
 
 `.ci/run` builds everything from source, runs `make test`, then `signoff run` whole on each
 configuration in `signoff/`, and prints `signoff/pending`.
@@ -232,4 +238,8 @@ configuration in `signoff/`, and prints `signoff/pending`.
   that failed is on the pending list `signoff/pending`.
 - ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (ivlng), Icarus Verilog 13, xschem,
   Tcl 8.6 with tcllib (tcltest), GNU make, Magic (the layout), Netgen (its LVS, through
-  `signoff`) and KLayout (its picture); the SKY130 kit (sky130A) under `$PDK_ROOT`.
+  `signoff`) and KLayout (its picture, and the flow's GDS); the SKY130 kit (sky130A) under
+  `$PDK_ROOT`.
+- OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with its OpenROAD and Yosys
+  (read_slang built in), for the `flow` bench.
+- gnuplot (Debian's `gnuplot-nox`) for `make plots` alone; CI does not draw the plots.

@@ -72,7 +72,38 @@ last element ends. Taking TM low resets the self-test and clears DONE, FAIL and 
 
 ## Results
 
-RESULTS
+Every figure below is from CI run 13 (`.ci/run` on a clean clone of commit fa67ac4, this
+project's 8-core machine, 2026-12-25), the worst over the row's corners unless a corner is named.
+"Extracted" means the drawn column extracted (capacitance only) with every other block from its
+schematic; "schematic" means the schematic leaves with estimated wire loads; "model" means the
+real-number model on its table from that run's block runs; "logic" and "flow" mean the RTL in
+Icarus and the routed logic.
+
+| row | figure | limit | value | where | from |
+|---|---|---|---|---|---|
+| function_typical | wrong bits, checkerboard and inverse | 0 | 0 | tt 1.2 / 1.8 V, 27 C | extracted |
+| function | same, each corner at its rails | 0 | 0 | tt, ss, ff, fs, sf | extracted |
+| pattern_1v14 | same, VDDM 1.14 V, VDDL 1.62 and 1.98 V | 0 | 0 | all five corners | extracted |
+| march | March C- self-test passes | 1 | 1 | all five corners | extracted, logic in d_cosim |
+| strike_qb1, _qb2, _a, _b | wrong bits after 500 fC on the node | 0 | 0 each | all five corners, VDDM 1.14 V | extracted and schematic columns |
+| access | CLK rise to Q | 8 ns | 4.73 ns (VDDL 1.62 V), 3.98 ns (1.98 V) | ss 1.14 V, 0 C | extracted |
+| read_margin_ratio, _mean | sigma/mean, mean over 60 samples | 1/6, 0 mV | 0.092, 156.5 mV | ss 1.14 V, 0 C | schematic |
+| write_time_ratio, _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.055, 3.46 ns | ss 1.14 V, 0 C | schematic |
+| leakage | array VDDM current in hold, per bit | 4 nA | 0.643 nA | ff 1.2 V, 70 C | schematic |
+| vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 198.1 uA | tt 1.2 V, 27 C | extracted |
+| model_access | model access against the transistors' | 15% | 3.4% | tt (0.9 to 3.4% over the five) | model against extracted |
+| logic_bench | failed checks of the logic's testbench | 0 | 0 | | logic |
+| logic_reset | outputs unknown after reset | 0 | 0 | | logic |
+| flow_setup | worst setup slack, slow and fast, 5% derate | 0 ns | +1.46 ns | slow Liberty | flow |
+| flow_hold | worst hold slack, slow and fast, 5% derate | 0 ns | +0.27 ns | fast Liberty | flow |
+| flow_violations | routing and antenna violations | 0 | 0 | | flow |
+| pattern_1v08 (stretch) | wrong bits with VDDM at 1.08 V | 0 | 104 at ss, 0 elsewhere | all five corners | extracted |
+| model_strike_recovery (stretch) | struck node back on its side | 2 ns | not within 1 ms | ss 1.14 V | model |
+
+Q holds its last read through writes, idle cycles and a 1 s stopped clock (0 wrong bits in all 19
+runs of the function and pattern rows at their rails). The strike rows count eight cases a node
+(both stored values, from the hold state and under write traffic to another word), read one cycle
+after the strike and again after a 50 s hold.
 
 ## Model
 
@@ -98,7 +129,29 @@ with the other seven columns' devices and extracted wiring as load, over VDDM 1.
 1.5 and 1.89 V and VDDL 1.62 and 1.98 V. The table (`params.txt` in each run folder) is read with
 `+revlo_params=FILE`, and values between points are interpolated bilinearly.
 
-MODELTABLE
+The model bench's figures at each corner's own rails (CI run 13; transistor figures from the
+whole macro on the extracted column, the worst of 24 reads):
+
+| corner | VDDM / VDDL (V) | model access (ns) | transistor (ns) | error | t_sae model / tr. | t_sense model / tr. | t_shift model / tr. |
+|---|---|---|---|---|---|---|---|
+| tt | 1.2 / 1.8 | 2.948 | 2.852 | 3.4% | 1.387 / 1.297 | 1.191 / 1.172 | 0.370 / 0.382 |
+| ss | 1.14 / 1.62 | 4.790 | 4.729 | 1.3% | 2.346 / 2.283 | 1.891 / 1.843 | 0.554 / 0.603 |
+| ff | 1.89 / 1.62 | 1.716 | 1.698 | 1.1% | 1.079 / 1.063 | 0.446 / 0.457 | 0.191 / 0.177 |
+| fs | 1.89 / 1.62 | 2.034 | 2.016 | 0.9% | 1.384 / 1.361 | 0.425 / 0.439 | 0.225 / 0.217 |
+| sf | 1.14 / 1.98 | 3.020 | 2.962 | 2.0% | 1.264 / 1.232 | 1.369 / 1.352 | 0.387 / 0.378 |
+
+At the same points the model gives a read margin of 157 to 207 mV (nominal devices, no mismatch)
+and a write completion of 3.2 to 9.1 ns, the slowest at ss. Its hold current per bit counts the
+cells, the precharge and write driver and the sense amplifier of a column, so it is larger than
+the leakage row's array figure: 0.83 nA at tt, 1.2 V and 55 nA at ff, 1.2 V, 70 C, where nearly all
+of it is the sense amplifiers' low-Vt output stage (failures log).
+
+Long records in the model, outside CI, on run 13's tables: `make march-sweep` runs the self-test
+at 980 points over VDDM 1.08 to 1.89 V and VDDL 1.62 to 1.98 V at each corner
+(`doc/records/march_sweep.md`), and `make strike-campaign` runs 10,000 LFSR-driven strikes a
+corner at VDDM 1.14 V (`doc/records/strike_campaign.md`). The campaign reads each struck word once
+its Q is back, so it checks the model's bookkeeping of strikes against the transistor strike
+results, not the cell again.
 
 ## Area
 
@@ -122,8 +175,45 @@ over the devices rather than stacked.
 
 ## Not met
 
-NOTMET
+- The average VDDM current is 198.1 uA at tt, 1.2 V, against 150 uA. Every bit written from 0 to
+  1 charges the 0.86 pF on A from VDDM, about 103 uA of it. MOS capacitance on A and a smaller
+  share for the rest of the macro are the next change to the cell.
+- With VDDM at 1.08 V (below the specified range) a write of a 1 does not complete at ss, 0 C, and
+  the model loses that write there, as the transistors do (stretch row).
+- A struck floating node does not return to its side of mid-rail for over 1 ms in some cases (QB1
+  of a stored 1, A of a stored 0), while Q stays within 6% of its rail and reads right. The stretch
+  row's 2 ns is missed, and a second strike on the same cell inside that time is not covered.
+- The bit takes 991 um2, set by three MIM plates side by side.
+- On the extracted column the model bench's write completion at ss, 1.14 V, VDDL 1.62 V is 9.06 ns
+  for nominal devices, against a mean of 6.54 ns over the margin bench's 60 samples on the
+  schematic. The write rows are specified on the schematic and met there; on the extracted column
+  the slack is about 0.9 ns, and its spread under mismatch has not been run.
+- The hold current of the macro at ff, 70 C is about 3.5 uA, nearly all in the sense amplifiers.
+  No row covers it.
+- Power-up and multi-bit strikes have not been simulated.
 
 ## Curves
 
-CURVES
+Made by `make plots SPEC=build/signoff/revlo/spec` (`benches/plots.tcl`, gnuplot) from CI run
+13's spec folder.
+
+![Read access against VDDM](access_vddm.png)
+
+Read access of the model (block runs on the extracted column) against VDDM at each corner, VDDL
+1.62 V solid and 1.98 V dashed; triangles are the whole-macro transistor runs at each corner's
+rails.
+
+![Read margin and write slack](margin_spread.png)
+
+Read margin and write slack over the margin bench's 60 mismatch samples (schematic, ss, 1.14 V,
+0 C), with the mean and the mean less six sigma.
+
+![Strike on QB1](strike_qb1.png) ![Strike on QB2](strike_qb2.png)
+![Strike on A](strike_a.png) ![Strike on B](strike_b.png)
+
+A 500 fC strike at 2 ns on each node in both stored states (the model bench's strike runs, single
+cells from the schematic, ss, 1.14 V, 0 C): the struck node and Q.
+
+![Drawn column](revlo_column.png)
+
+The drawn column, sense amplifier at the bottom.

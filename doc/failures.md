@@ -650,7 +650,7 @@ Fix: the bench leaves that line out. The error is now 0.9 to 3.4%.
 Model bench strike runs (tt and ss, VDDM 1.14 V, 1 ms hold): QB1 of a stored 1, lifted to 2.2 V by
 the strike, was still at 1.2 V after 1 ms, and A of a stored 0 stayed above mid-rail as long. Both
 float in hold (N1 off with B low, P1 off with A high; N6 off with WBL low), so nothing drives them
-back, while Q stays within 2% of its rail because the cell is sized for a stuck QB node. A first
+back, while Q stays within 6% of its rail (2% after 40 ns) because the cell is sized for a stuck QB node. A first
 window of 40 ns, and one of 2 us with a 2 ns maximum step, which skipped most of the strike, gave
 no recovery either. Fix: a node's recovery is the time until it stays on its own side of mid-rail,
 written as none when that does not happen within the 1 ms hold, and Q's own recovery is what the
@@ -663,26 +663,38 @@ of a 1 was not complete 20 ns after the edge, the same failure as the stretch ro
 Fix: such a write is written as 20 ns into the table, so the model loses that write, as the
 transistors do, instead of the bench failing.
 
-## Planted model fault: two that were not caught
+## Planted model fault: three that were not caught
 A timer slip, the first replica cell's N3 at 0.15 um for 2.5 um, moved SAE by 1.6% at tt and the
 model row stayed at 3.4% (scratch copy, `signoff sim ... model --corner tt`). Cause: the replica's
 read current is limited by its access device, not by N3, and a slip inside a block moves the model
 and the transistors alike. A level-shifter slip, the cross-coupled pull-ups at 4.2 um for 0.42 um,
 stopped the block runs at VDDM 1.08 V at every corner (CI run 12), but the sign-off command counts
-a fault as caught only when a row goes from pass to a measured fail, and a bench that stops gives
-no value. A SAE wire load at ten times its area moved the transistor access by 5 to 13% (scratch
-copy, four corners), under the row's 15%. Fix: the planted fault is the SAE wire load in the
-macro netlist with W and L both at 36.2 um for 3.62 um (2.6 pF). The model's block runs keep the
-designed load, so at ff and fs the model misses the transistor access by 42% and 39% (scratch copy,
-`signoff sim ... model`), and at tt, ss and sf the transistor run finds no read at all.
+a fault as caught only when the row goes from pass to a measured fail at every run, and a bench
+that stops gives no value. The SAE wire load in the macro netlist at ten times its area moved the
+transistor access by 5 to 13% (scratch copy, four corners), under the row's 15%, and at a hundred
+times (CI run 13) the model missed by 42% and 39% at ff and fs, but at tt, ss and sf SAE came too
+late for any read, so three runs gave no value. Fix: the planted fault is the clock wire load in
+the macro netlist with W at 60.3 um for 6.03 um (0.75 pF). Every read still completes, later, and
+the model misses the transistor access by 16, 20, 27 and 28% at tt, ss, ff and fs and by 14% at sf
+(scratch copy, `signoff sim ... model` at the five corners), because its block runs keep the
+designed load.
 
-## Sense amplifiers' hold current at ff
-The model bench's hold runs gave 55 nA a bit at ff, 70 C, VDDM 1.2 V, where the leakage row gives
-0.64 nA (array and precharge only). A sense amplifier alone in reset drew 438 nA there (operating
-point, ff netlist of the model run). Cause: the low-Vt output pull-ups (1.26/0.35), drawn for access
-(R22), leak with their gates at VDDM at ff and 70 C. No row covers it, and the leakage row is met,
-but the macro's hold current at ff and 70 C is about 3.5 uA, nearly all of it in the eight sense
-amplifiers. Open: a regular-Vt output stage with a longer or gated pull-up is the candidate.
+## The logic was never loaded in a copy at a path with capitals
+Scratch copies of the project in /tmp/fcA and /tmp/fcC ran the model bench's transistor access
+run with no logic: ngspice lowercases the deck, so the d_cosim path became /tmp/fca/... and Icarus
+found no file. The bench failed only later, on an SAE that never rose, which hid the cause.
+The sign-off command's own decks reach the logic through a link in the run folder. Fix: the model
+bench does the same (a `revlo_cosim.vvp` link beside its deck), and it fails on any line of the
+access run's log that the sign-off command would count as an ngspice error.
+
+## Write on the extracted column near the high phase at ss
+The model bench's block runs (CI run 12, ss, 0 C, VDDM 1.14 V, VDDL 1.62 V, nominal devices) put
+the write of a 0 at 8.92 ns and of a 1 at 9.06 ns on the extracted column, where the margin bench's
+60 samples on the schematic leaves average 6.54 ns for the worse of the two. The write rows are
+specified on the schematic and met there, but the extracted column leaves about 0.9 ns of the 10 ns
+high phase. Cause not found yet: the extracted write bit line, A's wiring and the MIM plates' own
+parasitics are the candidates. Open: a margin run on the extracted column, then the write driver
+or N6/N7.
 
 ## Model, logic and flow: smaller failures on the way
 - Icarus 13: `inside`, `within`, `expect` and `before` are keywords; a string queue, a `case` on
