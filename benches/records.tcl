@@ -49,7 +49,7 @@ proc records::origin {root dir} {
     foreach {corner params} [records::tables $dir] {
         set newest [expr {max($newest, [file mtime $params])}]
     }
-    return "not in git; written by a sign-off run in this worktree, newest table\
+    return "not in git; the folder of a sign-off run, newest table\
             [clock format $newest -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
 }
 

@@ -5,7 +5,7 @@ Revlo's blocks, rails, cycle, benches and budgets were reviewed against the Revl
 before the first cut was built (R1 to R15), again once the first-cut cell existed (R16 to R20,
 worked on single-cell decks), a second reading of the blocks and benches gave two more cases
 (C1, C2), and a third reading of the macro as built gave R21 to R25. Each row gives the failing
-case, its severity, the fix, and the bench, test or row that shows it. Run 10 is the whole CI run named in the README. Figures are in the README's results table and in
+case, its severity, the fix, and the bench, test or row that shows it. Run 14 is the whole CI run named in the README. Figures are in the README's results table and in
 the failures log; ``signoff/pending`` lists what is still open.
 
 Severity: *high* breaks a binding row, *medium* hides a failure from a row, *low* costs margin or
@@ -114,9 +114,11 @@ CPU time.
        search narrowed with a wider fallback and the margin bench at 0.2 ns steps; the level
        shifter's latch held by .ic in the margin bench's operating points; CPU time measured per
        bench. Looser Newton tolerances and bypass were tried and failed the macro and March
-       benches at ff, so the default tolerances stay; the total is still over 10,000 s and the
-       run over 1800 s (pending: ci-budget).
-     - CI log totals and per-bench CPU times (run 10)
+       benches at ff, so the default tolerances stay. The model bench runs its block runs in one
+       ngspice session a corner and fails its planted fault's runs within the run it measures.
+       Run 14 fits both budgets on this machine, but a slow day has taken twice as long
+       (pending: ci-budget).
+     - CI log totals and per-bench CPU times (run 14)
    * - R16
      - After a long hold B in a stored 1 sits at 0.14 V (ss 0 C) to 0.23 V (ff 70 C), so N1/N2
        restore nothing, and A in a stored 0 at 0.56 V with WBL idling at VDDM; at ss the first cut

@@ -47,7 +47,7 @@ review findings and how each is shown), `doc/failures.md` (design failures, caus
 The cell keeps the 13 transistors of the dual-driven separated-feedback cell and their roles. In
 hold one of the feedback nodes floats: B in a stored 1 settles at 2 to 17 mV, and A in a stored 0
 at a few millivolts with WBL idling at 0 V, or at 54 to 88 mV under continuous writes of a 1 to
-another word (start state of the strike bench in run 10, below, VDDM 1.14 V, extracted and
+another word (start state of the strike bench in run 10, VDDM 1.14 V, extracted and
 schematic columns). So the cell is sized for N1/N2 off in a stored 1, and a MIM capacitor on A keeps a
 500 fC strike from pulling A far enough to turn P1/P2 on. The sizes came from three attempts,
 which `doc/failures.md` records case by case.
@@ -120,14 +120,17 @@ violations. Parasitics are the flow's one nominal extraction at both corners.
 
 ## Results
 
-Run 14 is the CI run of commit RUNCOMMIT (`.ci/run` on a clean clone beside the project, empty
-HOME, 2026-12-25, this project's 8-core machine). RUNSUMMARY The macro benches simulate the drawn
+Run 14 is the CI run of commit 239cad2 (`.ci/run` on a clean clone beside the project, empty
+HOME, 2026-12-25, this project's 8-core machine). `signoff run signoff/revlo.toml` ended SIGNOFF OPEN in 1239 s with
+7,209 + 117 s of CPU, vddm_current its one failed row and all three planted faults caught, and
+`signoff run signoff/revlo_column.toml` ended SIGNOFF PASS in 36 s with 168 s of CPU. CI took
+1285 s and 7,505 s of CPU in all. The macro benches simulate the drawn
 column extracted (capacitance only) with every other block from its schematic, the margin and
 leakage benches use the schematic leaves, the model row compares the model with the extracted
 macro, and the logic and flow rows judge the RTL and the routed logic. Figures are the worst over
 each row's corners. The datasheet (`doc/datasheet.md`) gives the same table with its sources, the
-model's terms at each corner and the curves. The history of runs 1 to 9 is in `doc/failures.md`
-("CI runs 1 to 9"); runs 10 to 13 gave the same row figures.
+model's terms at each corner and the curves. The history of runs 1 to 14 is in `doc/failures.md`
+("CI runs 1 to 14"); runs 10 to 13 gave the same row figures.
 
 | row | figure | limit | run 14 | where | state |
 |---|---|---|---|---|---|
@@ -177,7 +180,22 @@ The column's layout fault is caught by LVS in `signoff/revlo_column.toml`.
 
 CPU time per bench in run 14, from the start and end of each run folder's files:
 
-CPUTABLE
+| bench | runs | CPU (s) |
+|---|---|---|
+| macro | 20 | 2,745 |
+| March | 5 | 1,474 |
+| margin | 60 samples | 951 |
+| model | 6 (five corners, and ss again for the strike recovery row) | 757 |
+| strike | 5 | 485 |
+| access | 2 | 105 |
+| flow | 1 | 77 (wall time, up to two cores) |
+| power | 1 | 53 |
+| leakage | 1 | 10 |
+| logic | 1 | under 1 |
+| column configuration | DRC, LVS, column bench | 168 |
+
+The fault runs took 127 s (ls_inputs_crossed), 330 s (clock_wire_slip, the model bench at five
+corners) and 1 s (bist_fa_not_first) at the end.
 
 The budgets of 1800 s on 8 cores and 10,000 s of CPU are in `signoff/pending`: run 14 is within
 both on this machine, whose speed varies up to twofold from day to day, so a slow day or another

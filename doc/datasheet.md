@@ -72,7 +72,7 @@ last element ends. Taking TM low resets the self-test and clears DONE, FAIL and 
 
 ## Results
 
-Every figure below is from CI run 13 (`.ci/run` on a clean clone of commit fa67ac4, this
+Every figure below is from CI run 14 (`.ci/run` on a clean clone of commit 239cad2, this
 project's 8-core machine, 2026-12-25), the worst over the row's corners unless a corner is named.
 "Extracted" means the drawn column extracted (capacitance only) with every other block from its
 schematic; "schematic" means the schematic leaves with estimated wire loads; "model" means the
@@ -129,7 +129,7 @@ with the other seven columns' devices and extracted wiring as load, over VDDM 1.
 1.5 and 1.89 V and VDDL 1.62 and 1.98 V. The table (`params.txt` in each run folder) is read with
 `+revlo_params=FILE`, and values between points are interpolated bilinearly.
 
-The model bench's figures at each corner's own rails (CI run 13; transistor figures from the
+The model bench's figures at each corner's own rails (CI run 14; transistor figures from the
 whole macro on the extracted column, the worst of 24 reads):
 
 | corner | VDDM / VDDL (V) | model access (ns) | transistor (ns) | error | t_sae model / tr. | t_sense model / tr. | t_shift model / tr. |
@@ -146,7 +146,7 @@ cells, the precharge and write driver and the sense amplifier of a column, so it
 the leakage row's array figure: 0.83 nA at tt, 1.2 V and 55 nA at ff, 1.2 V, 70 C, where nearly all
 of it is the sense amplifiers' low-Vt output stage (failures log).
 
-Long records in the model, outside CI, on run 13's tables: `make march-sweep` runs the self-test
+Long records in the model, outside CI, on run 14's tables: `make march-sweep` runs the self-test
 at 980 points over VDDM 1.08 to 1.89 V and VDDL 1.62 to 1.98 V at each corner
 (`doc/records/march_sweep.md`), and `make strike-campaign` runs 10,000 LFSR-driven strikes a
 corner at VDDM 1.14 V (`doc/records/strike_campaign.md`). The campaign reads each struck word once
@@ -195,7 +195,7 @@ over the devices rather than stacked.
 ## Curves
 
 Made by `make plots SPEC=build/signoff/revlo/spec` (`benches/plots.tcl`, gnuplot) from CI run
-13's spec folder.
+13's spec folder (commit fa67ac4), whose values are line for line those of run 14.
 
 ![Read access against VDDM](access_vddm.png)
 
