@@ -149,7 +149,10 @@ of it is the sense amplifiers' low-Vt output stage (failures log).
 Long records in the model, outside CI, on run 14's tables: `make march-sweep` runs the self-test
 at 980 points over VDDM 1.08 to 1.89 V and VDDL 1.62 to 1.98 V at each corner
 (`doc/records/march_sweep.md`), and `make strike-campaign` runs 10,000 LFSR-driven strikes a
-corner at VDDM 1.14 V (`doc/records/strike_campaign.md`). The campaign reads each struck word once
+corner at VDDM 1.14 V (`doc/records/strike_campaign.md`). The sweep passes at 966 points and
+fails at the 14 points of ss with VDDM at 1.08 and 1.11 V, every VDDL: the write of a 1 does not
+complete there (at 1.11 V the model interpolates between 1.08 and 1.14 V, which was not simulated
+itself). The campaign found no error in its 50,000 strikes. The campaign reads each struck word once
 its Q is back, so it checks the model's bookkeeping of strikes against the transistor strike
 results, not the cell again.
 

@@ -3,8 +3,8 @@
 | | |
 |---|---|
 | command | `make march-sweep PARAMS_DIR=../ci-clone/build/signoff/revlo/spec/model` |
-| date | 2026-12-25 06:47 UTC |
-| run at | commit 239cad2 with uncommitted changes |
+| date | 2026-12-25 06:53 UTC |
+| run at | commit 4a545e4 |
 | tables | `../ci-clone/build/signoff/revlo/spec/model`, not in git; the folder of a sign-off run, newest table 2026-12-25 06:32 UTC |
 | corner ff | model parameters from the block runs at corner ff |
 | corner fs | model parameters from the block runs at corner fs |
