@@ -52,9 +52,10 @@ read.
 
 ## Cycle
 
-A, D, WE, RE and TM pass the input latches while CLK is low and are held from the rising edge. They
-must be settled by 3 ns after CLK falls (the logic's flow times them so), which leaves the decoder
-the rest of the low phase. On the rising edge of a read the selected read wordline rises, the read
+A, D, WE and RE pass the input latches while CLK is low and are held from the rising edge; TM
+selects the self-test's operations in front of the latches and resets the self-test while low.
+The pins must be settled by 3 ns after CLK falls (the logic's flow times them so), which leaves
+the decoder the rest of the low phase. On the rising edge of a read the selected read wordline rises, the read
 timer fires SAE, the sense amplifiers latch and the level shifters set Q. On the rising edge of a
 write the selected write wordline rises and the write drivers drive D onto the write bit lines;
 every write writes the whole word. WE and RE both high is a write, and Q keeps the last read.
