@@ -124,13 +124,14 @@ Run 14 is the CI run of commit 239cad2 (`.ci/run` on a clean clone beside the pr
 HOME, 2026-12-25, this project's 8-core machine). `signoff run signoff/revlo.toml` ended SIGNOFF OPEN in 1239 s with
 7,209 + 117 s of CPU, vddm_current its one failed row and all three planted faults caught, and
 `signoff run signoff/revlo_column.toml` ended SIGNOFF PASS in 36 s with 168 s of CPU. CI took
-1285 s and 7,505 s of CPU in all. The macro benches simulate the drawn
+1285 s and 7,505 s of CPU in all. Run 15, of commit 38d688c (documents and the long records
+since), gave the same figures line for line in 1224 s and 7,216 s of CPU. The macro benches simulate the drawn
 column extracted (capacitance only) with every other block from its schematic, the margin and
 leakage benches use the schematic leaves, the model row compares the model with the extracted
 macro, and the logic and flow rows judge the RTL and the routed logic. Figures are the worst over
 each row's corners. The datasheet (`doc/datasheet.md`) gives the same table with its sources, the
-model's terms at each corner and the curves. The history of runs 1 to 14 is in `doc/failures.md`
-("CI runs 1 to 14"); runs 10 to 13 gave the same row figures.
+model's terms at each corner and the curves. The history of runs 1 to 15 is in `doc/failures.md`
+("CI runs 1 to 15"); runs 10 to 13 gave the same row figures.
 
 | row | figure | limit | run 14 | where | state |
 |---|---|---|---|---|---|
