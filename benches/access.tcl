@@ -3,7 +3,10 @@
 # Schedule lines: access T0_NS T1_NS BIT DIR. In [T0,T1] the first rising 50% crossing of CLK,
 # then the first 50% crossing of Q(BIT) in direction DIR. Both directions must be present,
 # because a worst over an empty set is not a figure.
-source [file join [file dirname [file normalize [info script]]] wave.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here wave.tcl]
+source [file join $here schedule.tcl]
+
 
 wave::main access "tclsh access.tcl WAVE SCHEDULE VDDL" 3 {
     lassign $argv wavefile schedfile vddl_s
@@ -11,27 +14,7 @@ wave::main access "tclsh access.tcl WAVE SCHEDULE VDDL" 3 {
     if {$vddl <= 0} { error "VDDL must be positive, got $vddl_s" }
     set half [expr {0.5 * $vddl}]
 
-    set events {}
-    foreach item [wave::lines $schedfile "schedule"] {
-        lassign $item n f
-        set where "$schedfile:$n"
-        if {[lindex $f 0] ne "access"} {
-            error "$where: unknown keyword '[lindex $f 0]' (access)"
-        }
-        if {[llength $f] != 5} {
-            error "$where: want `access T0_NS T1_NS BIT DIR`"
-        }
-        lassign $f - t0_s t1_s bit dir
-        set t0 [wave::number $t0_s "$where: T0_NS"]
-        set t1 [wave::number $t1_s "$where: T1_NS"]
-        if {$t1 <= $t0} { error "$where: window ends before it starts" }
-        if {![regexp {^[0-7]$} $bit]} { error "$where: BIT must be 0..7, got '$bit'" }
-        if {$dir ni {rise fall}} { error "$where: DIR must be rise or fall, got '$dir'" }
-        lappend events [list $n $t0 $t1 $bit $dir]
-    }
-    if {[llength $events] == 0} {
-        error "$schedfile: no access lines"
-    }
+    set events [access_schedule $schedfile]
 
     set w [wave::read $wavefile]
     foreach c {clk q0 q1 q2 q3 q4 q5 q6 q7} {

@@ -54,7 +54,7 @@ proc figures::notes {text} {
 proc figures::icarus {dir name sources plusargs} {
     set vvp [file join $dir $name.vvp]
     set log [file join $dir $name.log]
-    if {[catch {exec iverilog -g2012 -Wall -o $vvp {*}$sources 2>@1} out]} {
+    if {[catch {exec iverilog -g2012 -grelative-include -Wall -o $vvp {*}$sources 2>@1} out]} {
         error "iverilog failed on $name: $out"
     }
     set status [catch {exec vvp -n $vvp {*}$plusargs 2>@1} out]

@@ -4,20 +4,7 @@
 module model_access;
 
   real  vddm, vddl, vref;
-  logic clk = 0, tm = 0, we = 0, re = 0;
-  logic [2:0] a = 0;
-  logic [7:0] d = 0;
-  wire  [7:0] q;
-  wire  done, fail;
-  wire  [2:0] fa;
-
-  revlo_model dut (
-    .VDDM(vddm), .VDDL(vddl), .VREF(vref),
-    .CLK(clk), .TM(tm), .WE(we), .RE(re), .A(a), .D(d),
-    .Q(q), .DONE(done), .FAIL(fail), .FA(fa)
-  );
-
-  always #10 clk = ~clk;
+  `include "model_pins.svh"
 
   // last change of each Q bit
   realtime changed [8];
@@ -27,17 +14,6 @@ module model_access;
 
   int  problems = 0;
   real access_worst = 0;
-
-  // Inputs change 2 ns after the falling edge and are latched at the next rise.
-  task automatic cycle(logic write_enable, logic read_enable, logic [2:0] word, logic [7:0] data);
-    @(negedge clk);
-    #2;
-    we = write_enable;
-    re = read_enable;
-    a  = word;
-    d  = data;
-    @(posedge clk);
-  endtask
 
   // Every bit must change, so the read is a 0 after 1 or a 1 after 0 on each of them.
   task automatic read_check(logic [2:0] word, logic [7:0] want);
@@ -67,11 +43,11 @@ module model_access;
     vref = vddm - 0.15;
 
     // 0x00 in even words and 0xFF in odd ones, read in turn, then the inverse
-    for (int w = 0; w < 8; w++) cycle(1, 0, w, (w % 2) ? 8'hFF : 8'h00);
-    cycle(0, 1, 7, 0);
+    for (int w = 0; w < 8; w++) access(1, 0, w, (w % 2) ? 8'hFF : 8'h00);
+    access(0, 1, 7, 0);
     for (int w = 0; w < 8; w++) read_check(w, (w % 2) ? 8'hFF : 8'h00);
-    for (int w = 0; w < 8; w++) cycle(1, 0, w, (w % 2) ? 8'h00 : 8'hFF);
-    cycle(0, 1, 7, 0);
+    for (int w = 0; w < 8; w++) access(1, 0, w, (w % 2) ? 8'h00 : 8'hFF);
+    access(0, 1, 7, 0);
     for (int w = 0; w < 8; w++) read_check(w, (w % 2) ? 8'h00 : 8'hFF);
     @(negedge clk);
 

@@ -7,6 +7,7 @@ source [file join $here bisect.tcl]
 source [file join $here ng.tcl]
 source [file join $here write_time.tcl]
 source [file join $here model.tcl]
+source [file join $here schedule.tcl]
 
 # characterised rectangle
 set grid_vddm {1.08 1.14 1.2 1.5 1.89}
@@ -28,7 +29,6 @@ proc write_loads {netlist file} {
         puts $fh [format "cload_%s %s 0 %.4e" $p [dict get $top $p] $c]
     }
     close $fh
-    return $loads
 }
 
 # one block run at the rails; returns the terms of both reads and both writes
@@ -168,6 +168,18 @@ proc macro_deck {file header netlist} {
     close $fh
 }
 
+# an ngspice session on name.sp, the corner's header and netlist above one of the bench's decks
+proc session {name title deck header netlist} {
+    set fh [open $name.sp w]
+    puts $fh "Revlo model bench: $title"
+    puts $fh ".include $header"
+    puts $fh ".include $netlist"
+    puts $fh ".include [file join $::here $deck]"
+    puts $fh ".end"
+    close $fh
+    ng::start $name.sp ${name}_ngspice.log
+}
+
 proc interp_ns {x} { return [format %.4f [expr {$x * 1e9}]] }
 
 wave::main model_run "tclsh benches/model_run.tcl (as a command bench)" 0 {
@@ -181,14 +193,7 @@ wave::main model_run "tclsh benches/model_run.tcl (as a command bench)" 0 {
 
     # block runs over the rectangle
     write_loads $netlist model_loads.spice
-    set fh [open blocks.sp w]
-    puts $fh "Revlo model bench: block runs"
-    puts $fh ".include $header"
-    puts $fh ".include $netlist"
-    puts $fh ".include [file join $::here model_blocks.sp]"
-    puts $fh ".end"
-    close $fh
-    ng::start blocks.sp blocks_ngspice.log
+    session blocks "block runs" model_blocks.sp $header $netlist
     set points {}
     foreach vm $::grid_vddm {
         foreach vl $::grid_vddl {
@@ -201,26 +206,12 @@ wave::main model_run "tclsh benches/model_run.tcl (as a command bench)" 0 {
     }
     ng::stop
 
-    set fh [open hold.sp w]
-    puts $fh "Revlo model bench: hold runs"
-    puts $fh ".include $header"
-    puts $fh ".include $netlist"
-    puts $fh ".include [file join $::here model_leak.sp]"
-    puts $fh ".end"
-    close $fh
-    ng::start hold.sp hold_ngspice.log
+    session hold "hold runs" model_leak.sp $header $netlist
     set leak [dict create]
     foreach vm $::grid_vddm { dict set leak $vm [hold_current $vm] }
     ng::stop
 
-    set fh [open strike.sp w]
-    puts $fh "Revlo model bench: strike runs"
-    puts $fh ".include $header"
-    puts $fh ".include $netlist"
-    puts $fh ".include [file join $::here model_strike.sp]"
-    puts $fh ".end"
-    close $fh
-    ng::start strike.sp strike_ngspice.log
+    session strike "strike runs" model_strike.sp $header $netlist
     set recovery [strike_cases $::strike_vddm $vddl]
     ng::stop
 
@@ -268,10 +259,8 @@ wave::main model_run "tclsh benches/model_run.tcl (as a command bench)" 0 {
     close $fh
     set w [wave::read access.txt]
     set events {}
-    foreach item [wave::lines [file join $::root build stim access.sched] "schedule"] {
-        lassign $item n f
-        lassign $f key t0 t1 bit dir
-        if {$key ne "access"} { error "access.sched:$n: unknown keyword '$key'" }
+    foreach event [access_schedule [file join $::root build stim access.sched]] {
+        lassign $event n t0 t1 bit dir
         lappend events [model::macro_read $w $vddm $vddl [expr {$t0 * 1e-9}] [expr {$t1 * 1e-9}] $bit $dir]
     }
     set tr [model::worst $events]
@@ -281,7 +270,7 @@ wave::main model_run "tclsh benches/model_run.tcl (as a command bench)" 0 {
     foreach f {model/revlo_params.sv model/revlo_model.sv rtl/revlo_ctrl.sv rtl/revlo_bist.sv benches/model_access.sv} {
         lappend sources [file join $::root $f]
     }
-    if {[catch {exec iverilog -g2012 -o model_access.vvp {*}$sources 2>@1} msg]} {
+    if {[catch {exec iverilog -g2012 -grelative-include -o model_access.vvp {*}$sources 2>@1} msg]} {
         error "iverilog failed on the model: $msg"
     }
     if {[catch {exec vvp -n model_access.vvp +revlo_params=params.txt +vddm=$vddm +vddl=$vddl 2>@1} text]} {

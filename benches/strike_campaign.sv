@@ -5,20 +5,7 @@
 module strike_campaign;
 
   real  vddm = 1.14, vddl = 1.8, vref;
-  logic clk = 0, tm = 0, we = 0, re = 0;
-  logic [2:0] a = 0;
-  logic [7:0] d = 0;
-  wire  [7:0] q;
-  wire  done, fail;
-  wire  [2:0] fa;
-
-  revlo_model dut (
-    .VDDM(vddm), .VDDL(vddl), .VREF(vref),
-    .CLK(clk), .TM(tm), .WE(we), .RE(re), .A(a), .D(d),
-    .Q(q), .DONE(done), .FAIL(fail), .FA(fa)
-  );
-
-  always #10 clk = ~clk;
+  `include "model_pins.svh"
 
   // Galois LFSR, x^32 + x^22 + x^2 + x + 1, one new bit a step
   logic [31:0] lfsr;
@@ -35,16 +22,6 @@ module strike_campaign;
   logic [7:0] stored [8];
   int strikes [4][2], errors [4][2];
   int reads = 0, other_errors = 0, refused = 0;
-
-  task automatic access(logic write_enable, logic read_enable, logic [2:0] word, logic [7:0] data);
-    @(negedge clk);
-    #2;
-    we = write_enable;
-    re = read_enable;
-    a  = word;
-    d  = data;
-    @(posedge clk);
-  endtask
 
   function automatic bit read_ok(logic [2:0] word);
     return q === stored[word];

@@ -30,7 +30,7 @@ proc main {argv} {
     file mkdir $build
     set sources [list $root/model/revlo_params.sv $root/model/revlo_model.sv \
                      $root/rtl/revlo_ctrl.sv $root/rtl/revlo_bist.sv $root/benches/strike_campaign.sv]
-    if {[catch {exec iverilog -g2012 -Wall -o $build/strike_campaign.vvp {*}$sources 2>@1} out]} {
+    if {[catch {exec iverilog -g2012 -grelative-include -Wall -o $build/strike_campaign.vvp {*}$sources 2>@1} out]} {
         error "iverilog failed: $out"
     }
 

@@ -10,7 +10,7 @@ file delete -force $tmp
 file mkdir $tmp
 
 set vvp [file join $tmp model_access.vvp]
-exec iverilog -g2012 -o $vvp $root/model/revlo_params.sv $root/model/revlo_model.sv \
+exec iverilog -g2012 -grelative-include -o $vvp $root/model/revlo_params.sv $root/model/revlo_model.sv \
     $root/rtl/revlo_ctrl.sv $root/rtl/revlo_bist.sv $root/benches/model_access.sv
 
 # exit code and output of the access bench
