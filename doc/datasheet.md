@@ -63,9 +63,9 @@ The falling edge ends the access and precharges the read bit lines.
 
 | parameter | value | condition |
 |---|---|---|
-| read access, CLK rise to Q | 4.73 ns | ss, 0 C, VDDM 1.14 V, VDDL 1.62 V (limit 8 ns) |
-| write completion, CLK rise | 6.54 ns mean | ss, 0 C, VDDM 1.14 V, 60 samples (limit 10 ns) |
-| input settle | 3 ns after CLK falls | the logic's timing constraints |
+| read access, CLK rise to Q | 4.73 ns | ss, 0 C, VDDM 1.14 V, VDDL 1.62 V (limit 8 ns); CI run 14, extracted |
+| write completion, CLK rise | 6.54 ns mean | ss, 0 C, VDDM 1.14 V, 60 samples (limit 10 ns); CI run 14, schematic |
+| input settle | 3 ns after CLK falls | the logic's timing constraints (`flow/revlo_ctrl.sdc`) |
 
 In test mode the self-test presents one operation a cycle through the same latches and compares Q
 one cycle after each read. FAIL is sticky and FA holds the first failing word. DONE rises when the

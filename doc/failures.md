@@ -687,6 +687,14 @@ The sign-off command's own decks reach the logic through a link in the run folde
 bench does the same (a `revlo_cosim.vvp` link beside its deck), and it fails on any line of the
 access run's log that the sign-off command would count as an ngspice error.
 
+## Sense amplifiers' hold current at ff
+The model bench's hold runs gave 55 nA a bit at ff, 70 C, VDDM 1.2 V, where the leakage row gives
+0.64 nA (array and precharge only). A sense amplifier alone in reset drew 438 nA there (operating
+point, ff netlist of the model run). Cause: the low-Vt output pull-ups (1.26/0.35), drawn for access
+(R22), leak with their gates at VDDM at ff and 70 C. No row covers it, and the leakage row is met,
+but the macro's hold current at ff and 70 C is about 3.5 uA, nearly all of it in the eight sense
+amplifiers. Open: a regular-Vt output stage with a longer or gated pull-up is the candidate.
+
 ## Write on the extracted column near the high phase at ss
 The model bench's block runs (CI run 12, ss, 0 C, VDDM 1.14 V, VDDL 1.62 V, nominal devices) put
 the write of a 0 at 8.92 ns and of a 1 at 9.06 ns on the extracted column, where the margin bench's
@@ -697,6 +705,13 @@ parasitics are the candidates. Open: a margin run on the extracted column, then 
 or N6/N7.
 
 ## Model, logic and flow: smaller failures on the way
+- The model's first hold current per bit was the column's VDDM current in the 1.5 ns before the
+  first clock edge of the block runs, still settling from the operating point: 0.83 nA at tt
+  and 81 nA at ff, 1.89 V. Fix: a 2 us hold of the column alone, averaged over its second
+  microsecond as the leakage bench does. It gave nearly the same figures, so the sense amplifiers
+  are what draws them (above).
+- The long records first counted the model bench's second ss run (ss_vdd_1.14, made for the
+  strike recovery row) as a sixth corner. Folders named CORNER_vdd_V are now left out.
 - Icarus 13: `inside`, `within`, `expect` and `before` are keywords; a string queue, a `case` on
   strings, method calls on array elements and a `return` from inside nested loops crashed or
   miscompiled. The model keeps fixed string arrays with a count, compares copies and sets a flag
