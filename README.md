@@ -125,13 +125,15 @@ HOME, 2026-12-25, this project's 8-core machine). `signoff run signoff/revlo.tom
 7,209 + 117 s of CPU, vddm_current its one failed row and all three planted faults caught, and
 `signoff run signoff/revlo_column.toml` ended SIGNOFF PASS in 36 s with 168 s of CPU. CI took
 1285 s and 7,505 s of CPU in all. Run 15, of commit 38d688c (documents and the long records
-since), gave the same figures line for line in 1224 s and 7,216 s of CPU. The macro benches simulate the drawn
+since), gave the same figures line for line in 1224 s and 7,216 s of CPU, and so did run 16, of commit
+c4f675e (the model's testbenches sharing one include, the model bench reading the access schedule
+with the access bench's reader), in 1117 s and 6,419 s of CPU. The macro benches simulate the drawn
 column extracted (capacitance only) with every other block from its schematic, the margin and
 leakage benches use the schematic leaves, the model row compares the model with the extracted
 macro, and the logic and flow rows judge the RTL and the routed logic. Figures are the worst over
 each row's corners. The datasheet (`doc/datasheet.md`) gives the same table with its sources, the
-model's terms at each corner and the curves. The history of runs 1 to 15 is in `doc/failures.md`
-("CI runs 1 to 15"); runs 10 to 13 gave the same row figures.
+model's terms at each corner and the curves. The history of runs 1 to 16 is in `doc/failures.md`
+("CI runs 1 to 16"); runs 10 to 13 gave the same row figures.
 
 | row | figure | limit | run 14 | where | state |
 |---|---|---|---|---|---|

@@ -171,10 +171,10 @@ by the stock flow.
 | MIM dielectric per bit | 427 um2 | drawn |
 | column (8 bits, precharge and write driver, sense amplifier) | 54.95 x 178.51 um, 9,809 um2 | drawn |
 | eight columns side by side | 439.6 x 178.5 um, 78,472 um2 | drawn column, placed |
-| logic (latches, decode, March C-) | 2,016 um2 at 46% utilisation | flow, sky130hd |
+| logic (latches, decode, March C-) | 2,016 um2 of cells in a 4,384 um2 core (46%), die 4,862 um2 | flow, sky130hd, CI run 16 |
 
-So the macro is at least 80,500 um2 before the decoder, the timer, the shifters and the wiring
-between them, about 1,260 um2 a bit. The capacitors set the cell's size: they lie side by side
+So the macro is at least 83,300 um2 before the decoder, the timer, the shifters and the wiring
+between them, about 1,300 um2 a bit. The capacitors set the cell's size: they lie side by side
 over the devices rather than stacked.
 
 ## Not met

@@ -725,7 +725,7 @@ or N6/N7.
 - The flow's one conb_1 breaks npc.2 without one site of padding on each side (the closing notes'
   setting, applied before every legalisation).
 
-## CI runs 1 to 15
+## CI runs 1 to 16
 Each run is `.ci/run` on a clean clone beside the project with an empty HOME, on this project's
 own 8-core machine. Runs 1 to 5 are in the entries above: run 1 ended FAIL on a margin check and
 on a planted fault that no longer reached the macro, run 2 was the first OPEN, runs 3 and 4 tried
@@ -784,8 +784,9 @@ Runs 10 to 14, on the same machine (`.ci/run` on a clean clone, empty HOME):
 | 13 | fa67ac4 | FAIL, 1367 s | 1416 s | 8,363 s | a second model fault, not caught either |
 | 14 | 239cad2 | OPEN, 1239 s | 1285 s | 7,505 s | the clock wire fault, caught |
 | 15 | 38d688c | OPEN, 1182 s | 1224 s | 7,216 s | documents and the long records |
+| 16 | c4f675e | OPEN, 1073 s | 1117 s | 6,419 s | one include for the model's testbenches, one schedule reader |
 
-Every row figure of runs 10 to 15 is the same, line for line in `spec/values.csv` where both runs
+Every row figure of runs 10 to 16 is the same, line for line in `spec/values.csv` where both runs
 have the row. Runs 13 and 14 shared the machine with other simulations (the long records, scratch
 fault runs) for a few minutes each.
 
