@@ -14,14 +14,14 @@ Fights
   QB2 up, Q=1     P3 holds Q against N4; N5 charges B from Q and N2 restores QB2
   QB1 down, Q=0   P1 restores QB1 before B, slowed by CB, follows Q up through N5
   QB2 down, Q=0   P2 restores QB2 before P5 has charged CA far enough to turn P2 off
-  A down, Q=1     CA limits the dip to about 0.6 V, P1/P2 stay subthreshold, P5 recharges A
-  A up, Q=0       CA limits the rise; P1/P2 weaken but QB stays high
+  A down, Q=1     CA in inversion limits the dip to about 0.58 V, P1/P2 stay subthreshold, P5 recharges A
+  A up, Q=0       CA, depleted below its threshold, lets A rise to 0.8-0.9 V; P1/P2 weaken but QB stays high
   B down          N1/N2 only turn further off
 
 Hold levels at VDDM 1.14 V (V)      ss     tt     ff     fs     sf
   B, stored 1                       0.013  0.006  0.002  0.010  0.003
   A, stored 0                       0.002  0.000  0.000  0.002  0.000
-  A, stored 0, write-1 traffic      0.052  0.055  0.063  0.059  0.057} -700 -1000 0 0 0.3 0.3 {}
+  A, stored 0, write-1 traffic      0.054  0.064  0.088  0.066  0.066} -700 -1000 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -650 -450 0 0 {name=p_WWL lab=WWL}
 C {devices/ipin.sym} -650 -420 0 0 {name=p_RWL lab=RWL}
 C {devices/iopin.sym} -650 -390 0 0 {name=p_WBL lab=WBL}
@@ -76,12 +76,12 @@ C {devices/lab_pin.sym} 280 400 0 0 {name=l_N4_g lab=QB2}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l_N4_u lab=VSS}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l_N4_b lab=VSS}
 T {N4: as N3, from QB2} 360 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=P5 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=P5 L=2.0 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l_P5_t lab=Q}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l_P5_g lab=QB2}
 C {devices/lab_pin.sym} 920 -170 0 1 {name=l_P5_u lab=A}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l_P5_b lab=VDDM}
-T {P5: ties A to Q while QB2 is low; it restores A struck low in a stored 1 but must charge CA slowly when QB2 is struck low in a stored 0 (L=0.8, since the wider P4 lifts Q faster); lvt leaks nothing here, since A and Q sit at the same level in hold} 960 -210 0 0 0.2 0.2 {}
+T {P5: ties A to Q while QB2 is low; it restores A struck low in a stored 1 but must charge CA slowly when QB2 is struck low in a stored 0 (L=2.0: CA charges from 0 V with little capacitance below its threshold, so A rises faster than with MIM; L=0.8 lost QB2 at fs); lvt leaks nothing here, since A and Q sit at the same level in hold} 960 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=N5 L=2.0 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l_N5_t lab=B}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l_N5_g lab=QB2}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 920 170 0 1 {name=l_N6_t lab=A}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l_N6_g lab=WWL}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l_N6_u lab=WBL}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l_N6_b lab=VSS}
-T {N6: writes A and its 0.86 pF; lvt, so that its leakage to WBL (idle at 0 V) holds A near 0 V in a stored 0 against the junction leakage of P5} 960 190 0 0 0.2 0.2 {}
+T {N6: writes A and CA; lvt, so that its leakage to WBL (idle at 0 V) holds A near 0 V in a stored 0 against the junction leakage of P5} 960 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 400 0 0 {name=N7 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 370 0 1 {name=l_N7_t lab=B}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l_N7_g lab=WWL}
@@ -106,13 +106,12 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l_N8_g lab=RWL}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l_N8_u lab=Q}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l_N8_b lab=VSS}
 T {N8: read access onto Q; minimum, so that N3 and N4 hold a stored 0 against the RBL charge} 1560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 0 0 {name=CA1 W=15.5 L=11.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -430 0 1 {name=l_CA1_t lab=A}
-C {devices/lab_pin.sym} 1500 -370 0 1 {name=l_CA1_b lab=VSS}
-T {CA1, CA2: 0.86 pF on A in all (MIM over the cell, A between the two plates of VSS); a 500 fC strike then moves A by 0.6 V, and A's rise through P5 is slow enough for P2 to restore QB2 first. Below 0.8 pF P2 lifts QB2 before P5 restores a struck A at ff; each pF costs about 120 uA in the power row} 1560 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 -200 0 0 {name=CA2 W=15.5 L=15.5 MF=1 model=cap_mim_m3_2 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -230 0 1 {name=l_CA2_t lab=VSS}
-C {devices/lab_pin.sym} 1500 -170 0 1 {name=l_CA2_b lab=A}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=CA L=2.0 W=60 nf=6 mult=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -330 0 1 {name=l_CA_d lab=VSS}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l_CA_g lab=A}
+C {devices/lab_pin.sym} 1520 -270 0 1 {name=l_CA_s lab=VSS}
+C {devices/lab_pin.sym} 1520 -300 0 1 {name=l_CA_b lab=VSS}
+T {CA: the capacitor on A, a gate of 120 um2 over VSS, no transistor of the logic. In inversion above about 0.5 V it holds about 1 pF, so a 500 fC strike leaves A at 0.58 V; below its threshold it holds little, so a write of a 1 charges 0.87 pC against 1.10 pC for 0.86 pF of MIM (tt 1.14 V). W 50 lost QB2 struck low at ss. Fingers of L 2 fed from both sides keep its channel quick against the strike. The kit varactor stopped the bench on a cosh overflow} 1560 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=CB W=3.0 L=3.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 170 0 1 {name=l_CB_t lab=B}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l_CB_b lab=VSS}
