@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 2120 930 0 0 {name=l545 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 2080 960 0 0 {name=l546 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 2120 990 0 0 {name=l547 sig_type=std_logic lab=RQ1}
 C {devices/lab_pin.sym} 2120 960 0 0 {name=l548 sig_type=std_logic lab=VDDM}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1440 0 0 {name=MRP5_1 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1440 0 0 {name=MRP5_1 L=2.0 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1410 0 0 {name=l549 sig_type=std_logic lab=RQ1}
 C {devices/lab_pin.sym} 2080 1440 0 0 {name=l550 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 2120 1470 0 0 {name=l551 sig_type=std_logic lab=VSS}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 4020 930 0 0 {name=l579 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 3980 960 0 0 {name=l580 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 4020 990 0 0 {name=l581 sig_type=std_logic lab=RQ2}
 C {devices/lab_pin.sym} 4020 960 0 0 {name=l582 sig_type=std_logic lab=VDDM}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 1440 0 0 {name=MRP5_2 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 1440 0 0 {name=MRP5_2 L=2.0 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4020 1410 0 0 {name=l583 sig_type=std_logic lab=RQ2}
 C {devices/lab_pin.sym} 3980 1440 0 0 {name=l584 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 4020 1470 0 0 {name=l585 sig_type=std_logic lab=VSS}
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 4420 930 0 0 {name=l613 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 4380 960 0 0 {name=l614 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 4420 990 0 0 {name=l615 sig_type=std_logic lab=RQ3}
 C {devices/lab_pin.sym} 4420 960 0 0 {name=l616 sig_type=std_logic lab=VDDM}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 1440 0 0 {name=MRP5_3 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 1440 0 0 {name=MRP5_3 L=2.0 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4420 1410 0 0 {name=l617 sig_type=std_logic lab=RQ3}
 C {devices/lab_pin.sym} 4380 1440 0 0 {name=l618 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 4420 1470 0 0 {name=l619 sig_type=std_logic lab=VSS}
