@@ -85,6 +85,12 @@ strike-campaign:
 	tclsh benches/strike_campaign.tcl -command "make strike-campaign PARAMS_DIR=$(PARAMS_DIR)" \
 	  $(PARAMS_DIR) doc/records/strike_campaign.md
 
+# The cell's critical charge per strike case at ss and ff, VDDM 1.14 V, from the cell bench
+# on schematics; about eight cell runs a corner
+critical-charge: cells
+	tclsh benches/critical_charge.tcl -command "make critical-charge" \
+	  build/critical_charge doc/records/critical_charge.md
+
 sim-macro: all
 	signoff sim signoff/revlo.toml macro --corner tt
 
@@ -94,4 +100,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all cells rtl stim layout layout-png plots test flow march-sweep strike-campaign sim-macro signoff clean
+.PHONY: all cells rtl stim layout layout-png plots test flow march-sweep strike-campaign critical-charge sim-macro signoff clean

@@ -65,21 +65,24 @@ vap ap 0 0
 vam0 ap xp0.a 0
 vam1 ap xp1.a 0
 
-* strikes: 500 fC, 50 ps rise, 164 ps fall, at 2 ns; out of a node at its n+ drain where it
-* holds 1 (and B always), into it at its p+ drain where it holds 0
-.param i0s={500f/114p}
-iqb1s1 n1 xqb1s1.xc.qb1 EXP(0 {i0s} 2n 50p 2n 164p)
-iqb1s0 xqb1s0.xc.qb1 n2 EXP(0 {i0s} 2n 50p 2n 164p)
-iqb2s1 n3 xqb2s1.xc.qb2 EXP(0 {i0s} 2n 50p 2n 164p)
-iqb2s0 xqb2s0.xc.qb2 n4 EXP(0 {i0s} 2n 50p 2n 164p)
-ias1 xas1.xc.a n5 EXP(0 {i0s} 2n 50p 2n 164p)
-ias0 n6 xas0.xc.a EXP(0 {i0s} 2n 50p 2n 164p)
-ibs1 xbs1.xc.b n7 EXP(0 {i0s} 2n 50p 2n 164p)
-ibs0 xbs0.xc.b n8 EXP(0 {i0s} 2n 50p 2n 164p)
-iqb1t0 xqb1t0.xc.qb1 n9 EXP(0 {i0s} 2n 50p 2n 164p)
-iqb2t0 xqb2t0.xc.qb2 n10 EXP(0 {i0s} 2n 50p 2n 164p)
-iat0 n11 xat0.xc.a EXP(0 {i0s} 2n 50p 2n 164p)
-ibt0 xbt0.xc.b n12 EXP(0 {i0s} 2n 50p 2n 164p)
+* strikes: 50 ps rise, 164 ps fall, at 2 ns, so the peak is the charge over 114 ps; out of a
+* node at its n+ drain where it holds 1 (and B always), into it at its p+ drain where it holds 0.
+* Each case has its own charge (500 fC unless set) for the critical-charge search.
+.param q_qb1s1=500f q_qb1s0=500f q_qb2s1=500f q_qb2s0=500f
+.param q_as1=500f q_as0=500f q_bs1=500f q_bs0=500f
+.param q_qb1t0=500f q_qb2t0=500f q_at0=500f q_bt0=500f
+iqb1s1 n1 xqb1s1.xc.qb1 EXP(0 {q_qb1s1/114p} 2n 50p 2n 164p)
+iqb1s0 xqb1s0.xc.qb1 n2 EXP(0 {q_qb1s0/114p} 2n 50p 2n 164p)
+iqb2s1 n3 xqb2s1.xc.qb2 EXP(0 {q_qb2s1/114p} 2n 50p 2n 164p)
+iqb2s0 xqb2s0.xc.qb2 n4 EXP(0 {q_qb2s0/114p} 2n 50p 2n 164p)
+ias1 xas1.xc.a n5 EXP(0 {q_as1/114p} 2n 50p 2n 164p)
+ias0 n6 xas0.xc.a EXP(0 {q_as0/114p} 2n 50p 2n 164p)
+ibs1 xbs1.xc.b n7 EXP(0 {q_bs1/114p} 2n 50p 2n 164p)
+ibs0 xbs0.xc.b n8 EXP(0 {q_bs0/114p} 2n 50p 2n 164p)
+iqb1t0 xqb1t0.xc.qb1 n9 EXP(0 {q_qb1t0/114p} 2n 50p 2n 164p)
+iqb2t0 xqb2t0.xc.qb2 n10 EXP(0 {q_qb2t0/114p} 2n 50p 2n 164p)
+iat0 n11 xat0.xc.a EXP(0 {q_at0/114p} 2n 50p 2n 164p)
+ibt0 xbt0.xc.b n12 EXP(0 {q_bt0/114p} 2n 50p 2n 164p)
 vn1 n1 0 0
 vn2 n2 0 0
 vn3 n3 0 0
@@ -145,6 +148,7 @@ let vd = v(vddm)[0]
 let vl = v(vddl)[0]
 let vref = vd - 0.15
 let vh = vd/2
+print vref vh
 
 * per case: A and B at the start, Q's extremes, the struck node's peak, the read (RBL against
 * VREF 1.3 ns after the read wordline) and Q at the end of the hold
