@@ -125,7 +125,7 @@ proc critical::least {found} {
     return $best
 }
 
-# critical::read_log path cases -> dict of case and 1 when it reads wrong
+# critical::read_log path cases -> dict of case and what it got wrong: read, hold, both or none
 #
 # The deck's rule: a case that stores 1 reads right when RBL is above VREF and Q ends above
 # VDDM/2, one that stores 0 when both are below. The stored bit is the name's last digit.
@@ -162,11 +162,14 @@ proc critical::read_log {path cases} {
         set rbl [dict get $found rbl_$c]
         set qend [dict get $found qend_$c]
         switch -- [string index $c end] {
-            1 { set right [expr {$rbl > $vref && $qend > $vh}] }
-            0 { set right [expr {$rbl < $vref && $qend < $vh}] }
+            1 { set ok [list [expr {$rbl > $vref}] [expr {$qend > $vh}]] }
+            0 { set ok [list [expr {$rbl < $vref}] [expr {$qend < $vh}]] }
             default { error "case $c: its name does not end in the stored bit" }
         }
-        dict set out $c [expr {!$right}]
+        set wrong {}
+        if {![lindex $ok 0]} { lappend wrong read }
+        if {![lindex $ok 1]} { lappend wrong hold }
+        dict set out $c $wrong
     }
     return $out
 }
@@ -237,11 +240,20 @@ proc critical::run_deck {corner vdd folder charges} {
 proc critical::corner {corner vdd folder lo hi tol} {
     variable cases
     variable runinfo {}
+    variable reasons {}
     variable count 0
     file delete -force $folder
     set cpu0 [critical::child_cpu]
     set result [critical::search [list critical::DeckJudge $corner $vdd $folder] $cases $lo $hi $tol]
     dict set result cpu [expr {[critical::child_cpu] - $cpu0}]
+
+    # what each case got wrong at its critical charge
+    foreach c $cases {
+        set r [dict get $result cases $c]
+        set wrong {}
+        if {[dict get $r state] eq "found"} { set wrong [dict get $reasons "$c [dict get $r high]"] }
+        dict set result cases $c wrong $wrong
+    }
     dict set result header [dict get $runinfo header]
     dict set result netlists [dict get $runinfo netlists]
     return $result
@@ -250,6 +262,7 @@ proc critical::corner {corner vdd folder lo hi tol} {
 proc critical::DeckJudge {corner vdd folder charges} {
     variable count
     variable runinfo
+    variable reasons
     variable cases
     incr count
     # a case outside this run's list stands at 0 fC, never at the deck's own 500 fC
@@ -258,10 +271,21 @@ proc critical::DeckJudge {corner vdd folder charges} {
         dict set all $c [expr {[dict exists $charges $c] ? [dict get $charges $c] : 0}]
     }
     set run [critical::run_deck $corner $vdd [file join $folder run$count] $all]
+    foreach key {header netlists} {
+        if {$runinfo ne "" && [dict get $runinfo $key] ne [dict get $run $key]} {
+            error "$corner run $count: $key '[dict get $run $key]' differs from the first run's\
+                   '[dict get $runinfo $key]'"
+        }
+    }
     set runinfo $run
-    set verdict [critical::read_log [dict get $run log] $cases]
+    set verdict {}
     set text {}
-    dict for {c q} $all { lappend text "$c $q [expr {[dict get $verdict $c] ? {wrong} : {right}}]" }
+    dict for {c wrong} [critical::read_log [dict get $run log] $cases] {
+        set q [dict get $all $c]
+        dict set verdict $c [expr {[llength $wrong] > 0}]
+        dict set reasons "$c $q" $wrong
+        lappend text "$c $q [expr {[llength $wrong] ? "wrong ([join $wrong { and }])" : {right}}]"
+    }
     puts "$corner run $count: [join $text {, }]"
     return $verdict
 }
@@ -274,8 +298,10 @@ proc critical::describe {c} {
 }
 
 proc critical::cell_text {r} {
-    if {[dict get $r state] eq "above"} { return [list "above [dict get $r high]" "right at [dict get $r high]"] }
-    return [list [dict get $r high] "[dict get $r low] to [dict get $r high]"]
+    if {[dict get $r state] eq "above"} {
+        return [list "above [dict get $r high]" "right at [dict get $r high]" ""]
+    }
+    return [list [dict get $r high] "[dict get $r low] to [dict get $r high]" [join [dict get $r wrong] " and "]]
 }
 
 proc critical::record {path command corners results vdd lo hi tol} {
@@ -307,32 +333,35 @@ proc critical::record {path command corners results vdd lo hi tol} {
     lappend lines ""
     lappend lines "Each case is one struck cell of the cell bench (benches/cell.sp), run through\
                    `signoff sim $config cell --corner C --at vdd=$vdd` with one\
-                   `--at q_CASE=Qf` a case, so the corner's own models and options apply. The strike\
+                   `--at q_CASE=Qf` a case, so the corner's own models, options,\
+                   temperature and VDDL apply. The strike\
                    is the bench's double exponential (50 ps rise, 164 ps fall, at 2 ns). A case reads\
                    wrong when the read one cycle after the strike is wrong (RBL against VREF = VDDM -\
                    0.15 V) or Q has crossed VDDM/2 by the end of the 1 ms hold. The charge is bisected\
                    in whole fC between $lo and $hi fC until every bracket is $tol fC wide or less, and\
-                   every unfinished case sits at its own midpoint in each run."
+                   every unfinished case sits at its own midpoint in each run. The CPU time is that of the\
+                   signoff sim processes with their ngspice runs, one at a time."
     lappend lines ""
     lappend lines "The critical charge is the least charge found to read wrong, and the bracket runs from\
-                   the largest charge found to read right. We assume that a case that reads wrong at\
-                   some charge reads wrong at every larger one. A case still right at $hi fC is given\
-                   as above $hi."
+                   the largest charge found to read right. Wrong by gives what failed at the critical\
+                   charge: the read one cycle after the strike, or Q at the end of the hold. We assume\
+                   that a case that reads wrong at some charge reads wrong at every larger one. A case\
+                   still right at $hi fC is given as above $hi."
     lappend lines ""
 
     set row "| case | node | start | stored |"
     set rule "|---|---|---|---|"
     foreach corner $corners {
-        append row " $corner (fC) | $corner bracket (fC) |"
-        append rule "---|---|"
+        append row " $corner (fC) | $corner bracket (fC) | $corner wrong by |"
+        append rule "---|---|---|"
     }
     lappend lines $row $rule
     foreach c $cases {
         lassign [critical::describe $c] node start bit
         set row "| $c | $node | $start | $bit |"
         foreach corner $corners {
-            lassign [critical::cell_text [dict get $results $corner cases $c]] value bracket
-            append row " $value | $bracket |"
+            lassign [critical::cell_text [dict get $results $corner cases $c]] value bracket wrong
+            append row " $value | $bracket | $wrong |"
         }
         lappend lines $row
     }
@@ -381,8 +410,8 @@ proc critical::main {argv} {
         set r [critical::corner $corner $vdd [file join $folder $corner] $lo $hi $tol]
         dict set results $corner $r
         dict for {c x} [dict get $r cases] {
-            lassign [critical::cell_text $x] value bracket
-            puts "$corner $c: $value fC ($bracket)"
+            lassign [critical::cell_text $x] value bracket wrong
+            puts "$corner $c: $value fC ($bracket[expr {$wrong eq "" ? "" : ", wrong by $wrong"}])"
         }
         puts [format "%s: %d runs, %.1f s CPU" $corner [dict get $r runs] [dict get $r cpu]]
     }

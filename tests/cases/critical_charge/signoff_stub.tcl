@@ -1,6 +1,7 @@
 # Stands in for `signoff sim` in the critical-charge tests: a case reads wrong at or above its
 # threshold in STUB_THRESHOLDS (case fC pairs; a case not listed never does). STUB_MODE fail
-# exits 1, nolog writes no run log, nan writes nan for the first case's RBL.
+# exits 1, nolog writes no run log, nan writes nan for the first case's RBL, drift names the
+# run folder in the deck's header.
 
 set out ""
 set corner ""
@@ -32,7 +33,11 @@ file delete -force $out
 file mkdir $run [file join $out netlists]
 close [open [file join $out netlists revlo_bitcell.schematic.spice] w]
 set fh [open [file join $run run.sp] w]
-puts $fh "* run at $corner, $vdd V, stub"
+if {$mode eq "drift"} {
+    puts $fh "* run at $corner, $vdd V, stub [file tail $out]"
+} else {
+    puts $fh "* run at $corner, $vdd V, stub"
+}
 close $fh
 if {$mode eq "nolog"} exit
 
