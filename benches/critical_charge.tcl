@@ -125,7 +125,7 @@ proc critical::least {found} {
     return $best
 }
 
-# critical::read_log path cases -> dict of case and what it got wrong: read, hold, both or none
+# critical::read_log path cases -> dict of case and what it got wrong: read, state, both or none
 #
 # The deck's rule: a case that stores 1 reads right when RBL is above VREF and Q ends above
 # VDDM/2, one that stores 0 when both are below. The stored bit is the name's last digit.
@@ -168,7 +168,7 @@ proc critical::read_log {path cases} {
         }
         set wrong {}
         if {![lindex $ok 0]} { lappend wrong read }
-        if {![lindex $ok 1]} { lappend wrong hold }
+        if {![lindex $ok 1]} { lappend wrong state }
         dict set out $c $wrong
     }
     return $out
@@ -344,7 +344,7 @@ proc critical::record {path command corners results vdd lo hi tol} {
     lappend lines ""
     lappend lines "The critical charge is the least charge found to read wrong, and the bracket runs from\
                    the largest charge found to read right. Wrong by gives what failed at the critical\
-                   charge: the read one cycle after the strike, or Q at the end of the hold. We assume\
+                   charge: the read one cycle after the strike, or the state (Q at the end of the hold). We assume\
                    that a case that reads wrong at some charge reads wrong at every larger one. A case\
                    still right at $hi fC is given as above $hi."
     lappend lines ""
