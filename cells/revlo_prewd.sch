@@ -27,13 +27,13 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l_MNC1_-200 lab=CLK}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l_MNC1_2030 lab=VSS}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l_MNC1_200 lab=VSS}
 T {} 60 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MPC2 L=0.2 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MPC2 L=0.2 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l_MPC2_20-30 lab=VDDM}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=l_MPC2_-200 lab=CLKB}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=l_MPC2_2030 lab=CLKM}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l_MPC2_200 lab=VDDM}
-T {CLKM = CLK on VDDM; drives the precharge gate} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MNC2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {CLKM = CLK on VDDM; drives the precharge gate and one NAND input. CLKB and CLKM switch every cycle in all eight columns, so each fF here is 0.5 uA of the power row} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MNC2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l_MNC2_20-30 lab=CLKM}
 C {devices/lab_pin.sym} -20 50 0 0 {name=l_MNC2_-200 lab=CLKB}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l_MNC2_2030 lab=VSS}
@@ -81,37 +81,37 @@ C {devices/lab_pin.sym} 580 -300 0 0 {name=l_MPRE_-200 lab=CLKM}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l_MPRE_2030 lab=RBL}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l_MPRE_200 lab=VDDM}
 T {precharge: restores a 20 fF RBL from 0 within the low phase at ss; on in hold, so its L=0.15 leakage never flows} 660 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPN1 L=0.2 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPN1 L=0.2 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l_MPN1_20-30 lab=VDDM}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l_MPN1_-200 lab=CLKM}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l_MPN1_2030 lab=WBN}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l_MPN1_200 lab=VDDM}
-T {NAND3 pull-ups: W=2 so that WBN drives the 24 um WBL pull-up within 0.5 ns at ss} 660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MPN2 L=0.2 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {NAND3 pull-ups: W=1; they only end a write-1 when CLK falls, and every input's gate charge counts each cycle} 660 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MPN2 L=0.2 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l_MPN2_20-30 lab=VDDM}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l_MPN2_-200 lab=WRM}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l_MPN2_2030 lab=WBN}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l_MPN2_200 lab=VDDM}
 T {} 660 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPN3 L=0.2 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPN3 L=0.2 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l_MPN3_20-30 lab=VDDM}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l_MPN3_-200 lab=DM}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l_MPN3_2030 lab=WBN}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l_MPN3_200 lab=VDDM}
 T {} 660 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 350 0 0 {name=MNN1 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 350 0 0 {name=MNN1 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 320 0 1 {name=l_MNN1_20-30 lab=WBN}
 C {devices/lab_pin.sym} 580 350 0 0 {name=l_MNN1_-200 lab=CLKM}
 C {devices/lab_pin.sym} 620 380 0 1 {name=l_MNN1_2030 lab=N1}
 C {devices/lab_pin.sym} 620 350 0 1 {name=l_MNN1_200 lab=VSS}
-T {NAND3 stack, W=3 for three in series into the 55 fF of the WBL driver gates} 660 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MNN2 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NAND3 stack, W=2 for three in series into the 40 fF of the WBL driver gates} 660 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MNN2 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 420 0 1 {name=l_MNN2_20-30 lab=N1}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l_MNN2_-200 lab=WRM}
 C {devices/lab_pin.sym} 620 480 0 1 {name=l_MNN2_2030 lab=N2}
 C {devices/lab_pin.sym} 620 450 0 1 {name=l_MNN2_200 lab=VSS}
 T {} 660 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 550 0 0 {name=MNN3 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 550 0 0 {name=MNN3 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 520 0 1 {name=l_MNN3_20-30 lab=N2}
 C {devices/lab_pin.sym} 580 550 0 0 {name=l_MNN3_-200 lab=DM}
 C {devices/lab_pin.sym} 620 580 0 1 {name=l_MNN3_2030 lab=VSS}
@@ -129,15 +129,15 @@ C {devices/lab_pin.sym} 1180 100 0 0 {name=l_MNB1_-200 lab=DB}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l_MNB1_2030 lab=VSS}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l_MNB1_200 lab=VSS}
 T {} 1260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPB2 L=0.2 W=24.0 nf=8 mult=1 ad=3.48 as=4.35 pd=26.32 ps=32.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPB2 L=0.2 W=16.0 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l_MPB2_20-30 lab=VDDM}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l_MPB2_-200 lab=WBN}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l_MPB2_2030 lab=WBL}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l_MPB2_200 lab=VDDM}
-T {WBL driver up: 24 um, because a write-1 charges the written cell's 0.86 pF on A through N6; L=0.2 keeps its idle leakage at 0.6 nA at ff 70C} 1260 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNB2 L=0.15 W=10.0 nf=4 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {WBL driver up: 16 um charges the written cell's CA through N6 in 5.2 ns at ss 1.14 V (24 um: 4.1 ns, 0.03 pC more a write-1 at tt); L=0.2 keeps its idle leakage under 0.5 nA at ff 70C} 1260 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNB2 L=0.15 W=8.0 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l_MNB2_20-30 lab=WBL}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l_MNB2_-200 lab=WBN}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l_MNB2_2030 lab=VSS}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l_MNB2_200 lab=VSS}
-T {WBL driver down: holds WBL at 0 V in idle; 10 um sinks the written cell's A capacitor through N6 against P5 (4 um took 7.5 ns to write a 0 at ss)} 1260 390 0 0 0.2 0.2 {}
+T {WBL driver down: holds WBL at 0 V in idle; 8 um sinks the written cell's CA through N6 against P5 in 4.4 ns at ss (4 um took 7.5 ns with MIM on A)} 1260 390 0 0 0.2 0.2 {}
