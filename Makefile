@@ -57,13 +57,18 @@ build/rtl/revlo_cosim.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-stim: build/stim/macro.spice build/stim/revlo_macro_strike.spice
+stim: build/stim/macro.spice build/stim/revlo_macro_strike.spice build/stim/revlo_macro_charge.spice
 
 build/stim/macro.spice: benches/stim.tcl signoff/revlo.toml
 	tclsh benches/stim.tcl build/stim
 
 build/stim/revlo_macro_strike.spice: benches/strike_netlist.tcl spice/revlo_column.spice spice/revlo_macro.spice
 	tclsh benches/strike_netlist.tcl $@
+
+# the charge bench's macro and its copy of the power stimulus (build/stim/charge.spice)
+build/stim/revlo_macro_charge.spice: benches/charge_netlist.tcl build/stim/macro.spice spice/revlo_macro.spice \
+  spice/revlo_column.spice build/cells/revlo_prewd.spice
+	tclsh benches/charge_netlist.tcl build/stim/power.spice build/stim
 
 test:
 	tclsh tests/all.tcl
@@ -85,6 +90,25 @@ strike-campaign:
 	tclsh benches/strike_campaign.tcl -command "make strike-campaign PARAMS_DIR=$(PARAMS_DIR)" \
 	  $(PARAMS_DIR) doc/records/strike_campaign.md
 
+# VDDM charge by block at the power bench's conditions, and its record; not part of all. The
+# power bench runs beside it only when the drawn column matches its schematic, as its
+# extraction is otherwise stale.
+CHARGE := build/charge
+
+charge: all
+	@mkdir -p $(CHARGE)
+	@rm -f $(CHARGE)/sim.cpu $(CHARGE)/extract.rc $(CHARGE)/extract.log $(CHARGE)/power.rc \
+	  $(CHARGE)/power.cpu $(CHARGE)/power.log
+	/usr/bin/time -f '%U %S' -o $(CHARGE)/sim.cpu \
+	  signoff sim signoff/revlo.toml charge --corner tt --out $(CHARGE)/sim
+	signoff extract signoff/revlo_column.toml revlo_column > $(CHARGE)/extract.log 2>&1; \
+	  echo $$? > $(CHARGE)/extract.rc
+	if [ "$$(cat $(CHARGE)/extract.rc)" = 0 ]; then \
+	  /usr/bin/time -f '%U %S' -o $(CHARGE)/power.cpu \
+	    signoff sim signoff/revlo.toml power --corner tt --out $(CHARGE)/power > $(CHARGE)/power.log 2>&1; \
+	  echo $$? > $(CHARGE)/power.rc; fi
+	tclsh benches/charge_record.tcl $(CHARGE) doc/records/charge.md
+
 sim-macro: all
 	signoff sim signoff/revlo.toml macro --corner tt
 
@@ -94,4 +118,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all cells rtl stim layout layout-png plots test flow march-sweep strike-campaign sim-macro signoff clean
+.PHONY: all cells rtl stim layout layout-png plots test flow march-sweep strike-campaign charge sim-macro signoff clean
