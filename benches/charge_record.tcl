@@ -34,16 +34,23 @@ proc cpu {path what} {
     expr {[wave::number [lindex $f 0] "$path: user"] + [wave::number [lindex $f 1] "$path: system"]}
 }
 
+# first line of a log, up to its first semicolon
 proc first_line {path} {
     if {[catch {slurp $path log} text]} { return "no log" }
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {$line ne ""} { return [string range $line 0 299] }
+        if {$line eq ""} continue
+        set cut [string first "; " $line]
+        return [expr {$cut < 0 ? $line : "[string range $line 0 $cut-1] and more"}]
     }
     return "an empty log"
 }
 
-proc pc {x} { format %.3f $x }
+proc pc {x} {
+    set text [format %.4f $x]
+    if {$text == 0} { return 0.0000 }
+    return $text
+}
 proc ua {x} { format %.2f $x }
 
 # The power bench's figure at this commit on the extracted column, or why there is none
@@ -125,8 +132,8 @@ proc main {argv} {
     lappend out ""
     lappend out "A column block's charge is per column and cycle, the mean over the columns and cycles of\
         that kind. The timer's is per cycle and does not depend on the data. Averages are summed over\
-        the eight columns. Per cycle the macro draws [pc $macro_write_pc] pC in a write and\
-        [pc $macro_read_pc] pC in a read. The blocks sum to [ua $blocks_avg_ua] uA and the bench's own\
+        the eight columns. Per cycle the macro draws [format %.3f $macro_write_pc] pC in a write and\
+        [format %.3f $macro_read_pc] pC in a read. The blocks sum to [ua $blocks_avg_ua] uA and the bench's own\
         VDDM source gives [ua $vddm_avg_ua] uA ([format %.4f $blocks_vddm_diff_pct]% apart; the post\
         script fails above 0.1%)."
     lappend out ""

@@ -356,7 +356,7 @@ proc folder {args} {
 test charge-record-1 {the table by block, each row from its own figures} -body {
     lassign [record_of $RECORD] r md
     list [lindex $r 0] {*}[regexp -all -inline -line {^\| (?:Read timer|Cells|Write driver|Rest|Sense|All)[ ,].*$} $md]
-} -result {0 {| Read timer | 5.00 | 0.080 | 0.080 | 0.120 | 0.120 |} {| Cells (8 a column) | 18.80 | 0.070 | 0.050 | 0.040 | -0.001 |} {| Write driver output (MPB2) | 82.80 | 0.850 | 0.000 | -0.013 | 0.000 |} {| Rest of revlo_prewd | 26.80 | 0.030 | 0.074 | 0.075 | 0.021 |} {| Sense amplifier | 10.80 | 0.021 | 0.015 | 0.014 | 0.013 |} {| All blocks | 144.20 | | | | |}}
+} -result {0 {| Read timer | 5.00 | 0.0800 | 0.0800 | 0.1200 | 0.1200 |} {| Cells (8 a column) | 18.80 | 0.0700 | 0.0500 | 0.0400 | -0.0010 |} {| Write driver output (MPB2) | 82.80 | 0.8500 | 0.0000 | -0.0130 | 0.0000 |} {| Rest of revlo_prewd | 26.80 | 0.0300 | 0.0740 | 0.0750 | 0.0210 |} {| Sense amplifier | 10.80 | 0.0210 | 0.0150 | 0.0140 | 0.0130 |} {| All blocks | 144.20 | | | | |}}
 
 test charge-record-2 {by column, the CPU time, and the totals} -body {
     lassign [record_of $RECORD] r md
@@ -367,7 +367,7 @@ test charge-record-2 {by column, the CPU time, and the totals} -body {
 test charge-record-3 {a stale extraction: no power figure, and the reason} -body {
     lassign [record_of $RECORD] r md
     regexp -inline {Not run: the drawn column does not match its schematic at this commit[^\n]*} $md
-} -result {{Not run: the drawn column does not match its schematic at this commit, so its extraction is not current (`signoff extract signoff/revlo_column.toml revlo_column`: FAIL  revlo_column: the layout does not match the schematic: cap_mim_m3_1: 17 in the layout).}}
+} -result {{Not run: the drawn column does not match its schematic at this commit, so its extraction is not current (`signoff extract signoff/revlo_column.toml revlo_column`: FAIL  revlo_column: the layout does not match the schematic: cap_mim_m3_1: 17 in the layout, 9 in the schematic and more).}}
 
 test charge-record-4 {a current extraction: the power bench's figure beside} -body {
     set dir [folder extract.rc 0 power.rc 0 power.cpu "50.2 1.1" power/spec/power/tt_vdd_1.2/post.log "power_read_errors = 0\nivddm_avg_ua = 198.1234"]
