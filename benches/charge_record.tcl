@@ -53,7 +53,8 @@ proc pc {x} {
 }
 proc ua {x} { format %.2f $x }
 
-# The power bench's figure at this commit on the extracted column, or why there is none
+# The power bench's figure at this commit, or why there is none. signoff sim exits 1 when the
+# row misses its limit, so the figure is taken from the post log whatever the exit status.
 proc power_line {folder} {
     set rc [string trim [slurp [file join $folder extract.rc] "extraction status"]]
     if {$rc ni {0 1}} { error "[file join $folder extract.rc]: status '$rc'" }
@@ -63,16 +64,24 @@ proc power_line {folder} {
             [first_line [file join $folder extract.log]])."
     }
     set rc [string trim [slurp [file join $folder power.rc] "power bench status"]]
-    if {$rc ne "0"} {
-        return "The power bench failed (exit $rc): [first_line [file join $folder power.log]]"
-    }
+    if {![string is integer -strict $rc]} { error "[file join $folder power.rc]: status '$rc'" }
     set logs [glob -nocomplain [file join $folder power spec power * post.log]]
-    if {[llength $logs] != 1} { error "[llength $logs] post logs of the power bench under [file join $folder power]" }
-    set logs [lindex $logs 0]
-    set f [figures $logs "power bench post log"]
-    format "%.2f uA from the power bench on the extracted column\
-        (`signoff sim signoff/revlo.toml power --corner tt`, %.0f s of CPU)." \
-        [need $f ivddm_avg_ua $logs] [cpu [file join $folder power.cpu] "power bench CPU time"]
+    if {[llength $logs] > 1} { error "[llength $logs] post logs of the power bench under [file join $folder power]" }
+    set f [expr {[llength $logs] ? [figures [lindex $logs 0] "power bench post log"] : {}}]
+    if {![dict exists $f ivddm_avg_ua]} {
+        if {$rc == 0} { error "the power bench passed and left no figure ivddm_avg_ua" }
+        return "The power bench gave no figure (exit $rc): [first_line [file join $folder power.log]]"
+    }
+    set cells [file join [file dirname [lindex $logs 0]] cells.spice]
+    set column [expr {[regexp -line {^\* revlo_column, extracted by Magic$} [slurp $cells "power bench cells"]] ?
+                      "the extracted column" : "the schematic column"}]
+    set text [format "%.2f uA from the power bench on %s (`signoff sim signoff/revlo.toml power --corner tt`,\
+        %.0f s of CPU)." [dict get $f ivddm_avg_ua] $column [cpu [file join $folder power.cpu] "power bench CPU time"]]
+    if {$rc != 0} {
+        set row [regexp -inline -line {^row .*$} [slurp [file join $folder power.log] "power bench log"]]
+        append text " signoff sim exited $rc: [expr {[llength $row] ? [lindex $row 0] : [first_line [file join $folder power.log]]}]."
+    }
+    return $text
 }
 
 proc main {argv} {

@@ -369,17 +369,34 @@ test charge-record-3 {a stale extraction: no power figure, and the reason} -body
     regexp -inline {Not run: the drawn column does not match its schematic at this commit[^\n]*} $md
 } -result {{Not run: the drawn column does not match its schematic at this commit, so its extraction is not current (`signoff extract signoff/revlo_column.toml revlo_column`: FAIL  revlo_column: the layout does not match the schematic: cap_mim_m3_1: 17 in the layout, 9 in the schematic and more).}}
 
+set EXTRACTED "* The cells of bench power\n* revlo_column, extracted by Magic\n.subckt revlo_column WWL7"
 test charge-record-4 {a current extraction: the power bench's figure beside} -body {
-    set dir [folder extract.rc 0 power.rc 0 power.cpu "50.2 1.1" power/spec/power/tt_vdd_1.2/post.log "power_read_errors = 0\nivddm_avg_ua = 198.1234"]
+    set dir [folder extract.rc 0 power.rc 0 power.cpu "50.2 1.1" power/spec/power/tt_vdd_1.2/post.log "power_read_errors = 0\nivddm_avg_ua = 198.1234" \
+        power/spec/power/tt_vdd_1.2/cells.spice $EXTRACTED]
     lassign [record_of $dir] r md
-    regexp -inline {[^\n]*from the power bench on the extracted column[^\n]*} $md
+    regexp -inline {[^\n]*from the power bench on[^\n]*} $md
 } -result {{198.12 uA from the power bench on the extracted column (`signoff sim signoff/revlo.toml power --corner tt`, 51 s of CPU).}}
 
-test charge-record-5 {a failed power bench is said so} -body {
-    set dir [folder extract.rc 0 power.rc 1 power.log "power tt vdd=1.2: ngspice: Error: .ic syntax error"]
+test charge-record-5 {a row missed: the figure still, and the miss} -body {
+    set dir [folder extract.rc 0 power.rc 1 power.cpu "50.2 1.1" power/spec/power/tt_vdd_1.2/post.log "ivddm_avg_ua = 198.0958" \
+        power/spec/power/tt_vdd_1.2/cells.spice $EXTRACTED \
+        power.log "power tt vdd=1.2: ivddm_avg_ua=198.1\nrow vddm_current, missed: 198.0958 uA (at most 150) at tt vdd=1.2"]
     lassign [record_of $dir] r md
-    regexp -inline {The power bench failed[^\n]*} $md
-} -result {{The power bench failed (exit 1): power tt vdd=1.2: ngspice: Error: .ic syntax error}}
+    regexp -inline {[^\n]*from the power bench on[^\n]*} $md
+} -result {{198.10 uA from the power bench on the extracted column (`signoff sim signoff/revlo.toml power --corner tt`, 51 s of CPU). signoff sim exited 1: row vddm_current, missed: 198.0958 uA (at most 150) at tt vdd=1.2.}}
+
+test charge-record-6 {a power run on the schematic column is named so} -body {
+    set dir [folder extract.rc 0 power.rc 0 power.cpu "50.2 1.1" power/spec/power/tt_vdd_1.2/post.log "ivddm_avg_ua = 130.5" \
+        power/spec/power/tt_vdd_1.2/cells.spice "* The cells of bench power\n.subckt revlo_column WWL7"]
+    lassign [record_of $dir] r md
+    regexp -inline {[^\n]*from the power bench on[^\n]*} $md
+} -result {{130.50 uA from the power bench on the schematic column (`signoff sim signoff/revlo.toml power --corner tt`, 51 s of CPU).}}
+
+test charge-record-7 {a failed power bench is said so} -body {
+    set dir [folder extract.rc 0 power.rc 1 power.log "power tt vdd=1.2: ngspice: Error: .ic syntax error; see run.log"]
+    lassign [record_of $dir] r md
+    regexp -inline {The power bench gave no figure[^\n]*} $md
+} -result {{The power bench gave no figure (exit 1): power tt vdd=1.2: ngspice: Error: .ic syntax error and more}}
 
 set n 0
 foreach {what dir pattern} [list \
@@ -390,7 +407,8 @@ foreach {what dir pattern} [list \
     "a missing CPU time" [folder sim.cpu ""] {charge_record: no charge bench CPU time*} \
     "a garbled CPU time" [folder sim.cpu "Command exited with non-zero status 1\n46.33 0.98"] {charge_record: *not a line of user and system seconds} \
     "no extraction status" [folder extract.rc ""] {charge_record: no extraction status*} \
-    "a power bench with no post log" [folder extract.rc 0 power.rc 0 power.cpu "50.2 1.1"] {charge_record: 0 post logs of the power bench*} \
+    "a passed power bench with no figure" [folder extract.rc 0 power.rc 0 power.cpu "50.2 1.1"] {charge_record: the power bench passed and left no figure ivddm_avg_ua} \
+    "a garbled power status" [folder extract.rc 0 power.rc "x"] {charge_record: *power.rc: status 'x'} \
 ] {
     test charge-record-bad-[incr n] "$what fails, and writes no record" -body {
         lassign [record_of $dir] r md
