@@ -27,9 +27,11 @@ proc need {d name path} {
     dict get $d $name
 }
 
-# user and system seconds written by /usr/bin/time -f '%U %S' -> their sum
+# user and system seconds written by /usr/bin/time -f '%U %S' -> their sum. A command that exits
+# non-zero gets a line saying so first (the power bench does when its row misses).
 proc cpu {path what} {
-    set f [regexp -all -inline {\S+} [slurp $path $what]]
+    set text [regsub {^Command exited with non-zero status \d+\n} [slurp $path $what] {}]
+    set f [regexp -all -inline {\S+} $text]
     if {[llength $f] != 2} { error "$path: not a line of user and system seconds" }
     expr {[wave::number [lindex $f 0] "$path: user"] + [wave::number [lindex $f 1] "$path: system"]}
 }

@@ -378,7 +378,7 @@ test charge-record-4 {a current extraction: the power bench's figure beside} -bo
 } -result {{198.12 uA from the power bench on the extracted column (`signoff sim signoff/revlo.toml power --corner tt`, 51 s of CPU).}}
 
 test charge-record-5 {a row missed: the figure still, and the miss} -body {
-    set dir [folder extract.rc 0 power.rc 1 power.cpu "50.2 1.1" power/spec/power/tt_vdd_1.2/post.log "ivddm_avg_ua = 198.0958" \
+    set dir [folder extract.rc 0 power.rc 1 power.cpu "Command exited with non-zero status 1\n50.2 1.1" power/spec/power/tt_vdd_1.2/post.log "ivddm_avg_ua = 198.0958" \
         power/spec/power/tt_vdd_1.2/cells.spice $EXTRACTED \
         power.log "power tt vdd=1.2: ivddm_avg_ua=198.1\nrow vddm_current, missed: 198.0958 uA (at most 150) at tt vdd=1.2"]
     lassign [record_of $dir] r md
@@ -405,7 +405,7 @@ foreach {what dir pattern} [list \
     "a garbled figure" [folder sim/spec/charge/tt/post.log [string map {{mpb2_avg_ua = 82.8000} {mpb2_avg_ua = 82.8e}} [slurp [file join $RECORD sim spec charge tt post.log]]]] {charge_record: *mpb2_avg_ua: not a number: '82.8e'} \
     "read errors" [folder sim/spec/charge/tt/post.log [string map {{power_read_errors = 0} {power_read_errors = 2}} [slurp [file join $RECORD sim spec charge tt post.log]]]] {charge_record: *2 read errors*} \
     "a missing CPU time" [folder sim.cpu ""] {charge_record: no charge bench CPU time*} \
-    "a garbled CPU time" [folder sim.cpu "Command exited with non-zero status 1\n46.33 0.98"] {charge_record: *not a line of user and system seconds} \
+    "a garbled CPU time" [folder sim.cpu "46.33"] {charge_record: *not a line of user and system seconds} \
     "no extraction status" [folder extract.rc ""] {charge_record: no extraction status*} \
     "a passed power bench with no figure" [folder extract.rc 0 power.rc 0 power.cpu "50.2 1.1"] {charge_record: the power bench passed and left no figure ivddm_avg_ua} \
     "a garbled power status" [folder extract.rc 0 power.rc "x"] {charge_record: *power.rc: status 'x'} \
