@@ -106,12 +106,12 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l_N8_g lab=RWL}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l_N8_u lab=Q}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l_N8_b lab=VSS}
 T {N8: read access onto Q; minimum, so that N3 and N4 hold a stored 0 against the RBL charge} 1560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=CA L=2.0 W=60 nf=6 mult=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=CA L=2.0 W=60 nf=5 mult=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -330 0 1 {name=l_CA_d lab=VSS}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l_CA_g lab=A}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=l_CA_s lab=VSS}
 C {devices/lab_pin.sym} 1520 -300 0 1 {name=l_CA_b lab=VSS}
-T {CA: the capacitor on A, a gate of 120 um2 over VSS, no transistor of the logic. In inversion above about 0.5 V it holds about 1 pF, so a 500 fC strike leaves A at 0.58 V; below its threshold it holds little, so a write of a 1 charges 0.87 pC against 1.10 pC for 0.86 pF of MIM (tt 1.14 V). W 50 lost QB2 struck low at ss. Fingers of L 2 fed from both sides keep its channel quick against the strike. The kit varactor stopped the bench on a cosh overflow} 1560 -310 0 0 0.2 0.2 {}
+T {CA: the capacitor on A, a gate of 120 um2 over VSS, no transistor of the logic. In inversion above about 0.5 V it holds about 1 pF, so a 500 fC strike leaves A at 0.58 V; below its threshold it holds little, so a write of a 1 charges 0.87 pC against 1.10 pC for 0.86 pF of MIM (tt 1.14 V). W 50 lost QB2 struck low at ss. Five fingers of 12 x 2 um, each fed from both sides, keep its channel quick against the strike. The kit varactor stopped the bench on a cosh overflow} 1560 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=CB W=3.0 L=3.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 170 0 1 {name=l_CB_t lab=B}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l_CB_b lab=VSS}

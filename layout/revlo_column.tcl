@@ -1,28 +1,53 @@
-# Revlo bit column on the kit's own device generators; run by make layout in build/layout
+# Revlo bit column: the bitcell drawn by hand, the other blocks on the kit's device generators; run by make layout in build/layout
 
-# bitcell devices (flavour, W, L in um) and capacitors (W, L in um)
+# bitcell devices (flavour, W, L in um; CA also its fingers) and capacitor (W, L in um)
 array set cell {
     P1 {pfet_01v8 2.0 0.25}      P2 {pfet_01v8 2.0 0.25}
     P3 {pfet_01v8_hvt 6.0 0.15}  P4 {pfet_01v8_hvt 6.0 0.15}
-    P5 {pfet_01v8_lvt 0.42 0.8}
+    P5 {pfet_01v8_lvt 0.42 2.0}
     N1 {nfet_01v8 2.0 0.15}      N2 {nfet_01v8 2.0 0.15}
     N3 {nfet_01v8 0.42 2.5}      N4 {nfet_01v8 0.42 2.5}
     N5 {nfet_01v8 0.42 2.0}      N6 {nfet_01v8_lvt 2.0 0.15}
     N7 {nfet_01v8_lvt 1.26 0.15} N8 {nfet_01v8 0.42 0.15}
-    CA1 {15.5 11.5}  CA2 {15.5 15.5}  CB {3.0 3.0}
+    CA {nfet_01v8 60.0 2.0 5}    CB {3.0 3.0}
 }
+
+# precharge and write driver devices (flavour, W, L in um, fingers)
+array set prewd {
+    MNB2 {nfet_01v8 10.0 0.15 4}  MPB2 {pfet_01v8 24.0 0.2 8}
+    MPRE {pfet_01v8 1.0 0.15 1}
+    MNC1 {nfet_01v8 0.42 0.15 1}  MNC2 {nfet_01v8 0.84 0.15 1}
+    MPC1 {pfet_01v8 0.84 0.2 1}   MPC2 {pfet_01v8 1.68 0.2 1}
+    MNN1 {nfet_01v8 3.0 0.15 1}   MNN2 {nfet_01v8 3.0 0.15 1}   MNN3 {nfet_01v8 3.0 0.15 1}
+    MPN1 {pfet_01v8 2.0 0.2 1}    MPN2 {pfet_01v8 2.0 0.2 1}    MPN3 {pfet_01v8 2.0 0.2 1}
+    MNW1 {nfet_01v8 0.42 0.15 1}  MNW2 {nfet_01v8 0.42 0.15 1}
+    MND1 {nfet_01v8 0.42 0.15 1}  MNB1 {nfet_01v8 0.42 0.15 1}
+    MPW1 {pfet_01v8 0.42 0.2 1}   MPW2 {pfet_01v8 0.42 0.2 1}
+    MPD1 {pfet_01v8 0.42 0.2 1}   MPB1 {pfet_01v8 0.42 0.2 1}
+}
+
+# the sense amplifier's REF capacitor (W, L in um)
+set cref {3.57 3.57}
 
 units microns
 snap internal
 drc off
 
-# grid and pitches
+# pitches
 set grid 0.005
-set gap 0.45
+set column_width 12.5
+set cell_pitch 18.8
+set block_spacing 1.0
+set gap 0.3
 set pitch 0.5
-set lane_x {CLK 0.5 WBL 1.3 VSS 2.1 RBL 3.3 VDDM 4.5}
-set row_start 5.4
-set cell_spacing 2.0
+set row_start 0.3
+
+# Column nets run on metal3 lanes; every other vertical net of a block takes a free slot.
+set lane_x {VDDM 1.135 WBL 2.52 VSS 8.655 CLK 10.6 RBL 11.88}
+set slot_x {0.45 1.82 3.17 3.82 4.47 5.12 5.77 6.42 7.07 7.72 9.31 9.96}
+
+# A copy for wire loads: REVLO_FULL_TRACKS names nets whose tracks run the column's full width.
+set full_tracks [expr {[info exists env(REVLO_FULL_TRACKS)] ? $env(REVLO_FULL_TRACKS) : {}}]
 
 proc on_grid {value} {
     global grid
@@ -48,20 +73,43 @@ proc via1 {x y} {
 
 proc via2 {x y} {
     rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 proc via3 {x y} {
-    rect m3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    rect m4 [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.22}] [expr {$x + 0.17}] [expr {$y + 0.22}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-proc via4 {x y} {
-    rect m4 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
-    rect m5 [expr {$x - 0.71}] [expr {$y - 0.71}] [expr {$x + 0.71}] [expr {$y + 0.71}]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+# li up to a metal3 lane
+proc stack {x y} {
+    mcon $x $y
+    via1 $x $y
+    via2 $x $y
+}
+
+proc lane {x y1 y2} {
+    rect m3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
+}
+
+# Poly contact; each pad takes its longer overlap along x (h) or y (v)
+proc polycontact {x y {poly_dir h} {li_dir ""}} {
+    if {$li_dir eq ""} {
+        set li_dir $poly_dir
+    }
+    if {$poly_dir eq "h"} {
+        rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+    } else {
+        rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    }
+    if {$li_dir eq "h"} {
+        rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    } else {
+        rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    }
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 # Bounding box of one layer inside a generated cell, in that cell's own coordinates.
@@ -75,9 +123,9 @@ proc layer_box {parent child layer} {
     return $area
 }
 
-# One generated transistor, gate contact below its diffusion, diffusion from x up and from y = 0.
+# One generated transistor, gate contact below its diffusion, diffusion from x up and from y up.
 # Returns its s/d contact columns, gate column and gate contact height.
-proc device {parent name model w l x} {
+proc device {parent name model w l x y} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 0 \
         topc 0 botc 1 full_metal 0 viasrc 0 viadrn 0 viagate 0
@@ -90,33 +138,24 @@ proc device {parent name model w l x} {
     lassign [box values] bx1 by1 bx2 by2
     load $parent
     select cell $name
-    move to [on_grid [expr {$x - $dx1 + $bx1}]] [on_grid [expr {-$dy1 + $by1}]]
+    move to [on_grid [expr {$x - $dx1 + $bx1}]] [on_grid [expr {$y - $dy1 + $by1}]]
     lassign [box values] ix1 iy1 ix2 iy2
     select clear
     set centre [expr {$x + ($dx2 - $dx1) / 2.0}]
     set offset [expr {$l / 2.0 + 0.145}]
     return [dict create left [expr {$centre - $offset}] right [expr {$centre + $offset}] \
-        gate $centre pad [expr {($py1 + $py2) / 2.0 - $dy1}] top [expr {$dy2 - $dy1}] \
+        gate $centre pad [expr {$y + ($py1 + $py2) / 2.0 - $dy1}] top [expr {$y + $dy2 - $dy1}] \
         end [expr {$x + $dx2 - $dx1}] bbox [list $ix1 $iy1 $ix2 $iy2]]
 }
 
 # One generated MIM capacitor with its own origin at x y. Returns the boxes of its dielectric
-# (cap), bottom plate (plate), and the via up from the bottom plate at its right end (strip).
+# (cap) and bottom plate (plate).
 proc capacitor {parent name model w l x y} {
-    if {[instance list exists $name] ne ""} {
-        select cell $name
-        delete
-    }
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l
     set child [instance list celldef $name]
-    if {$model eq "cap_mim_m3_1"} {
-        set layers {cap mimcap plate m3 strip via3}
-    } else {
-        set layers {cap mimcap2 plate m4 strip via4}
-    }
     set boxes [dict create]
-    foreach {key layer} $layers {
+    foreach {key layer} {cap mimcap plate m3} {
         lassign [layer_box $parent $child $layer] x1 y1 x2 y2
         dict set boxes $key [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
     }
@@ -131,152 +170,488 @@ proc capacitor {parent name model w l x y} {
 }
 
 # Well and substrate taps, 0.41 um square, contact at the centre.
-proc tap {kind x} {
+proc tap {kind x y} {
     if {$kind eq "ntap"} {
-        rect nsubdiff $x 0 [expr {$x + 0.41}] 0.41
+        rect nsubdiff $x $y [expr {$x + 0.41}] [expr {$y + 0.41}]
     } else {
-        rect psubdiff $x 0 [expr {$x + 0.41}] 0.41
+        rect psubdiff $x $y [expr {$x + 0.41}] [expr {$y + 0.41}]
     }
-    rect li [expr {$x + 0.12}] 0.04 [expr {$x + 0.29}] 0.37
-    rect [expr {$kind eq "ntap" ? "nsc" : "psc"}] [expr {$x + 0.12}] 0.12 [expr {$x + 0.29}] 0.29
+    rect li [expr {$x + 0.12}] [expr {$y + 0.04}] [expr {$x + 0.29}] [expr {$y + 0.37}]
+    rect [expr {$kind eq "ntap" ? "nsc" : "psc"}] [expr {$x + 0.12}] [expr {$y + 0.12}] \
+        [expr {$x + 0.29}] [expr {$y + 0.29}]
+}
+
+# ---- bitcell
+# Hand-drawn diffusion strips, so that neighbours share their contacted columns. A strip runs
+# from x0 with its bottom edge at y0; items alternate a column {NET} and a gate
+# {NAME TYPE L W NET}, TYPE being Magic's device layer. A column between gates of unequal width
+# is widened to 0.34 um so that its contact sits in the taller part and the step keeps 0.075 um
+# off the shorter gate. Returns each column's net, contact centre and contact height, and each
+# gate's net and corners.
+proc strip {kind x0 y0 items {li_along y} {end 0.29}} {
+    set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set contact [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set count [llength $items]
+    set x $x0
+    set columns {}
+    set gates [dict create]
+    set cuts {}
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        if {[llength $item] == 5} {
+            lassign $item name type l w net
+            rect poly $x [expr {$y0 - 0.13}] [expr {$x + $l}] [expr {$y0 + $w + 0.13}]
+            rect $type $x $y0 [expr {$x + $l}] [expr {$y0 + $w}]
+            dict set gates $name [list $net $x [expr {$x + $l}] $y0 [expr {$y0 + $w}]]
+            set x [expr {$x + $l}]
+            continue
+        }
+        set net [lindex $item 0]
+        set left [expr {$i > 0 ? [lindex $items $i-1 3] : ""}]
+        set right [expr {$i < $count - 1 ? [lindex $items $i+1 3] : ""}]
+        if {$left ne "" && $right ne "" && $left != $right} {
+            set width 0.34
+            set height [expr {max($left, $right)}]
+            if {$left > $right} {
+                set cx [expr {$x + 0.14}]
+                rect $diffusion $x $y0 [expr {$x + $width - 0.075}] [expr {$y0 + $height}]
+            } else {
+                set cx [expr {$x + $width - 0.14}]
+                rect $diffusion [expr {$x + 0.075}] $y0 [expr {$x + $width}] [expr {$y0 + $height}]
+            }
+            rect $diffusion $x $y0 [expr {$x + $width}] [expr {$y0 + min($left, $right)}]
+        } else {
+            set width [expr {$left eq "" || $right eq "" ? $end : 0.29}]
+            if {$left eq ""} {
+                set height $right
+                set cx [expr {$x + $width - 0.14}]
+            } elseif {$right eq ""} {
+                set height $left
+                set cx [expr {$x + 0.14}]
+            } else {
+                set height $left
+                set cx [expr {$x + $width / 2.0}]
+            }
+            rect $diffusion $x $y0 [expr {$x + $width}] [expr {$y0 + $height}]
+        }
+        set cy1 [expr {$y0 + 0.06}]
+        set cy2 [expr {$y0 + $height - 0.06}]
+        lappend columns [list $net $cx $cy1 $cy2]
+        lappend cuts $cx $cy1 $cy2
+        set x [expr {$x + $width}]
+    }
+    foreach {cx cy1 cy2} $cuts {
+        if {$li_along eq "y"} {
+            rect li [expr {$cx - 0.085}] [expr {$cy1 - 0.08}] [expr {$cx + 0.085}] [expr {$cy2 + 0.08}]
+        } else {
+            rect li [expr {$cx - 0.165}] $cy1 [expr {$cx + 0.165}] $cy2
+        }
+        rect $contact [expr {$cx - 0.085}] $cy1 [expr {$cx + 0.085}] $cy2
+    }
+    return [dict create columns $columns gates $gates end $x]
+}
+
+# one gate of the cell, or its fingers
+proc fingers {name net {count 1}} {
+    global cell
+    lassign $cell($name) model w l
+    set type [dict get {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_hvt pfethvt
+        pfet_01v8_lvt pfetlvt} $model]
+    if {$count == 1} {
+        return [list [list $name $type $l $w $net]]
+    }
+    set items {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend items [list ${name}_$i $type $l [expr {$w / $count}] $net]
+    }
+    return $items
+}
+
+proc cx {strip index} {
+    return [lindex [dict get $strip columns] $index 1]
+}
+
+proc gate_x {strip name} {
+    return [lrange [dict get $strip gates $name] 1 2]
+}
+
+# Rows from the bottom: word lines and a substrate tap, the n row, the p row in its well, then
+# CA's fingers under CB. The lanes (VDDM, WBL, VSS, RBL) run the cell's height on metal3; word
+# lines cross it on metal2. Q, QB1 and QB2 go between the rows on metal2 tracks, B on metal1 and
+# A on li.
+proc draw_bitcell {} {
+    global cell column_width cell_pitch lane_x full_tracks cell_port
+    load revlo_bitcell
+    set cuts {}
+    set vias {}
+    set stacks {}
+
+    # heights
+    set ptap_y 0.225
+    set rwl_y 0.3
+    set wwl_y 0.75
+    set wl_pc_y 0.775
+    set n_y 1.05
+    set stub_y 1.26
+    set nq_pc_y 1.745
+    set q_y 2.2
+    set qb2_y 2.7
+    set qb1_y 3.2
+    set b_pc_y 3.325
+    set pq_pc_y 3.48
+    set p_y 3.8
+    set vddm_y 5.14
+    set a_y 6.275
+    set ca_y 6.55
+
+    # n row: N1/N2 share VSS, N6/N7 share WBL, the read stack shares Q and VSS
+    set s4 [strip n 0.5 $n_y [list QB1 {*}[fingers N1 B] VSS {*}[fingers N2 B] QB2]]
+    set s5 [strip n [expr {[dict get $s4 end] + 0.27}] $n_y \
+        [list A {*}[fingers N6 WWL] WBL {*}[fingers N7 WWL] B]]
+    set s3 [strip n [expr {[dict get $s5 end] + 0.27}] $n_y \
+        [list B {*}[fingers N5 QB2] Q {*}[fingers N4 QB2] VSS {*}[fingers N3 QB1] Q {*}[fingers N8 RWL] RBL]]
+
+    # p row: P1/P2 share VDDM, P5 alone, P3 and P4 in three fingers each
+    set s1 [strip p 0.45 $p_y [list QB1 {*}[fingers P1 A] VDDM {*}[fingers P2 A] QB2]]
+    set s6 [strip p [expr {[dict get $s1 end] + 0.27}] $p_y [list A {*}[fingers P5 QB2] Q]]
+    lassign [fingers P3 QB1 3] p3a p3b p3c
+    lassign [fingers P4 QB2 3] p4a p4b p4c
+    set s2 [strip p [expr {[dict get $s6 end] + 0.27}] $p_y \
+        [list Q $p3a VDDM $p3b Q $p3c VDDM $p4a Q $p4b VDDM $p4c Q]]
+
+    # nwell the cell's full width, so that neighbouring columns share it
+    rect nwell 0 [expr {$p_y - 0.18}] $column_width [expr {$p_y + 2.18}]
+
+    # well tap right of S2, on the VDDM track
+    set ntap_x [expr {[dict get $s2 end] + 0.3}]
+    set ntap_c [expr {$ntap_x + 0.205}]
+    rect nsubdiff $ntap_x [expr {$vddm_y - 0.4}] [expr {$ntap_x + 0.41}] [expr {$vddm_y + 0.01}]
+    rect li [expr {$ntap_c - 0.085}] [expr {$vddm_y - 0.36}] [expr {$ntap_c + 0.085}] [expr {$vddm_y - 0.03}]
+    rect nsc [expr {$ntap_c - 0.085}] [expr {$vddm_y - 0.28}] [expr {$ntap_c + 0.085}] [expr {$vddm_y - 0.11}]
+    lappend cuts $ntap_c [expr {$vddm_y - 0.195}]
+    rect m1 [expr {$ntap_c - 0.13}] [expr {$vddm_y - 0.34}] [expr {$ntap_c + 0.13}] [expr {$vddm_y + 0.16}]
+
+    # Substrate tap along the bottom edge, strapped by a VSS bus on metal1. It starts 1.1 um in,
+    # so that its implant keeps 0.38 um clear of the tap at CA's side in the cell below.
+    rect psubdiff 1.1 0.02 [expr {$column_width - 0.3}] 0.43
+    rect li 1.1 0.14 [expr {$column_width - 0.3}] 0.31
+    for {set x 1.3} {$x < $column_width - 0.5} {set x [expr {$x + 1.0}]} {
+        rect psc [expr {$x - 0.085}] 0.14 [expr {$x + 0.085}] 0.31
+    }
+    set vss_n [list [cx $s4 1] [cx $s3 2]]
+    foreach x $vss_n {
+        rect li [expr {$x - 0.085}] 0.2 [expr {$x + 0.085}] [expr {$n_y + 0.1}]
+    }
+    lassign $vss_n x1 x2
+    rect m1 [expr {$x1 - 0.13}] [expr {$ptap_y - 0.145}] [expr {$x2 + 0.13}] [expr {$ptap_y + 0.145}]
+    for {set x $x1} {$x < $x2} {set x [expr {$x + 1.0}]} {
+        lappend cuts $x $ptap_y
+    }
+    lappend cuts $x2 $ptap_y
+
+    # CA: fingers over VSS with a substrate tap butted to the first column, so that no part of
+    # it lies 15 um from a tap; end columns 0.32 wide to keep the tap 0.3 um off the gate
+    lassign $cell(CA) - ca_w ca_l ca_nf
+    set ca_top [expr {$ca_y + $ca_w / $ca_nf}]
+    set ca [strip n 0.38 $ca_y [list VSS {*}[concat {*}[lmap finger [fingers CA A $ca_nf] {list $finger VSS}]]] x 0.32]
+    rect psubdiff 0.05 $ca_y 0.38 $ca_top
+    rect li 0.05 [expr {$ca_y + 0.12}] [cx $ca 0] [expr {$ca_top + 0.11}]
+    rect psc 0.13 [expr {$ca_y + 0.12}] 0.3 [expr {$ca_top - 0.12}]
+
+    # CA's VSS columns joined over the fingers' ends on li and metal1
+    set vss_top_y [expr {$ca_top + 0.025}]
+    rect li 0.05 [expr {$vss_top_y - 0.085}] [dict get $ca end] [expr {$vss_top_y + 0.085}]
+    foreach column [dict get $ca columns] {
+        set x [lindex $column 1]
+        rect li [expr {$x - 0.085}] [expr {$ca_top - 0.1}] [expr {$x + 0.085}] $vss_top_y
+        lappend cuts $x $vss_top_y
+    }
+    rect m1 [expr {[cx $ca 0] - 0.13}] [expr {$vss_top_y - 0.145}] [expr {[cx $ca end] + 0.13}] [expr {$vss_top_y + 0.145}]
+    lappend stacks [dict get $lane_x VSS] $vss_top_y
+
+    # A: CA's gates on a poly bar with a contact on each finger, strapped on li and metal1;
+    # P1 and P2 join the bar from below. The bar keeps 0.21 um off S2's gate ends.
+    set ca_x1 [lindex [dict get $ca gates CA_1] 1]
+    set ca_x2 [lindex [dict get $ca gates CA_$ca_nf] 2]
+    rect poly $ca_x1 [expr {$a_y - 0.135}] $ca_x2 [expr {$ca_y - 0.075}]
+    set a_xs {}
+    dict for {name gate} [dict get $ca gates] {
+        lassign $gate - x1 x2
+        set x [expr {($x1 + $x2) / 2.0}]
+        polycontact $x $a_y h
+        lappend cuts $x $a_y
+        lappend a_xs $x
+    }
+    foreach name {P1 P2} {
+        lassign [gate_x $s1 $name] x1 x2
+        rect poly $x1 [expr {$p_y + 2.0}] $x2 [expr {$a_y - 0.1}]
+    }
+    rect li $ca_x1 [expr {$a_y - 0.085}] $ca_x2 [expr {$a_y + 0.085}]
+    rect m1 [expr {[lindex $a_xs 0] - 0.13}] [expr {$a_y - 0.145}] [expr {[lindex $a_xs end] + 0.13}] [expr {$a_y + 0.145}]
+
+    # gate contacts of the n row: B above S4, WWL below S5, RWL below N8, QB2 and QB1 above S3
+    lassign [gate_x $s4 N1] n1x1 -
+    lassign [gate_x $s4 N2] - n2x2
+    rect poly $n1x1 [expr {$n_y + 2.075}] $n2x2 [expr {$b_pc_y + 0.135}]
+    set b_pc_x [cx $s4 1]
+    polycontact $b_pc_x $b_pc_y h
+
+    lassign [gate_x $s5 N6] n6x1 -
+    lassign [gate_x $s5 N7] - n7x2
+    rect poly $n6x1 [expr {$wl_pc_y - 0.165}] $n7x2 [expr {$n_y - 0.075}]
+    set wwl_x [cx $s5 1]
+    polycontact $wwl_x $wl_pc_y h
+
+    lassign [gate_x $s3 N8] n8x1 n8x2
+    set rwl_x [expr {($n8x1 + $n8x2) / 2.0}]
+    rect poly [expr {$rwl_x - 0.135}] [expr {$wl_pc_y - 0.165}] [expr {$rwl_x + 0.135}] [expr {$n_y - 0.075}]
+    polycontact $rwl_x $wl_pc_y v h
+
+    lassign [gate_x $s3 N5] n5x1 -
+    lassign [gate_x $s3 N4] - n4x2
+    rect poly $n5x1 [expr {$n_y + 0.495}] $n4x2 [expr {$nq_pc_y + 0.165}]
+    set qb2_x 4.1
+    polycontact $qb2_x $nq_pc_y h
+    lassign [gate_x $s3 N3] n3x1 n3x2
+    rect poly $n3x1 [expr {$n_y + 0.42}] $n3x2 [expr {$nq_pc_y + 0.165}]
+    set qb1_n_x 10.0
+    polycontact $qb1_n_x $nq_pc_y h
+
+    # gate contacts of the p row below it: P5 and P4 (QB2), P3 (QB1)
+    lassign [gate_x $s6 P5] - p5x2
+    rect poly [expr {$qb2_x - 0.2}] [expr {$pq_pc_y - 0.165}] $p5x2 [expr {$p_y - 0.075}]
+    polycontact $qb2_x $pq_pc_y h
+    foreach {first last} {P3_1 P3_3 P4_1 P4_3} {
+        lassign [gate_x $s2 $first] x1 -
+        lassign [gate_x $s2 $last] - x2
+        rect poly $x1 [expr {$pq_pc_y - 0.165}] $x2 [expr {$p_y - 0.075}]
+    }
+    set qb1_p_x [cx $s2 1]
+    set qb2_p_x [cx $s2 5]
+    polycontact $qb1_p_x $pq_pc_y h
+    polycontact $qb2_p_x $pq_pc_y h
+
+    # li between the rows: QB1 and QB2 straight up from S4 to S1, A from S5 through S6 to the bar
+    rect li [expr {[cx $s1 0] - 0.085}] 2.9 [expr {[cx $s4 0] + 0.085}] 3.95
+    rect li [expr {[cx $s4 2] - 0.085}] 2.9 [expr {[cx $s1 2] + 0.085}] 3.95
+    set a_n_x [cx $s5 0]
+    set a_p_x [cx $s6 0]
+    rect li [expr {$a_n_x - 0.085}] 2.9 [expr {$a_n_x + 0.085}] 3.95
+    rect li [expr {$a_n_x - 0.085}] 3.78 [expr {$a_p_x + 0.085}] 3.95
+    rect li [expr {$a_p_x - 0.085}] 3.78 [expr {$a_p_x + 0.085}] [expr {$a_y + 0.085}]
+
+    # B: N7's column across to S3's on li
+    set b_x [cx $s3 0]
+    rect li [cx $s5 2] [expr {$stub_y - 0.11}] $b_x [expr {$stub_y + 0.06}]
+
+    # word lines: stubs down from their contacts; the tracks run the full width only in a copy
+    foreach {net x y} [list WWL $wwl_x $wwl_y RWL $rwl_x $rwl_y] {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$wl_pc_y + 0.145}]
+        lappend cuts $x $wl_pc_y
+        lappend vias $x $y
+        if {$net in $full_tracks} {
+            rect m2 0 [expr {$y - 0.07}] $column_width [expr {$y + 0.07}]
+        }
+        set cell_port($net) [list $x $y]
+    }
+
+    # lanes: WBL, VSS and RBL from the n row, VDDM from S1
+    lappend stacks [cx $s5 1] $stub_y [cx $s3 2] $stub_y [cx $s3 4] $stub_y [cx $s1 1] $vddm_y
+
+    # Q: S3's two columns up, S2's four and S6's one down to the Q track
+    set q_xs {}
+    foreach index {1 3} {
+        set x [cx $s3 $index]
+        rect m1 [expr {$x - 0.13}] [expr {$stub_y - 0.145}] [expr {$x + 0.13}] [expr {$q_y + 0.16}]
+        lappend cuts $x $stub_y
+        lappend q_xs $x
+    }
+    set q_top [expr {$p_y + 0.34}]
+    foreach index {0 2 4 6} {
+        set x [cx $s2 $index]
+        rect m1 [expr {$x - 0.13}] [expr {$q_y - 0.16}] [expr {$x + 0.13}] [expr {$q_top + 0.145}]
+        lappend cuts $x $q_top
+        lappend q_xs $x
+    }
+    set x [cx $s6 1]
+    set y [expr {$p_y + 0.21}]
+    rect m1 [expr {$x - 0.13}] [expr {$q_y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+    lappend cuts $x $y
+    lappend q_xs $x
+    foreach x $q_xs {
+        lappend vias $x $q_y
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$q_xs] - 0.16}] [expr {$q_y - 0.07}] \
+        [expr {[tcl::mathfunc::max {*}$q_xs] + 0.16}] [expr {$q_y + 0.07}]
+
+    # QB2: S4, the N5/N4 and P5 contacts joined on metal1, P4
+    set x [cx $s4 2]
+    lappend cuts $x $qb2_y
+    lappend vias $x $qb2_y
+    rect m1 [expr {$qb2_x - 0.13}] [expr {$nq_pc_y - 0.145}] [expr {$qb2_x + 0.13}] [expr {$pq_pc_y + 0.145}]
+    lappend cuts $qb2_x $nq_pc_y $qb2_x $pq_pc_y
+    lappend vias $qb2_x $qb2_y
+    rect m1 [expr {$qb2_p_x - 0.13}] [expr {$qb2_y - 0.16}] [expr {$qb2_p_x + 0.13}] [expr {$pq_pc_y + 0.145}]
+    lappend cuts $qb2_p_x $pq_pc_y
+    lappend vias $qb2_p_x $qb2_y
+    rect m2 [expr {$x - 0.16}] [expr {$qb2_y - 0.07}] [expr {$qb2_p_x + 0.16}] [expr {$qb2_y + 0.07}]
+
+    # QB1: the S4/S1 link, P3, N3
+    set x [cx $s4 0]
+    lappend cuts $x $qb1_y
+    lappend vias $x $qb1_y
+    rect m1 [expr {$qb1_p_x - 0.13}] [expr {$qb1_y - 0.16}] [expr {$qb1_p_x + 0.13}] [expr {$pq_pc_y + 0.145}]
+    lappend cuts $qb1_p_x $pq_pc_y
+    lappend vias $qb1_p_x $qb1_y
+    rect m1 [expr {$qb1_n_x - 0.13}] [expr {$nq_pc_y - 0.145}] [expr {$qb1_n_x + 0.13}] [expr {$qb1_y + 0.16}]
+    lappend cuts $qb1_n_x $nq_pc_y
+    lappend vias $qb1_n_x $qb1_y
+    rect m2 [expr {$x - 0.16}] [expr {$qb1_y - 0.07}] [expr {$qb1_n_x + 0.16}] [expr {$qb1_y + 0.07}]
+
+    # B: N1/N2 contact over to S3's column on metal1, up to CB on metal4
+    rect m1 [expr {$b_pc_x - 0.13}] [expr {$b_pc_y - 0.145}] [expr {$b_x + 0.13}] [expr {$b_pc_y + 0.145}]
+    rect m1 [expr {$b_x - 0.13}] [expr {$stub_y - 0.145}] [expr {$b_x + 0.13}] [expr {$b_pc_y + 0.145}]
+    lappend cuts $b_pc_x $b_pc_y
+    lappend stacks $b_x $stub_y
+
+    # VDDM track: S1, S2's three VDDM columns and the tap
+    foreach index {1 3 5} {
+        lappend cuts [cx $s2 $index] $vddm_y
+        lappend vias [cx $s2 $index] $vddm_y
+    }
+    lappend vias $ntap_c $vddm_y
+    rect m2 [expr {[cx $s1 1] - 0.16}] [expr {$vddm_y - 0.07}] [expr {$ntap_c + 0.16}] [expr {$vddm_y + 0.07}]
+
+    # CB over CA, clear of the WBL and RBL lanes by 1.34 um: its bottom plate is merged into
+    # the VSS lane, its top plate comes down to B on metal4 and an island of metal3
+    set cb [capacitor revlo_bitcell XCB cap_mim_m3_1 {*}$cell(CB) 6.43 9.5]
+    lassign [dict get $cb cap] cbx1 cby1 cbx2 cby2
+    lassign [dict get $cb plate] - cpy1 cpx2 cpy2
+    rect m3 $cpx2 $cpy1 [expr {[dict get $lane_x VSS] + 0.17}] $cpy2
+    set b_m4_y [expr {($cby1 + $cby2) / 2.0}]
+    rect m4 [expr {$b_x - 0.15}] [expr {$stub_y - 0.2}] [expr {$b_x + 0.15}] [expr {$b_m4_y + 0.15}]
+    rect m4 [expr {$b_x - 0.15}] [expr {$b_m4_y - 0.15}] [expr {$cbx1 + 0.5}] [expr {$b_m4_y + 0.15}]
+    rect m3 [expr {$b_x - 0.22}] [expr {$stub_y - 0.3}] [expr {$b_x + 0.22}] [expr {$stub_y + 0.3}]
+
+    # lanes
+    foreach {net x} $lane_x {
+        if {$net ne "CLK"} {
+            lane $x 0 $cell_pitch
+        }
+    }
+
+    # cuts
+    foreach {x y} $cuts {
+        mcon $x $y
+    }
+    foreach {x y} $vias {
+        via1 $x $y
+    }
+    foreach {x y} $stacks {
+        stack $x $y
+    }
+    via3 $b_x $stub_y
 }
 
 # ---- blocks
-# A block is one row of devices with its s/d nets on metal2 tracks above the row and its gate nets
-# on tracks below; a net with both gets a riser on metal1 through the row. Row items:
-#   {NAME MODEL W L GATE S/D-LEFT S/D-RIGHT}, ntap, ptap, {riser NET}, {space UM}.
-# Each run of p-channel devices gets its own nwell and needs its own ntap. Tracks count outwards
-# from the row. Nets in lane_x reach their column lane by a via at the lane; ports are labelled
-# at the left end of their track.
+# A block is rows of generated devices, each row with its s/d nets on metal2 tracks above it and
+# its gate nets on tracks below. Row items: {NAME MODEL W L GATE S/D-LEFT S/D-RIGHT COUNT},
+# ntap, ptap, {space UM}. Each run of p-channel devices gets its own nwell and needs its own
+# ntap. A net on more than one track rises on metal3: a column net on its lane, any other in a
+# free slot. Ports are labelled at the left end of their lowest track.
 
-# Groups from the left: WBL driver and precharge, clock, WBN NAND, WR and D inputs. The WBL driver
-# is drawn as one device per finger of the schematic's.
-set rows(revlo_prewd) {
-    ptap
-    {MNB2 nfet_01v8 2.5 0.15 WBN WBL VSS 4}
-    {space 0.3}
-    ntap
-    {MPB2 pfet_01v8 3.0 0.2 WBN WBL VDDM 8}
-    {MPRE pfet_01v8 1.0 0.15 CLKM RBL VDDM}
-    {space 0.4}
-    ptap
-    {MNC1 nfet_01v8 0.42 0.15 CLK VSS CLKB}
-    {MNC2 nfet_01v8 0.84 0.15 CLKB CLKM VSS}
-    {riser CLKB} {riser CLKM}
-    ntap
-    {MPC1 pfet_01v8 0.84 0.2 CLK CLKB VDDM}
-    {MPC2 pfet_01v8 1.68 0.2 CLKB VDDM CLKM}
-    {space 0.4}
-    ptap
-    {MNN1 nfet_01v8 3.0 0.15 CLKM WBN N1}
-    {MNN2 nfet_01v8 3.0 0.15 WRM N1 N2}
-    {MNN3 nfet_01v8 3.0 0.15 DM N2 VSS}
-    {riser WBN}
-    ntap
-    {MPN1 pfet_01v8 2.0 0.2 CLKM VDDM WBN}
-    {MPN2 pfet_01v8 2.0 0.2 WRM WBN VDDM}
-    {MPN3 pfet_01v8 2.0 0.2 DM VDDM WBN}
-    {space 0.4}
-    ptap
-    {MNW1 nfet_01v8 0.42 0.15 WR VSS WRB}
-    {MNW2 nfet_01v8 0.42 0.15 WRB WRM VSS}
-    {MND1 nfet_01v8 0.42 0.15 D VSS DB}
-    {MNB1 nfet_01v8 0.42 0.15 DB DM VSS}
-    {riser WRB} {riser WRM} {riser DB} {riser DM}
-    ntap
-    {MPW1 pfet_01v8 0.42 0.2 WR WRB VDDM}
-    {MPW2 pfet_01v8 0.42 0.2 WRB VDDM WRM}
-    {MPD1 pfet_01v8 0.42 0.2 D DB VDDM}
-    {MPB1 pfet_01v8 0.42 0.2 DB VDDM DM}
-}
-set tracks(revlo_prewd,top) {RBL WBL CLKB CLKM WBN N1 N2 WRB WRM DB DM VSS VDDM}
-set tracks(revlo_prewd,bottom) {WBN CLKM CLKB CLK WRM DM WRB DB WR D}
-set port_nets(revlo_prewd) {WR D}
-
-# Groups from the left: clock and VREF switch, then the latch with its input pair, split in halves
-# and placed A B B A between dummies that are all VSS, and its output inverters.
+# Rows from the bottom: clock and VREF switch; the input pair, split in halves and placed A B B A
+# between dummies that are all VSS; tail and latch n side with the output pull-downs; latch p
+# side and output pull-ups.
 set rows(revlo_sa) {
-    ptap
-    {MNC1 nfet_01v8 0.42 0.15 CLK VSS CLKB}
-    {MNC2 nfet_01v8 0.42 0.15 CLKB CLKM VSS}
-    {riser CLKB} {riser CLKM} {riser REF}
-    ntap
-    {MPC1 pfet_01v8 0.42 0.2 CLK CLKB VDDM}
-    {MPC2 pfet_01v8 0.42 0.2 CLKB VDDM CLKM}
-    {MSW pfet_01v8 0.42 0.2 CLKM VREF REF}
-    {space 0.4}
-    ptap
-    {MND1 nfet_01v8 0.5 1.0 VSS VSS VSS}
-    {MN3A nfet_01v8 0.5 1.0 RBL S1 T}
-    {MN4A nfet_01v8 0.5 1.0 REF T S2}
-    {MN4B nfet_01v8 0.5 1.0 REF S2 T}
-    {MN3B nfet_01v8 0.5 1.0 RBL T S1}
-    {MND2 nfet_01v8 0.5 1.0 VSS VSS VSS}
-    {MN5 nfet_01v8 1.0 0.15 SAE VSS T}
-    {MN1 nfet_01v8 0.84 0.3 XB S1 X}
-    {MN2 nfet_01v8 0.84 0.3 X XB S2}
-    {MNO1 nfet_01v8 0.42 0.15 X SO VSS}
-    {MNO2 nfet_01v8 0.42 0.15 XB VSS SOB}
-    ptap
-    {riser VSS} {riser X} {riser XB}
-    ntap
-    {space 0.3}
-    {MPO1 pfet_01v8_lvt 1.26 0.35 X SO VDDM}
-    {MPO2 pfet_01v8_lvt 1.26 0.35 XB VDDM SOB}
-    {space 0.3}
-    {MP3 pfet_01v8_lvt 0.42 0.35 SAE VDDM X}
-    {MP1 pfet_01v8_lvt 0.84 0.35 XB X VDDM}
-    {MP2 pfet_01v8_lvt 0.84 0.35 X VDDM XB}
-    {MP4 pfet_01v8_lvt 0.42 0.35 SAE XB VDDM}
+    {
+        ptap
+        {MNC1 nfet_01v8 0.42 0.15 CLK VSS CLKB}
+        {MNC2 nfet_01v8 0.42 0.15 CLKB CLKM VSS}
+        {space 0.3}
+        ntap
+        {MPC1 pfet_01v8 0.42 0.2 CLK CLKB VDDM}
+        {MPC2 pfet_01v8 0.42 0.2 CLKB VDDM CLKM}
+        {MSW pfet_01v8 0.42 0.2 CLKM VREF REF}
+    }
+    {
+        {MND1 nfet_01v8 0.5 1.0 VSS VSS VSS}
+        {MN3A nfet_01v8 0.5 1.0 RBL S1 T}
+        {MN4A nfet_01v8 0.5 1.0 REF T S2}
+        {MN4B nfet_01v8 0.5 1.0 REF S2 T}
+        {MN3B nfet_01v8 0.5 1.0 RBL T S1}
+        {MND2 nfet_01v8 0.5 1.0 VSS VSS VSS}
+    }
+    {
+        ptap
+        {MN5 nfet_01v8 1.0 0.15 SAE VSS T}
+        {MN1 nfet_01v8 0.84 0.3 XB S1 X}
+        {MN2 nfet_01v8 0.84 0.3 X XB S2}
+        {MNO1 nfet_01v8 0.42 0.15 X SO VSS}
+        {MNO2 nfet_01v8 0.42 0.15 XB VSS SOB}
+    }
+    {
+        ntap
+        {MPO1 pfet_01v8_lvt 1.26 0.35 X SO VDDM}
+        {MPO2 pfet_01v8_lvt 1.26 0.35 XB VDDM SOB}
+        {MP3 pfet_01v8_lvt 0.42 0.35 SAE VDDM X}
+        {MP1 pfet_01v8_lvt 0.84 0.35 XB X VDDM}
+        {MP2 pfet_01v8_lvt 0.84 0.35 X VDDM XB}
+        {MP4 pfet_01v8_lvt 0.42 0.35 SAE XB VDDM}
+    }
 }
-set tracks(revlo_sa,top) {SO X S1 T S2 XB SOB CLKB CLKM VREF REF VSS VDDM}
-set tracks(revlo_sa,bottom) {X SAE XB VSS RBL REF CLKB CLKM CLK}
 set port_nets(revlo_sa) {VREF SAE SO SOB}
 
-# Read and write devices sit next to the lanes, to keep RBL and WBL short.
-set rows(revlo_bitcell) [list \
-    ptap \
-    [list N8 {*}$cell(N8) RWL RBL Q] \
-    {space 0.3} \
-    [list N7 {*}$cell(N7) WWL WBL B] \
-    [list N6 {*}$cell(N6) WWL WBL A] \
-    {space 0.3} \
-    [list N5 {*}$cell(N5) QB2 B Q] \
-    [list N4 {*}$cell(N4) QB2 Q VSS] \
-    [list N3 {*}$cell(N3) QB1 VSS Q] \
-    [list N2 {*}$cell(N2) B QB2 VSS] \
-    [list N1 {*}$cell(N1) B VSS QB1] \
-    ptap \
-    {riser QB1} {riser B} {riser QB2} {riser A} \
-    ntap \
-    [list P1 {*}$cell(P1) A QB1 VDDM] \
-    [list P2 {*}$cell(P2) A VDDM QB2] \
-    {space 0.3} \
-    [list P3 {*}$cell(P3) QB1 Q VDDM] \
-    [list P4 {*}$cell(P4) QB2 VDDM Q] \
-    {space 0.3} \
-    [list P5 {*}$cell(P5) QB2 Q A]]
-set tracks(revlo_bitcell,top) {VSS VDDM RBL WBL QB1 Q B QB2 A}
-set tracks(revlo_bitcell,bottom) {RWL WWL QB1 B QB2 A}
-set port_nets(revlo_bitcell) {WWL RWL}
+# Rows from the bottom, with sizes from the table: WR and D inputs; WBL driver down (one device
+# a finger), clock and NAND n side; WBL driver up; precharge, clock and NAND p side.
+set rows(revlo_prewd) {
+    {
+        ptap {MNW1 WR VSS WRB} {MNW2 WRB WRM VSS} {MND1 D VSS DB} {MNB1 DB DM VSS}
+        {space 0.3}
+        ntap {MPW1 WR WRB VDDM} {MPW2 WRB VDDM WRM} {MPD1 D DB VDDM} {MPB1 DB VDDM DM}
+    }
+    {
+        ptap {MNB2 WBN WBL VSS} {MNC1 CLK VSS CLKB} {MNC2 CLKB CLKM VSS}
+        {MNN1 CLKM WBN N1} {MNN2 WRM N1 N2} {MNN3 DM N2 VSS}
+    }
+    {
+        ntap {MPB2 WBN WBL VDDM}
+    }
+    {
+        ntap {MPRE CLKM RBL VDDM} {MPC1 CLK CLKB VDDM} {MPC2 CLKB VDDM CLKM}
+        {MPN1 CLKM VDDM WBN} {MPN2 WRM WBN VDDM} {MPN3 DM VDDM WBN}
+    }
+}
+set port_nets(revlo_prewd) {WR D}
 
-foreach block {revlo_prewd revlo_sa revlo_bitcell} {
-    load $block
+# prewd items take their sizes from the table
+proc sized {item} {
+    global prewd
+    if {[llength $item] != 4} {
+        return $item
+    }
+    lassign $item name gate left right
+    lassign $prewd($name) model w l count
+    return [list $name $model [expr {$w / $count}] $l $gate $left $right $count]
+}
+
+# One row of a block, in a cell of its own with the diffusion from y = 0. Returns its tracks
+# (net, side, y) and the x of every via on each.
+proc draw_row {block row_cell items} {
+    global gap pitch row_start
+    load $row_cell
     set top_points [dict create]
     set bottom_points [dict create]
-    set risers {}
-    set mcons {}
+    set wells {}
+    set well {}
     set x $row_start
     set row_top 0
     set pad_low 0
-    set wells {}
-    set well {}
-
-    # row
-    foreach item $rows($block) {
+    foreach item $items {
+        set item [sized $item]
         switch -- [lindex $item 0] {
             ntap - ptap {
-                tap $item $x
+                tap $item $x 0
                 dict lappend top_points [expr {$item eq "ntap" ? "VDDM" : "VSS"}] \
                     [list [expr {$x + 0.205}] 0.205]
                 if {$item eq "ntap"} {
@@ -286,10 +661,6 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
                     set well {}
                 }
                 set x [expr {$x + 0.41 + $gap}]
-            }
-            riser {
-                lappend risers [lindex $item 1] [expr {$x + 0.13}]
-                set x [expr {$x + 0.5}]
             }
             space {
                 set x [expr {$x + [lindex $item 1]}]
@@ -301,7 +672,7 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
                 }
                 for {set copy 1} {$copy <= $count} {incr copy} {
                     set instance [expr {$count > 1 ? "${name}_$copy" : $name}]
-                    set placed [device $block $instance $model $w $l $x]
+                    set placed [device $row_cell $instance $model $w $l $x 0]
                     set s_y [expr {$w - 0.14}]
                     dict lappend top_points $left [list [dict get $placed left] $s_y]
                     dict lappend top_points $right [list [dict get $placed right] $s_y]
@@ -319,7 +690,6 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
             }
         }
     }
-    set row_end $x
 
     # one nwell over each run of p-channel devices with its tap
     if {[llength $well]} {
@@ -333,224 +703,223 @@ foreach block {revlo_prewd revlo_sa revlo_bitcell} {
         rect nwell $wx1 $wy1 $wx2 $wy2
     }
 
-    # track heights
-    set index 0
-    foreach net $tracks($block,top) {
-        set track_y($block,top,$net) [on_grid [expr {$row_top + 0.7 + $index * $pitch}]]
-        incr index
-    }
-    set index 0
-    foreach net $tracks($block,bottom) {
-        set track_y($block,bottom,$net) [on_grid [expr {$pad_low - 0.6 - $index * $pitch}]]
-        incr index
-    }
-
-    # stubs up from every s/d contact, down from every gate contact
+    # stubs up from every s/d contact to its track, down from every gate contact
+    set tracks {}
+    set mcons {}
     set vias {}
-    foreach {net points} $top_points {
-        set y $track_y($block,top,$net)
-        foreach point $points {
-            lassign $point px py
-            rect m1 [expr {$px - 0.13}] [expr {$py - 0.145}] [expr {$px + 0.13}] [expr {$y + 0.16}]
-            lappend mcons $px $py
-            lappend vias $px $y
-            dict lappend spans top,$net $px
-        }
-    }
-    foreach {net points} $bottom_points {
-        set y $track_y($block,bottom,$net)
-        foreach point $points {
-            lassign $point px py
-            rect m1 [expr {$px - 0.13}] [expr {$y - 0.16}] [expr {$px + 0.13}] [expr {$py + 0.145}]
-            lappend mcons $px $py
-            lappend vias $px $y
-            dict lappend spans bottom,$net $px
-        }
-    }
-    foreach {net rx} $risers {
-        set y1 $track_y($block,bottom,$net)
-        set y2 $track_y($block,top,$net)
-        rect m1 [expr {$rx - 0.13}] [expr {$y1 - 0.16}] [expr {$rx + 0.13}] [expr {$y2 + 0.16}]
-        lappend vias $rx $y1 $rx $y2
-        dict lappend spans bottom,$net $rx
-        dict lappend spans top,$net $rx
-    }
-
-    # lanes
-    foreach {net lx} $lane_x {
-        foreach side {top bottom} {
-            if {[info exists track_y($block,$side,$net)]} {
-                lappend vias $lx $track_y($block,$side,$net)
-                dict lappend spans $side,$net $lx
-                set lane_y($block,$net) $track_y($block,$side,$net)
-                break
+    foreach {side points_of} [list top $top_points bottom $bottom_points] {
+        set index 0
+        dict for {net points} $points_of {
+            if {$side eq "top"} {
+                set y [on_grid [expr {$row_top + 0.7 + $index * $pitch}]]
+            } else {
+                set y [on_grid [expr {$pad_low - 0.6 - $index * $pitch}]]
             }
-        }
-    }
-
-    # sampled reference capacitor right of the row: top plate REF, bottom plate VSS
-    if {$block eq "revlo_sa"} {
-        set ref_y $track_y($block,top,REF)
-        set vss_y $track_y($block,top,VSS)
-        set boxes [capacitor $block XCREF cap_mim_m3_1 9.5 2.0 [expr {$row_end + 3.2}] [expr {$vss_y + 0.85}]]
-        lassign [dict get $boxes cap] cx1 cy1 cx2 cy2
-        lassign [dict get $boxes plate] px1 py1 px2 py2
-
-        # bottom plate down to the VSS track, clear of the plate's own via3
-        set vss_x [expr {$cx2 + 0.6}]
-        lappend vias2 $vss_x $vss_y
-        dict lappend spans top,VSS $vss_x
-
-        # top plate out to the left on metal4, down to the REF track
-        set island_x [expr {$px1 - 1.5}]
-        set top_y [expr {($cy1 + $cy2) / 2.0}]
-        rect m4 [expr {$island_x - 0.24}] [expr {$top_y - 0.3}] [expr {$cx1 + 0.6}] [expr {$top_y + 0.3}]
-        rect m3 [expr {$island_x - 0.22}] [expr {min($ref_y, $top_y) - 0.22}] \
-            [expr {$island_x + 0.22}] [expr {max($ref_y, $top_y) + 0.22}]
-        lappend vias3 $island_x $top_y
-        lappend vias2 $island_x $ref_y
-        dict lappend spans top,REF $island_x
-    }
-
-    # Capacitors over the cell, side by side from the left: the VSS stack, CA2 (m4 to capm2, bottom
-    # plate A), CA1 (m3 to capm, top plate A), CB (top plate B). The kit keeps a capm2 contact off
-    # a capm contact and via3 clear of capm2 (cap2m.8), so CA1 and CA2 are not stacked here; a
-    # stacked pair with its contacts moved aside has not been drawn. A comes down
-    # through an m3 island beside CA2's dielectric, B through one above CB's; VSS through the stack
-    # from CA2's m5 and beside CA1's and CB's dielectrics. Foreign m3 and m4 keep 1.34 um from a
-    # dielectric.
-    if {$block eq "revlo_bitcell"} {
-        set a_y $track_y($block,top,A)
-        set b_y $track_y($block,top,B)
-        set vss_y $track_y($block,top,VSS)
-
-        set ca2 [capacitor $block XCA2 cap_mim_m3_2 {*}$cell(CA2) 0 0]
-        lassign [dict get $ca2 cap] c2x1 c2y1 c2x2 c2y2
-        lassign [dict get $ca2 plate] q2x1 q2y1 q2x2 q2y2
-        set move_x [on_grid [expr {$row_start + 3.2 - $q2x1}]]
-        set move_y [on_grid [expr {$a_y + 0.6 - $q2y2}]]
-        set ca2 [capacitor $block XCA2 cap_mim_m3_2 {*}$cell(CA2) $move_x $move_y]
-        lassign [dict get $ca2 cap] c2x1 c2y1 c2x2 c2y2
-        lassign [dict get $ca2 plate] q2x1 q2y1 q2x2 q2y2
-
-        set ca1 [capacitor $block XCA1 cap_mim_m3_1 {*}$cell(CA1) 0 0]
-        lassign [dict get $ca1 plate] p1x1 p1y1 p1x2 p1y2
-        set ca1 [capacitor $block XCA1 cap_mim_m3_1 {*}$cell(CA1) \
-            [on_grid [expr {$q2x2 + 0.5 - $p1x1}]] [on_grid [expr {($q2y1 + $q2y2 - $p1y1 - $p1y2) / 2.0}]]]
-        lassign [dict get $ca1 cap] c1x1 c1y1 c1x2 c1y2
-        lassign [dict get $ca1 plate] p1x1 p1y1 p1x2 p1y2
-        lassign [dict get $ca1 strip] s1x1 s1y1 s1x2 s1y2
-
-        # A: CA2's plate joined to CA1's top metal on m4, down through an island beside capm2
-        set a_x [expr {$c2x2 + 0.9}]
-        rect m4 [expr {$q2x2 - 0.5}] [expr {$c1y1 - 0.14}] [expr {$c1x1 + 1.0}] [expr {$c1y2 + 0.14}]
-        rect m3 [expr {$a_x - 0.25}] [expr {$a_y - 0.25}] [expr {$a_x + 0.25}] [expr {$a_y + 0.25}]
-        lappend vias3 $a_x $a_y
-        lappend vias2 $a_x $a_y
-        dict lappend spans top,A $a_x
-
-        # VSS: CA2's top plate over to a stack on its left, and CA1's plate beside its dielectric
-        set v_x [expr {min($c2x1 - 1.34, $q2x1 - 0.3) - 0.8}]
-        rect m5 [expr {$v_x - 0.8}] [expr {$vss_y - 0.8}] [expr {$c2x1 + 1.0}] [expr {$vss_y + 0.8}]
-        rect m3 [expr {$v_x - 0.25}] [expr {$vss_y - 0.25}] [expr {$v_x + 0.25}] [expr {$vss_y + 0.25}]
-        lappend vias4 $v_x $vss_y
-        lappend vias3 $v_x $vss_y
-        lappend vias2 $v_x $vss_y
-        set plate_x [expr {($c1x2 + $s1x1) / 2.0}]
-        lappend vias2 $plate_x $vss_y
-        dict lappend spans top,VSS $v_x $plate_x
-
-        # B: CB right of CA1, its top plate up on m4 to an m3 island
-        set cb [capacitor $block XCB cap_mim_m3_1 {*}$cell(CB) 0 0]
-        lassign [dict get $cb cap] cbx1 cby1 cbx2 cby2
-        set cb [capacitor $block XCB cap_mim_m3_1 {*}$cell(CB) \
-            [on_grid [expr {$p1x2 + 1.4 - $cbx1}]] [on_grid [expr {$b_y - 1.6 - $cby2}]]]
-        lassign [dict get $cb cap] cbx1 cby1 cbx2 cby2
-        lassign [dict get $cb strip] sbx1 sby1 sbx2 sby2
-        set b_x [expr {($cbx1 + $cbx2) / 2.0}]
-        rect m4 [expr {$b_x - 0.3}] [expr {$cby2 - 0.5}] [expr {$b_x + 0.3}] [expr {$b_y + 0.24}]
-        rect m3 [expr {$b_x - 0.25}] [expr {$b_y - 0.25}] [expr {$b_x + 0.25}] [expr {$b_y + 0.25}]
-        lappend vias3 $b_x $b_y
-        lappend vias2 $b_x $b_y
-        dict lappend spans top,B $b_x
-        set plate_x [expr {($cbx2 + $sbx1) / 2.0}]
-        lappend vias2 $plate_x $vss_y
-        dict lappend spans top,VSS $plate_x
-    }
-
-    # port label places, at the left end of the track
-    foreach net $port_nets($block) {
-        foreach side {top bottom} {
-            if {[dict exists $spans $side,$net]} {
-                set port_at($block,$net) [list [tcl::mathfunc::min {*}[dict get $spans $side,$net]] \
-                    $track_y($block,$side,$net)]
+            set xs {}
+            foreach point $points {
+                lassign $point px py
+                rect m1 [expr {$px - 0.13}] [expr {min($py, $y) - 0.16}] [expr {$px + 0.13}] [expr {max($py, $y) + 0.16}]
+                lappend mcons $px $py
+                lappend vias $px $y
+                lappend xs $px
             }
+            lappend tracks [list $net $side $y $xs]
+            incr index
         }
     }
-
-    # metal2 tracks, at minimum width to keep their coupling down; the vias carry their own pads
-    foreach {key xs} $spans {
-        lassign [split $key ,] side net
-        set y $track_y($block,$side,$net)
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [tcl::mathfunc::max {*}$xs]
-        rect m2 [expr {$x1 - 0.16}] [expr {$y - 0.07}] [expr {$x2 + 0.16}] [expr {$y + 0.07}]
-    }
-
-    # cuts
     foreach {cx cy} $mcons {
         mcon $cx $cy
     }
     foreach {cx cy} $vias {
         via1 $cx $cy
     }
-    foreach cuts {vias2 vias3 vias4} proc {via2 via3 via4} {
-        if {[info exists $cuts]} {
-            foreach {cx cy} [set $cuts] {
-                $proc $cx $cy
+    return $tracks
+}
+
+# Slots for the block's own vertical nets, first free from the bottom; a slot is reused once the
+# net before it has ended 1 um below.
+proc assign_slots {spans} {
+    global slot_x
+    set free_from [lrepeat [llength $slot_x] -1e9]
+    set placed [dict create]
+    foreach {net y1 y2} [lsort -stride 3 -index 1 -real $spans] {
+        set found 0
+        foreach x $slot_x from $free_from index [lsearch -all $slot_x *] {
+            if {$from < $y1 - 1.0} {
+                dict set placed $net $x
+                lset free_from $index $y2
+                set found 1
+                break
             }
-            unset $cuts
+        }
+        if {!$found} {
+            error "no free metal3 slot for $net"
         }
     }
-    unset spans
+    return $placed
+}
+
+# A block: its rows stacked one track pitch apart, tracks and verticals in the block's own cell.
+# Returns the y of the block's via on each lane net.
+proc draw_block {block} {
+    global rows pitch lane_x column_width full_tracks port_nets port_at cref
+    set row_tracks {}
+    set y 0
+    set index 1
+    set all_tracks {}
+    foreach items $rows($block) {
+        set row_cell ${block}_row$index
+        set tracks [draw_row $block $row_cell $items]
+        load $row_cell
+        select top cell
+        lassign [box values] bx1 by1 bx2 by2
+        set low [tcl::mathfunc::min {*}[lmap track $tracks {lindex $track 2}]]
+        set high [tcl::mathfunc::max {*}[lmap track $tracks {lindex $track 2}]]
+        set row_y [expr {$index == 1 ? -$low : $y + $pitch - $low}]
+        load $block
+        box 0 0 0 0
+        getcell $row_cell
+        identify row$index
+        select cell row$index
+        move to [on_grid $bx1] [on_grid [expr {$row_y + $by1}]]
+        select clear
+        foreach track $tracks {
+            lassign $track net side ty xs
+            lappend all_tracks [list $net [expr {$row_y + $ty}] $xs]
+        }
+        set y [expr {$row_y + $high}]
+        incr index
+    }
+    set block_top $y
+
+    # vertical nets
+    set ys_of [dict create]
+    foreach track $all_tracks {
+        dict lappend ys_of [lindex $track 0] [lindex $track 1]
+    }
+    set spans {}
+    dict for {net ys} $ys_of {
+        if {![dict exists $lane_x $net] && [llength $ys] > 1} {
+            lappend spans $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+        }
+    }
+    set slots [assign_slots $spans]
+    set vertical [dict merge $slots [dict filter $lane_x script {net x} {dict exists $ys_of $net}]]
+
+    # tracks, at minimum width to keep their coupling down; the vias carry their own pads
+    set lane_ys [dict create]
+    foreach track $all_tracks {
+        lassign $track net ty xs
+        if {[dict exists $vertical $net]} {
+            set vx [dict get $vertical $net]
+            via2 $vx $ty
+            if {[dict exists $lane_x $net]} {
+                dict lappend lane_ys $net $ty
+            }
+
+            # fill between the via2 pad and a via1 pad less than a spacing away
+            foreach x $xs {
+                if {abs($x - $vx) < 0.5} {
+                    rect m2 [expr {min($x, $vx)}] [expr {$ty - 0.13}] [expr {max($x, $vx)}] [expr {$ty + 0.13}]
+                }
+            }
+            lappend xs $vx
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+        if {$net in $full_tracks} {
+            set x1 0
+            set x2 $column_width
+        }
+        rect m2 $x1 [expr {$ty - 0.07}] $x2 [expr {$ty + 0.07}]
+        if {$net in $port_nets($block) && ![info exists port_at($block,$net)]} {
+            set port_at($block,$net) [list [expr {$x1 + 0.16}] $ty]
+        }
+    }
+    dict for {net x} $slots {
+        set ys [dict get $ys_of $net]
+        lane $x [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
+    }
+
+    # REF's capacitor below the rows, 1.34 um clear of every foreign metal3: bottom plate merged
+    # into the VSS lane, top plate up to REF's slot on metal4
+    if {$block eq "revlo_sa"} {
+        set low [tcl::mathfunc::min {*}[lmap track $all_tracks {lindex $track 1}]]
+        set boxes [capacitor $block XCREF cap_mim_m3_1 {*}$cref 0 0]
+        lassign [dict get $boxes cap] cx1 cy1 cx2 cy2
+        set move_x [expr {3.0 - $cx1}]
+        set move_y [expr {$low - 0.19 - 1.5 - $cy2}]
+        select cell XCREF
+        delete
+        set boxes [capacitor $block XCREF cap_mim_m3_1 {*}$cref $move_x $move_y]
+        lassign [dict get $boxes cap] cx1 cy1 cx2 cy2
+        lassign [dict get $boxes plate] - py1 px2 py2
+        rect m3 $px2 $py1 [expr {[dict get $lane_x VSS] + 0.17}] $py2
+        set ref_x [dict get $slots REF]
+        set ref_y [tcl::mathfunc::min {*}[dict get $ys_of REF]]
+        set top_y [expr {($cy1 + $cy2) / 2.0}]
+        rect m4 [expr {$ref_x - 0.15}] [expr {$top_y - 0.15}] [expr {$ref_x + 0.15}] [expr {$ref_y + 0.2}]
+        rect m4 [expr {min($ref_x, $cx1 + 0.5) - 0.15}] [expr {$top_y - 0.15}] \
+            [expr {max($ref_x, $cx1 + 0.5) + 0.15}] [expr {$top_y + 0.15}]
+        via3 $ref_x $ref_y
+    }
+    return $lane_ys
 }
 
 # ---- column: sense amplifier, precharge and write driver, then words 0 to 7 upwards
+draw_bitcell
+foreach block {revlo_sa revlo_prewd} {
+    set block_lanes($block) [draw_block $block]
+}
+
 load revlo_column
 set y 0
-set place {}
+set lane_ys [dict create]
 foreach block {revlo_sa revlo_prewd} {
-    lappend place $block $block
-}
-for {set word 0} {$word < 8} {incr word} {
-    lappend place revlo_bitcell word$word
-}
-foreach {block name} $place {
     load $block
     select top cell
     lassign [box values] bx1 by1 bx2 by2
     load revlo_column
     box 0 0 0 0
     getcell $block
-    identify $name
-    select cell $name
-    move to $bx1 [on_grid $y]
+    identify $block
+    select cell $block
+    move to [on_grid $bx1] [on_grid [expr {$y}]]
     select clear
-    set origin($name) [expr {$y - $by1}]
-    set y [expr {$y + $by2 - $by1 + $cell_spacing}]
-    set kind($name) $block
-}
-
-# lanes
-foreach {net lx} $lane_x {
-    set ys {}
-    foreach {name block} [array get kind] {
-        if {[info exists lane_y($block,$net)]} {
-            lappend ys [expr {$origin($name) + $lane_y($block,$net)}]
+    set origin($block) [expr {$y - $by1}]
+    if {$block eq "revlo_sa"} {
+        set column_bottom $y
+    }
+    dict for {net ys} $block_lanes($block) {
+        foreach ly $ys {
+            dict lappend lane_ys $net [expr {$origin($block) + $ly}]
         }
     }
-    set low($net) [expr {[tcl::mathfunc::min {*}$ys] - 0.16}]
-    rect m1 [expr {$lx - 0.15}] $low($net) [expr {$lx + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+    set y [expr {$y + $by2 - $by1 + $block_spacing}]
+}
+set cells_y [on_grid $y]
+load revlo_bitcell
+select top cell
+lassign [box values] wx1 wy1 wx2 wy2
+for {set word 0} {$word < 8} {incr word} {
+    load revlo_column
+    box 0 0 0 0
+    getcell revlo_bitcell
+    identify word$word
+    set origin(word$word) [on_grid [expr {$cells_y + $word * $cell_pitch}]]
+    select cell word$word
+    move to [on_grid $wx1] [on_grid [expr {$origin(word$word) + $wy1}]]
+    select clear
+}
+set column_top [expr {$cells_y + 8 * $cell_pitch}]
+
+# lanes: power the full height, the bit lines up from their lowest block via, CLK between its vias
+foreach {net lx} $lane_x {
+    set ys [dict get $lane_ys $net]
+    set y1 [expr {$net in {VDDM VSS} ? $column_bottom : [tcl::mathfunc::min {*}$ys] - 0.19}]
+    set y2 [expr {$net eq "CLK" ? [tcl::mathfunc::max {*}$ys] + 0.19 : $cells_y}]
+    lane $lx $y1 $y2
+    set low($net) $y1
 }
 
 # port labels, in the order of the schematic
@@ -568,12 +937,17 @@ foreach {port name net} $ports {
     if {$name eq "lane"} {
         set lx [dict get $lane_x $net]
         set ly [expr {$low($net) + 0.3}]
-        rect m1 [expr {$lx - 0.15}] [expr {$ly - 0.15}] [expr {$lx + 0.15}] [expr {$ly + 0.15}]
-        label $port c metal1
-    } else {
-        lassign $port_at($kind($name),$net) lx ly
+        box [on_grid [expr {$lx - 0.1}]] [on_grid [expr {$ly - 0.1}]] [on_grid [expr {$lx + 0.1}]] [on_grid [expr {$ly + 0.1}]]
+        label $port c metal3
+    } elseif {[string match word* $name]} {
+        lassign $cell_port($net) lx ly
         set ly [expr {$origin($name) + $ly}]
-        rect m2 [expr {$lx - 0.16}] [expr {$ly - 0.07}] [expr {$lx + 0.16}] [expr {$ly + 0.07}]
+        box [on_grid [expr {$lx - 0.05}]] [on_grid [expr {$ly - 0.05}]] [on_grid [expr {$lx + 0.05}]] [on_grid [expr {$ly + 0.05}]]
+        label $port c metal2
+    } else {
+        lassign $port_at($name,$net) lx ly
+        set ly [expr {$origin($name) + $ly}]
+        box [on_grid [expr {$lx - 0.05}]] [on_grid [expr {$ly - 0.05}]] [on_grid [expr {$lx + 0.05}]] [on_grid [expr {$ly + 0.05}]]
         label $port c metal2
     }
     port make $number
@@ -593,6 +967,7 @@ foreach {why boxes} [drc listall why] {
 }
 lassign [box values] x1 y1 x2 y2
 puts "revlo_column: [format "%.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]"
+puts "revlo_column: bit pitch [format "%.2f x %.2f um" $column_width $cell_pitch]"
 writeall force
 gds write revlo_column.gds
 quit -noprompt
