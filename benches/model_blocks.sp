@@ -32,12 +32,12 @@ xdec 0 0 0 clki rd wr rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 xtim clki rd sae vddl vddm 0 revlo_timer
 
 * the macro's own wire loads, as in revlo_macro
-xcclk clki 0 sky130_fd_pr__cap_mim_m3_1 W=3.86 L=3.86 MF=1
+xcclk clki 0 sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1
 xcwr wr 0 sky130_fd_pr__cap_mim_m3_1 W=3.50 L=3.50 MF=1
-xcsae sae 0 sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
+xcsae sae 0 sky130_fd_pr__cap_mim_m3_1 W=2.57 L=2.57 MF=1
 xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 W=2.39 L=2.39 MF=1
-xcr0 rwl0 0 sky130_fd_pr__cap_mim_m3_1 W=2.80 L=2.80 MF=1
-xcw0 wwl0 0 sky130_fd_pr__cap_mim_m3_1 W=2.60 L=2.60 MF=1
+xcr0 rwl0 0 sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
+xcw0 wwl0 0 sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
 
 * the measured column, extracted
 xcol wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0

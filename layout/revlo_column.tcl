@@ -27,7 +27,7 @@ array set prewd {
 }
 
 # the sense amplifier's REF capacitor (W, L in um)
-set cref {3.57 3.57}
+set cref {3.61 3.61}
 
 units microns
 snap internal
@@ -43,8 +43,8 @@ set pitch 0.5
 set row_start 0.3
 
 # Column nets run on metal3 lanes; every other vertical net of a block takes a free slot.
-set lane_x {VDDM 1.135 WBL 2.52 VSS 8.655 CLK 10.6 RBL 11.88}
-set slot_x {0.45 1.82 3.17 3.82 4.47 5.12 5.77 6.42 7.07 7.72 9.31 9.96}
+set lane_x {VDDM 1.135 WBL 2.67 VSS 8.805 CLK 10.6 RBL 12.03}
+set slot_x {0.45 1.82 3.32 3.97 4.62 5.27 5.92 6.57 7.22 7.87 9.455 11.3}
 
 # A copy for wire loads: REVLO_FULL_TRACKS names nets whose tracks run the column's full width.
 set full_tracks [expr {[info exists env(REVLO_FULL_TRACKS)] ? $env(REVLO_FULL_TRACKS) : {}}]
@@ -277,8 +277,10 @@ proc gate_x {strip name} {
 
 # Rows from the bottom: word lines and a substrate tap, the n row, the p row in its well, then
 # CA's fingers under CB. The lanes (VDDM, WBL, VSS, RBL) run the cell's height on metal3; word
-# lines cross it on metal2. Q, QB1 and QB2 go between the rows on metal2 tracks, B on metal1 and
-# A on li.
+# lines cross it on metal2. Q and QB1 go between the rows on metal2 tracks, B on metal1 and A on
+# li. QB2 reaches its gates on poly alone: P2 restores it after a strike in a stored 0 with only
+# some 10 uA at ss, so each fF on it delays Q's return (5.3 fF of metal2 and metal1 on QB2 cost
+# 4.5 ns in a single extracted cell).
 proc draw_bitcell {} {
     global cell column_width cell_pitch lane_x full_tracks cell_port
     load revlo_bitcell
@@ -295,7 +297,6 @@ proc draw_bitcell {} {
     set stub_y 1.26
     set nq_pc_y 1.745
     set q_y 2.2
-    set qb2_y 2.7
     set qb1_y 3.2
     set b_pc_y 3.325
     set pq_pc_y 3.48
@@ -306,7 +307,7 @@ proc draw_bitcell {} {
 
     # n row: N1/N2 share VSS, N6/N7 share WBL, the read stack shares Q and VSS
     set s4 [strip n 0.5 $n_y [list QB1 {*}[fingers N1 B] VSS {*}[fingers N2 B] QB2]]
-    set s5 [strip n [expr {[dict get $s4 end] + 0.27}] $n_y \
+    set s5 [strip n [expr {[dict get $s4 end] + 0.42}] $n_y \
         [list A {*}[fingers N6 WWL] WBL {*}[fingers N7 WWL] B]]
     set s3 [strip n [expr {[dict get $s5 end] + 0.27}] $n_y \
         [list B {*}[fingers N5 QB2] Q {*}[fingers N4 QB2] VSS {*}[fingers N3 QB1] Q {*}[fingers N8 RWL] RBL]]
@@ -389,7 +390,19 @@ proc draw_bitcell {} {
     rect li $ca_x1 [expr {$a_y - 0.085}] $ca_x2 [expr {$a_y + 0.085}]
     rect m1 [expr {[lindex $a_xs 0] - 0.13}] [expr {$a_y - 0.145}] [expr {[lindex $a_xs end] + 0.13}] [expr {$a_y + 0.145}]
 
-    # gate contacts of the n row: B above S4, WWL below S5, RWL below N8, QB2 and QB1 above S3
+    # An A plate on metal1 under a VSS plate on metal2, both over CA between the WBL and RBL
+    # lanes: about 14 fF more on A, which holds A down while P5 lifts it after QB2 is struck low
+    # in a stored 0 (15 fF brought Q back 0.8 ns sooner in a single extracted cell at ss). The
+    # VSS plate meets the VSS lane by via2 only, so that nothing of it comes within 0.28 um of the
+    # cell above.
+    set plate_x1 [expr {[dict get $lane_x WBL] + 0.43}]
+    set plate_x2 [expr {[dict get $lane_x RBL] - 1.03}]
+    set plate_y2 [expr {$vss_top_y - 0.445}]
+    rect m1 $plate_x1 $a_y $plate_x2 $plate_y2
+    rect m2 $plate_x1 [expr {$a_y - 0.2}] $plate_x2 $plate_y2
+    lappend plate_vias [dict get $lane_x VSS] [expr {$ca_y + 0.5}] [dict get $lane_x VSS] [expr {$ca_top - 5.0}]
+
+    # gate contacts of the n row: B above S4, WWL below S5, RWL below N8, QB1 above S3
     lassign [gate_x $s4 N1] n1x1 -
     lassign [gate_x $s4 N2] - n2x2
     rect poly $n1x1 [expr {$n_y + 2.075}] $n2x2 [expr {$b_pc_y + 0.135}]
@@ -407,38 +420,42 @@ proc draw_bitcell {} {
     rect poly [expr {$rwl_x - 0.135}] [expr {$wl_pc_y - 0.165}] [expr {$rwl_x + 0.135}] [expr {$n_y - 0.075}]
     polycontact $rwl_x $wl_pc_y v h
 
-    lassign [gate_x $s3 N5] n5x1 -
-    lassign [gate_x $s3 N4] - n4x2
-    rect poly $n5x1 [expr {$n_y + 0.495}] $n4x2 [expr {$nq_pc_y + 0.165}]
-    set qb2_x 4.1
-    polycontact $qb2_x $nq_pc_y h
+    lassign [gate_x $s3 N5] n5x1 n5x2
+    lassign [gate_x $s3 N4] n4x1 -
+    rect poly [expr {$n5x2 - 0.2}] [expr {$n_y + 0.495}] [expr {$n4x1 + 0.2}] [expr {$n_y + 0.695}]
+    set qb2_x [expr {$n5x1 + 0.38}]
     lassign [gate_x $s3 N3] n3x1 n3x2
     rect poly $n3x1 [expr {$n_y + 0.42}] $n3x2 [expr {$nq_pc_y + 0.165}]
     set qb1_n_x 10.0
     polycontact $qb1_n_x $nq_pc_y h
 
-    # gate contacts of the p row below it: P5 and P4 (QB2), P3 (QB1)
-    lassign [gate_x $s6 P5] - p5x2
-    rect poly [expr {$qb2_x - 0.2}] [expr {$pq_pc_y - 0.165}] $p5x2 [expr {$p_y - 0.075}]
-    polycontact $qb2_x $pq_pc_y h
-    foreach {first last} {P3_1 P3_3 P4_1 P4_3} {
-        lassign [gate_x $s2 $first] x1 -
-        lassign [gate_x $s2 $last] - x2
-        rect poly $x1 [expr {$pq_pc_y - 0.165}] $x2 [expr {$p_y - 0.075}]
-    }
+    # QB2 on poly: links up from N5 to P5 and from N4 to P4's bar, and a strip from P5's gate
+    # under S6 to a contact beside S4's QB2 column; the strip keeps 0.21 um off N6's gate end
+    lassign [gate_x $s6 P5] p5x1 p5x2
+    lassign [gate_x $s2 P4_1] p4x1 -
+    lassign [gate_x $s2 P4_3] - p4x2
+    rect poly [expr {$qb2_x - 0.1}] [expr {$n_y + 0.495}] [expr {$qb2_x + 0.1}] [expr {$p_y - 0.075}]
+    set p4_link_x [expr {$p4x1 + 0.2}]
+    rect poly [expr {$p4_link_x - 0.1}] [expr {$n_y + 0.495}] [expr {$p4_link_x + 0.1}] [expr {$p_y - 0.075}]
+    rect poly $p4x1 [expr {$p_y - 0.25}] $p4x2 [expr {$p_y - 0.075}]
+    set qb2_pc_x [expr {[cx $s1 2] + 0.225}]
+    rect poly $qb2_pc_x [expr {$b_pc_y + 0.065}] [expr {$p5x1 + 0.22}] [expr {$b_pc_y + 0.275}]
+    rect poly $p5x1 [expr {$b_pc_y + 0.065}] [expr {$p5x1 + 0.22}] [expr {$p_y - 0.075}]
+    polycontact $qb2_pc_x $b_pc_y v
+    rect li [expr {[cx $s4 2] - 0.085}] [expr {$b_pc_y - 0.165}] [expr {$qb2_pc_x + 0.085}] [expr {$b_pc_y + 0.165}]
+
+    # P3's bar and contact below S2 (QB1)
+    lassign [gate_x $s2 P3_1] x1 -
+    lassign [gate_x $s2 P3_3] - x2
+    rect poly $x1 [expr {$pq_pc_y - 0.165}] $x2 [expr {$p_y - 0.075}]
     set qb1_p_x [cx $s2 1]
-    set qb2_p_x [cx $s2 5]
     polycontact $qb1_p_x $pq_pc_y h
-    polycontact $qb2_p_x $pq_pc_y h
 
     # li between the rows: QB1 and QB2 straight up from S4 to S1, A from S5 through S6 to the bar
     rect li [expr {[cx $s1 0] - 0.085}] 2.9 [expr {[cx $s4 0] + 0.085}] 3.95
     rect li [expr {[cx $s4 2] - 0.085}] 2.9 [expr {[cx $s1 2] + 0.085}] 3.95
-    set a_n_x [cx $s5 0]
-    set a_p_x [cx $s6 0]
-    rect li [expr {$a_n_x - 0.085}] 2.9 [expr {$a_n_x + 0.085}] 3.95
-    rect li [expr {$a_n_x - 0.085}] 3.78 [expr {$a_p_x + 0.085}] 3.95
-    rect li [expr {$a_p_x - 0.085}] 3.78 [expr {$a_p_x + 0.085}] [expr {$a_y + 0.085}]
+    set a_x [cx $s6 0]
+    rect li [expr {$a_x - 0.085}] 2.9 [expr {$a_x + 0.085}] [expr {$a_y + 0.085}]
 
     # B: N7's column across to S3's on li
     set b_x [cx $s3 0]
@@ -483,18 +500,6 @@ proc draw_bitcell {} {
     }
     rect m2 [expr {[tcl::mathfunc::min {*}$q_xs] - 0.16}] [expr {$q_y - 0.07}] \
         [expr {[tcl::mathfunc::max {*}$q_xs] + 0.16}] [expr {$q_y + 0.07}]
-
-    # QB2: S4, the N5/N4 and P5 contacts joined on metal1, P4
-    set x [cx $s4 2]
-    lappend cuts $x $qb2_y
-    lappend vias $x $qb2_y
-    rect m1 [expr {$qb2_x - 0.13}] [expr {$nq_pc_y - 0.145}] [expr {$qb2_x + 0.13}] [expr {$pq_pc_y + 0.145}]
-    lappend cuts $qb2_x $nq_pc_y $qb2_x $pq_pc_y
-    lappend vias $qb2_x $qb2_y
-    rect m1 [expr {$qb2_p_x - 0.13}] [expr {$qb2_y - 0.16}] [expr {$qb2_p_x + 0.13}] [expr {$pq_pc_y + 0.145}]
-    lappend cuts $qb2_p_x $pq_pc_y
-    lappend vias $qb2_p_x $qb2_y
-    rect m2 [expr {$x - 0.16}] [expr {$qb2_y - 0.07}] [expr {$qb2_p_x + 0.16}] [expr {$qb2_y + 0.07}]
 
     # QB1: the S4/S1 link, P3, N3
     set x [cx $s4 0]
@@ -549,6 +554,9 @@ proc draw_bitcell {} {
     }
     foreach {x y} $stacks {
         stack $x $y
+    }
+    foreach {x y} $plate_vias {
+        via2 $x $y
     }
     via3 $b_x $stub_y
 }

@@ -22,4 +22,4 @@ while not layer.at_end():
     layer.next()
 
 view.zoom_fit()
-view.save_image(png, 520, 1150)
+view.save_image(png, 220, 3000)

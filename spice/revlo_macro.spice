@@ -17,33 +17,33 @@ xtim CLKI RD SAE VDDL VDDM VSS revlo_timer
 * (REVLO_FULL_TRACKS="RWL WWL SAE VREF WR" make layout) and extracted, less the stub that the
 * column's extraction already holds, times eight. The word lines are those of word 3, which has
 * cells on both sides.
-*   RWL     8 x (2.57 - 0.39) fF    17.4 fF
-*   WWL     8 x (2.46 - 0.56) fF    15.2 fF
-*   SAE     8 x (5.68 - 3.80) fF    15.0 fF
-*   VREF    8 x (2.38 - 0.76) fF    12.9 fF
-*   WR      8 x (2.35 - 1.45) fF, and 150 um up the decoder's last NANDs at 0.129 fF/um   26.6 fF
-*   CLKI    100 um along the columns and 150 um up the decoder at 0.129 fF/um          32.2 fF
+*   RWL     8 x (2.641 - 0.392) fF    18.0 fF
+*   WWL     8 x (2.447 - 0.564) fF    15.1 fF
+*   SAE     8 x (5.671 - 3.816) fF    14.8 fF
+*   VREF    8 x (2.379 - 0.763) fF    12.9 fF
+*   WR      8 x (2.355 - 1.449) fF, and 150 um up the decoder's last NANDs at 0.129 fF/um   26.6 fF
+*   CLKI    100 um along the columns and 150 um up the decoder at 0.129 fF/um          32.3 fF
 * The 0.129 fF/um is what the WR track gains per um across the column.
-xcclk CLKI VSS sky130_fd_pr__cap_mim_m3_1 W=3.86 L=3.86 MF=1
+xcclk CLKI VSS sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1
 xcwr WR VSS sky130_fd_pr__cap_mim_m3_1 W=3.50 L=3.50 MF=1
-xcsae SAE VSS sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
+xcsae SAE VSS sky130_fd_pr__cap_mim_m3_1 W=2.57 L=2.57 MF=1
 xcvref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=2.39 L=2.39 MF=1
-xcr0 RWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=2.80 L=2.80 MF=1
-xcw0 WWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=2.60 L=2.60 MF=1
-xcr1 RWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.80 L=2.80 MF=1
-xcw1 WWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.60 L=2.60 MF=1
-xcr2 RWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=2.80 L=2.80 MF=1
-xcw2 WWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=2.60 L=2.60 MF=1
-xcr3 RWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=2.80 L=2.80 MF=1
-xcw3 WWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=2.60 L=2.60 MF=1
-xcr4 RWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=2.80 L=2.80 MF=1
-xcw4 WWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=2.60 L=2.60 MF=1
-xcr5 RWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=2.80 L=2.80 MF=1
-xcw5 WWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=2.60 L=2.60 MF=1
-xcr6 RWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=2.80 L=2.80 MF=1
-xcw6 WWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=2.60 L=2.60 MF=1
-xcr7 RWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=2.80 L=2.80 MF=1
-xcw7 WWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=2.60 L=2.60 MF=1
+xcr0 RWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
+xcw0 WWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
+xcr1 RWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
+xcw1 WWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
+xcr2 RWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
+xcw2 WWL2 VSS sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
+xcr3 RWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
+xcw3 WWL3 VSS sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
+xcr4 RWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
+xcw4 WWL4 VSS sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
+xcr5 RWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
+xcw5 WWL5 VSS sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
+xcr6 RWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
+xcw6 WWL6 VSS sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
+xcr7 RWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
+xcw7 WWL7 VSS sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
 xcol0 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI0 VREF SAE SO0 SOB0 VDDM VSS revlo_column
 xcol1 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI1 VREF SAE SO1 SOB1 VDDM VSS revlo_column
 xcol2 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 CLKI WR DI2 VREF SAE SO2 SOB2 VDDM VSS revlo_column

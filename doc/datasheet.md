@@ -166,16 +166,18 @@ by the stock flow.
 
 | item | size | source |
 |---|---|---|
-| bitcell with its three MIM plates | 50.37 x 16.31 um | drawn |
-| bit pitch in the column | 54.1 x 18.31 um, 991 um2 | drawn |
-| MIM dielectric per bit | 427 um2 | drawn |
-| column (8 bits, precharge and write driver, sense amplifier) | 54.95 x 178.51 um, 9,809 um2 | drawn |
-| eight columns side by side | 439.6 x 178.5 um, 78,472 um2 | drawn column, placed |
+| bit pitch in the column (cells abut) | 12.5 x 18.8 um, 235 um2 | drawn |
+| CA, MOS gate on A | five fingers of 12 x 2 um, 120 um2 of gate | drawn |
+| MIM dielectric per bit (CB) | 9 um2 | drawn |
+| column (8 bits, precharge and write driver, sense amplifier) | 12.5 x 213.4 um, 2,667 um2 | drawn |
+| eight columns side by side | 100.0 x 213.4 um, 21,340 um2 | drawn column, placed |
 | logic (latches, decode, March C-) | 2,016 um2 of cells in a 4,384 um2 core (46%), die 4,862 um2 | flow, sky130hd, CI run 16 |
 
-So the macro is at least 83,300 um2 before the decoder, the timer, the shifters and the wiring
-between them, about 1,300 um2 a bit. The capacitors set the cell's size: they lie side by side
-over the devices rather than stacked.
+So the macro is at least 26,200 um2 before the decoder, the timer, the shifters and the wiring
+between them, about 410 um2 a bit. CA sets the cell's size: its fingers take 11.8 x 12 um of the
+cell, with CB stacked above them in MIM, and the other thirteen transistors lie in an n row and a
+p row below. The sense amplifier and the precharge and write driver are drawn in four rows each
+at the column's width, 30.3 and 30.7 um tall.
 
 ## Not met
 
@@ -187,7 +189,6 @@ over the devices rather than stacked.
 - A struck floating node does not return to its side of mid-rail for over 1 ms in some cases (QB1
   of a stored 1, A of a stored 0), while Q stays within 6% of its rail and reads right. The stretch
   row's 2 ns is missed, and a second strike on the same cell inside that time is not covered.
-- The bit takes 991 um2, set by three MIM plates side by side.
 - On the extracted column the model bench's write completion at ss, 1.14 V, VDDL 1.62 V is 9.06 ns
   for nominal devices, against a mean of 6.54 ns over the margin bench's 60 samples on the
   schematic. The write rows are specified on the schematic and met there; on the extracted column
