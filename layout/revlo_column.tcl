@@ -42,7 +42,8 @@ set gap 0.3
 set pitch 0.5
 set row_start 0.3
 
-# Column nets run on metal3 lanes; every other vertical net of a block takes a free slot.
+# Column nets run on metal3 lanes, over the bitcell's own contact columns (S1's VDDM, S5's WBL,
+# S3's VSS and RBL); every other vertical net of a block takes a free slot.
 set lane_x {VDDM 1.135 WBL 2.67 VSS 8.805 CLK 10.6 RBL 12.03}
 set slot_x {0.45 1.82 3.32 3.97 4.62 5.27 5.92 6.57 7.22 7.87 9.455 11.3}
 
@@ -391,7 +392,7 @@ proc draw_bitcell {} {
     rect m1 [expr {[lindex $a_xs 0] - 0.13}] [expr {$a_y - 0.145}] [expr {[lindex $a_xs end] + 0.13}] [expr {$a_y + 0.145}]
 
     # An A plate on metal1 under a VSS plate on metal2, both over CA between the WBL and RBL
-    # lanes: about 14 fF more on A, which holds A down while P5 lifts it after QB2 is struck low
+    # lanes: about 16 fF more on A, which holds A down while P5 lifts it after QB2 is struck low
     # in a stored 0 (15 fF brought Q back 0.8 ns sooner in a single extracted cell at ss). The
     # VSS plate meets the VSS lane by via2 only, so that nothing of it comes within 0.28 um of the
     # cell above.
