@@ -772,7 +772,6 @@ proc assign_slots {spans} {
 # Returns the y of the block's via on each lane net.
 proc draw_block {block} {
     global rows pitch lane_x column_width full_tracks port_nets port_at cref
-    set row_tracks {}
     set y 0
     set index 1
     set all_tracks {}
@@ -799,7 +798,6 @@ proc draw_block {block} {
         set y [expr {$row_y + $high}]
         incr index
     }
-    set block_top $y
 
     # vertical nets
     set ys_of [dict create]
