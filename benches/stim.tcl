@@ -301,16 +301,15 @@ proc gen_strike {dir hold_ns config} {
   write_sources $fh $sc
   puts $fh ".param t_hold=[format %.4f $hold_ns]n"
 
-  # Start state: Q held by .ic during the operating point and released at t = 0, and QB1 and
-  # QB2 too in a stored 0, where P1/P2 drive them. In a stored 1 only off devices hold QB1 and
-  # QB2, so they are left free with A and B and all settle at their leakage equilibrium (held
-  # at 0 V, they put B 4 mV below its level after a long hold at ss). A of a write1 cell follows
-  # the bench's traffic probe (xprobe0.a) through a conductance that exists only at time 0.
+  # Start state: Q, QB1 and QB2 held by .ic during the operating point and released at t = 0;
+  # A and B are left free. With QB1 and QB2 free as well, the operating point of a stored 1 at
+  # sf put them where the cell fell to 0 within 2 ns. A of a write1 cell follows the bench's
+  # traffic probe (xprobe0.a) through a conductance that exists only at time 0.
   puts $fh "\n* start state"
   for {set i 0} {$i < 8} {incr i} {
     for {set j 0} {$j < 8} {incr j} {
       set c [strike_cell $j $i $drawn]
-      if {([lindex $words $i] >> $j) & 1} { set v {q {{vdd}}} } else { set v {q 0 qb1 {{vdd}} qb2 {{vdd}}} }
+      if {([lindex $words $i] >> $j) & 1} { set v {q {{vdd}} qb1 0 qb2 0} } else { set v {q 0 qb1 {{vdd}} qb2 {{vdd}}} }
       set line ".ic"
       foreach {n x} $v { append line " v($c$n)=$x" }
       puts $fh $line
