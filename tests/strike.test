@@ -125,7 +125,7 @@ test strike-stim-4 {write-1 traffic start: A of the struck write1 cells only, fr
     list [regexp -all -line {^btraffic} $spice] $cells
 } -result {8 {xdut.xcol2.xb1_a xdut.xcol7.xb1.a xdut.xcol3.xb3_a xdut.xcol6.xb3.a xdut.xcol2.xb5_a xdut.xcol7.xb5.a xdut.xcol3.xb7_a xdut.xcol6.xb7.a}}
 
-test strike-stim-5 {start: Q of every cell held, QB1 and QB2 of a stored 0 too, the traffic cells hold 0} -body {
+test strike-stim-5 {start: Q, QB1 and QB2 of every cell held, the traffic cells hold 0} -body {
     set traffic 0
     foreach {- c} [regexp -all -inline -line {^btraffic_\S+ (\S+)a 0 } $spice] {
         set c [string map {. \\.} $c]
@@ -136,12 +136,12 @@ test strike-stim-5 {start: Q of every cell held, QB1 and QB2 of a stored 0 too, 
     for {set i 0} {$i < 8} {incr i} {
         for {set j 0} {$j < 8} {incr j} {
             set c [expr {$j < 4 ? "xdut.xcol$j.xb${i}_" : "xdut.xcol$j.xb$i."}]
-            set want [expr {([lindex $data $i] >> $j) & 1 ? ".ic v(${c}q)={vdd}" : ".ic v(${c}q)=0 v(${c}qb1)={vdd} v(${c}qb2)={vdd}"}]
+            set want [expr {([lindex $data $i] >> $j) & 1 ? ".ic v(${c}q)={vdd} v(${c}qb1)=0 v(${c}qb2)=0" : ".ic v(${c}q)=0 v(${c}qb1)={vdd} v(${c}qb2)={vdd}"}]
             if {[lsearch -exact [split $spice \n] $want] < 0} { lappend wrong $i.$j }
         }
     }
     list $traffic [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb\d[._]q\)=0 v\(xdut\.xcol\d\.xb\d[._]qb1\)=\{vdd\} v\(xdut\.xcol\d\.xb\d[._]qb2\)=\{vdd\}$} $spice] \
-        [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb\d[._]q\)=\{vdd\}$} $spice] $wrong
+        [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb\d[._]q\)=\{vdd\} v\(xdut\.xcol\d\.xb\d[._]qb1\)=0 v\(xdut\.xcol\d\.xb\d[._]qb2\)=0$} $spice] $wrong
 } -result {8 32 32 {}}
 
 test strike-stim-14 {Q starts at a5, the inverse of word 1: N1 of the level shifter low where Q is 1} -body {
@@ -407,7 +407,7 @@ test strike-starts-2 {a struck word without two 0s and two 1s in each nibble fai
 test strike-starts-3 {a word not struck may hold any data, and its cells start from it} -body {
     lassign [stim_with {set strike_data {0xff 0x5a 0x00 0xa5 0x5a 0x6a 0xa5 0x95}; gen_strike out 50e9 signoff/revlo.toml}] code
     set text [slurp [file join $tmp stim$stims out strike.spice]]
-    list $code [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb0[._]q\)=\{vdd\}$} $text] \
+    list $code [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb0[._]q\)=\{vdd\} v\(xdut\.xcol\d\.xb0[._]qb1\)=0 v\(xdut\.xcol\d\.xb0[._]qb2\)=0$} $text] \
         [regexp -all -line {^\.ic v\(xdut\.xcol\d\.xb2[._]q\)=0 } $text]
 } -result {0 8 8}
 
