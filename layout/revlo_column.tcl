@@ -14,12 +14,12 @@ array set cell {
 
 # precharge and write driver devices (flavour, W, L in um, fingers)
 array set prewd {
-    MNB2 {nfet_01v8 10.0 0.15 4}  MPB2 {pfet_01v8 24.0 0.2 8}
+    MNB2 {nfet_01v8 8.0 0.15 4}   MPB2 {pfet_01v8 16.0 0.2 4}
     MPRE {pfet_01v8 1.0 0.15 1}
-    MNC1 {nfet_01v8 0.42 0.15 1}  MNC2 {nfet_01v8 0.84 0.15 1}
-    MPC1 {pfet_01v8 0.84 0.2 1}   MPC2 {pfet_01v8 1.68 0.2 1}
-    MNN1 {nfet_01v8 3.0 0.15 1}   MNN2 {nfet_01v8 3.0 0.15 1}   MNN3 {nfet_01v8 3.0 0.15 1}
-    MPN1 {pfet_01v8 2.0 0.2 1}    MPN2 {pfet_01v8 2.0 0.2 1}    MPN3 {pfet_01v8 2.0 0.2 1}
+    MNC1 {nfet_01v8 0.42 0.15 1}  MNC2 {nfet_01v8 0.42 0.15 1}
+    MPC1 {pfet_01v8 0.84 0.2 1}   MPC2 {pfet_01v8 0.84 0.2 1}
+    MNN1 {nfet_01v8 2.0 0.15 1}   MNN2 {nfet_01v8 2.0 0.15 1}   MNN3 {nfet_01v8 2.0 0.15 1}
+    MPN1 {pfet_01v8 1.0 0.2 1}    MPN2 {pfet_01v8 1.0 0.2 1}    MPN3 {pfet_01v8 1.0 0.2 1}
     MNW1 {nfet_01v8 0.42 0.15 1}  MNW2 {nfet_01v8 0.42 0.15 1}
     MND1 {nfet_01v8 0.42 0.15 1}  MNB1 {nfet_01v8 0.42 0.15 1}
     MPW1 {pfet_01v8 0.42 0.2 1}   MPW2 {pfet_01v8 0.42 0.2 1}
@@ -644,10 +644,15 @@ proc sized {item} {
     return [list $name $model [expr {$w / $count}] $l $gate $left $right $count]
 }
 
-# One row of a block, in a cell of its own with the diffusion from y = 0. Returns its tracks
-# (net, side, y) and the x of every via on each.
-proc draw_row {block row_cell items} {
-    global gap pitch row_start
+# Nets that switch most, in order: they are given their slots first and the tracks nearest the
+# devices, so that their stubs and tracks stay short.
+set switching {CLKB CLKM WRB WRM DB DM WBN X XB CLK WR D SAE REF S1 S2 T N1 N2}
+
+# One row of a block, in a cell of its own with the diffusion from y = 0: devices, taps and
+# wells. Returns the s/d points (top) and gate points (bottom) of each net, the diffusion's top
+# and the lowest gate pad.
+proc place_row {row_cell items} {
+    global gap row_start
     load $row_cell
     set top_points [dict create]
     set bottom_points [dict create]
@@ -711,59 +716,93 @@ proc draw_row {block row_cell items} {
         set wy2 [tcl::mathfunc::max {*}[lmap {a b c d} $well {set d}]]
         rect nwell $wx1 $wy1 $wx2 $wy2
     }
-
-    # stubs up from every s/d contact to its track, down from every gate contact
-    set tracks {}
-    set mcons {}
-    set vias {}
-    foreach {side points_of} [list top $top_points bottom $bottom_points] {
-        set index 0
-        dict for {net points} $points_of {
-            if {$side eq "top"} {
-                set y [on_grid [expr {$row_top + 0.7 + $index * $pitch}]]
-            } else {
-                set y [on_grid [expr {$pad_low - 0.6 - $index * $pitch}]]
-            }
-            set xs {}
-            foreach point $points {
-                lassign $point px py
-                rect m1 [expr {$px - 0.13}] [expr {min($py, $y) - 0.16}] [expr {$px + 0.13}] [expr {max($py, $y) + 0.16}]
-                lappend mcons $px $py
-                lappend vias $px $y
-                lappend xs $px
-            }
-            lappend tracks [list $net $side $y $xs]
-            incr index
-        }
-    }
-    foreach {cx cy} $mcons {
-        mcon $cx $cy
-    }
-    foreach {cx cy} $vias {
-        via1 $cx $cy
-    }
-    return $tracks
+    return [dict create top $top_points bottom $bottom_points row_top $row_top pad_low $pad_low]
 }
 
-# Slots for the block's own vertical nets, first free from the bottom; a slot is reused once the
-# net before it has ended 1 um below.
-proc assign_slots {spans} {
-    global slot_x
-    set free_from [lrepeat [llength $slot_x] -1e9]
-    set placed [dict create]
-    foreach {net y1 y2} [lsort -stride 3 -index 1 -real $spans] {
-        set found 0
-        foreach x $slot_x from $free_from index [lsearch -all $slot_x *] {
-            if {$from < $y1 - 1.0} {
-                dict set placed $net $x
-                lset free_from $index $y2
-                set found 1
+# nets in the order of the switching list, the others after them as they came
+proc by_switching {nets} {
+    global switching
+    set first [lmap net $switching {expr {$net in $nets ? $net : [continue]}}]
+    return [concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
+}
+
+# Tracks of one side of a row. A net's track spans its points and its vertical; nets share a
+# track where their spans keep 0.3 um apart, and a port keeps a track of its own, which a copy
+# for wire loads may run the full width. Returns each net's track index from the devices out.
+proc pack_tracks {points_of vertical ports} {
+    set used {}
+    set index_of [dict create]
+    foreach net [by_switching [dict keys $points_of]] {
+        set xs [lmap point [dict get $points_of $net] {lindex $point 0}]
+        if {[dict exists $vertical $net]} {
+            lappend xs [dict get $vertical $net]
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.19}]
+        if {$net in $ports} {
+            set x1 -1e9
+            set x2 1e9
+        }
+        for {set index 0} {1} {incr index} {
+            if {$index == [llength $used]} {
+                lappend used {}
+            }
+            set clear 1
+            foreach span [lindex $used $index] {
+                lassign $span a b
+                if {$x1 < $b + 0.3 && $a < $x2 + 0.3} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {
+                lset used $index [linsert [lindex $used $index] end [list $x1 $x2]]
+                dict set index_of $net $index
                 break
             }
         }
-        if {!$found} {
+    }
+    return $index_of
+}
+
+# Slots for the block's own vertical nets. Each net takes the free slot that adds the least
+# track to its row sides, switching nets first; a slot is shared by nets whose row sides lie at
+# least one side apart. Spans are net, lowest and highest side (2 x row, + 1 for the top), and
+# the x extent of the net's points on each side.
+proc assign_slots {spans} {
+    global slot_x
+    set users [dict create]
+    set placed [dict create]
+    set nets [dict keys $spans]
+    foreach net [by_switching $nets] {
+        lassign [dict get $spans $net] low high extents
+        set best ""
+        foreach x $slot_x {
+            set clear 1
+            foreach user [expr {[dict exists $users $x] ? [dict get $users $x] : {}}] {
+                lassign $user other_low other_high
+                if {!($other_high + 1 < $low || $high + 1 < $other_low)} {
+                    set clear 0
+                    break
+                }
+            }
+            if {!$clear} {
+                continue
+            }
+            set cost 0.0
+            foreach {x1 x2} $extents {
+                set cost [expr {$cost + max(0.0, $x1 - $x, $x - $x2)}]
+            }
+            if {$best eq "" || $cost < $best_cost} {
+                set best $x
+                set best_cost $cost
+            }
+        }
+        if {$best eq ""} {
             error "no free metal3 slot for $net"
         }
+        dict set placed $net $best
+        dict lappend users $best [list $low $high]
     }
     return $placed
 }
@@ -772,17 +811,73 @@ proc assign_slots {spans} {
 # Returns the y of the block's via on each lane net.
 proc draw_block {block} {
     global rows pitch lane_x column_width full_tracks port_nets port_at cref
-    set y 0
+
+    # devices, and the sides of rows that each net reaches
     set index 1
-    set all_tracks {}
+    set sides_of [dict create]
     foreach items $rows($block) {
+        set placed($index) [place_row ${block}_row$index $items]
+        foreach side {bottom top} level [list [expr {2 * $index}] [expr {2 * $index + 1}]] {
+            dict for {net points} [dict get $placed($index) $side] {
+                set xs [lmap point $points {lindex $point 0}]
+                dict lappend sides_of $net $level [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+            }
+        }
+        incr index
+    }
+    set spans [dict create]
+    dict for {net sides} $sides_of {
+        if {![dict exists $lane_x $net] && [llength $sides] > 3} {
+            set levels [lmap {level x1 x2} $sides {set level}]
+            dict set spans $net [list [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels] \
+                [concat {*}[lmap {level x1 x2} $sides {list $x1 $x2}]]]
+        }
+    }
+    set slots [assign_slots $spans]
+    set vertical [dict merge $slots [dict filter $lane_x script {net x} {dict exists $sides_of $net}]]
+
+    # each row's tracks and stubs, then the row in the block
+    set y 0
+    set all_tracks {}
+    for {set index 1} {$index <= [llength $rows($block)]} {incr index} {
         set row_cell ${block}_row$index
-        set tracks [draw_row $block $row_cell $items]
         load $row_cell
+        set row_top [dict get $placed($index) row_top]
+        set pad_low [dict get $placed($index) pad_low]
+        set tracks {}
+        set mcons {}
+        set vias {}
+        foreach side {top bottom} {
+            set points_of [dict get $placed($index) $side]
+            set track_of [pack_tracks $points_of $vertical $port_nets($block)]
+            dict for {net points} $points_of {
+                set track [dict get $track_of $net]
+                if {$side eq "top"} {
+                    set ty [on_grid [expr {$row_top + 0.7 + $track * $pitch}]]
+                } else {
+                    set ty [on_grid [expr {$pad_low - 0.6 - $track * $pitch}]]
+                }
+                set xs {}
+                foreach point $points {
+                    lassign $point px py
+                    rect m1 [expr {$px - 0.13}] [expr {min($py, $ty) - 0.16}] [expr {$px + 0.13}] [expr {max($py, $ty) + 0.16}]
+                    lappend mcons $px $py
+                    lappend vias $px $ty
+                    lappend xs $px
+                }
+                lappend tracks [list $net $ty $xs]
+            }
+        }
+        foreach {cx cy} $mcons {
+            mcon $cx $cy
+        }
+        foreach {cx cy} $vias {
+            via1 $cx $cy
+        }
         select top cell
         lassign [box values] bx1 by1 bx2 by2
-        set low [tcl::mathfunc::min {*}[lmap track $tracks {lindex $track 2}]]
-        set high [tcl::mathfunc::max {*}[lmap track $tracks {lindex $track 2}]]
+        set low [tcl::mathfunc::min {*}[lmap track $tracks {lindex $track 1}]]
+        set high [tcl::mathfunc::max {*}[lmap track $tracks {lindex $track 1}]]
         set row_y [expr {$index == 1 ? -$low : $y + $pitch - $low}]
         load $block
         box 0 0 0 0
@@ -792,26 +887,15 @@ proc draw_block {block} {
         move to [on_grid $bx1] [on_grid [expr {$row_y + $by1}]]
         select clear
         foreach track $tracks {
-            lassign $track net side ty xs
+            lassign $track net ty xs
             lappend all_tracks [list $net [expr {$row_y + $ty}] $xs]
         }
         set y [expr {$row_y + $high}]
-        incr index
     }
-
-    # vertical nets
     set ys_of [dict create]
     foreach track $all_tracks {
         dict lappend ys_of [lindex $track 0] [lindex $track 1]
     }
-    set spans {}
-    dict for {net ys} $ys_of {
-        if {![dict exists $lane_x $net] && [llength $ys] > 1} {
-            lappend spans $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-        }
-    }
-    set slots [assign_slots $spans]
-    set vertical [dict merge $slots [dict filter $lane_x script {net x} {dict exists $ys_of $net}]]
 
     # tracks, at minimum width to keep their coupling down; the vias carry their own pads
     set lane_ys [dict create]
@@ -849,12 +933,16 @@ proc draw_block {block} {
     }
 
     # REF's capacitor below the rows, 1.34 um clear of every foreign metal3: bottom plate merged
-    # into the VSS lane, top plate up to REF's slot on metal4
+    # into the VSS lane, top plate up to REF's slot on metal4. It is centred under the slot where
+    # its plate still reaches the VSS lane and keeps 3.0 um in from the left edge.
     if {$block eq "revlo_sa"} {
         set low [tcl::mathfunc::min {*}[lmap track $all_tracks {lindex $track 1}]]
         set boxes [capacitor $block XCREF cap_mim_m3_1 {*}$cref 0 0]
         lassign [dict get $boxes cap] cx1 cy1 cx2 cy2
-        set move_x [expr {3.0 - $cx1}]
+        lassign [dict get $boxes plate] - - px2 -
+        set ref_x [dict get $slots REF]
+        set left [expr {min(max($ref_x - ($cx2 - $cx1) / 2.0, 3.0), [dict get $lane_x VSS] - 0.17 - ($px2 - $cx1))}]
+        set move_x [expr {$left - $cx1}]
         set move_y [expr {$low - 0.19 - 1.5 - $cy2}]
         select cell XCREF
         delete
@@ -862,12 +950,12 @@ proc draw_block {block} {
         lassign [dict get $boxes cap] cx1 cy1 cx2 cy2
         lassign [dict get $boxes plate] - py1 px2 py2
         rect m3 $px2 $py1 [expr {[dict get $lane_x VSS] + 0.17}] $py2
-        set ref_x [dict get $slots REF]
         set ref_y [tcl::mathfunc::min {*}[dict get $ys_of REF]]
         set top_y [expr {($cy1 + $cy2) / 2.0}]
+        set drop_x [expr {min(max($ref_x, $cx1 + 0.5), $cx2 - 0.5)}]
         rect m4 [expr {$ref_x - 0.15}] [expr {$top_y - 0.15}] [expr {$ref_x + 0.15}] [expr {$ref_y + 0.2}]
-        rect m4 [expr {min($ref_x, $cx1 + 0.5) - 0.15}] [expr {$top_y - 0.15}] \
-            [expr {max($ref_x, $cx1 + 0.5) + 0.15}] [expr {$top_y + 0.15}]
+        rect m4 [expr {min($ref_x, $drop_x) - 0.15}] [expr {$top_y - 0.15}] \
+            [expr {max($ref_x, $drop_x) + 0.15}] [expr {$top_y + 0.15}]
         via3 $ref_x $ref_y
     }
     return $lane_ys
