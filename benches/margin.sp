@@ -31,12 +31,12 @@ xdec 0 0 0 clki rd wr rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 xtim clki rd sae vddl vddm 0 revlo_timer
 
 * Wire loads of the macro, plus the wiring that the drawn column's extraction adds there, since
-* these columns are schematic: RWL 21.1 fF, WWL 19.6 fF, SAE 45.4 fF, VREF 19.0 fF, WR 38.2 fF,
-* CLKI 113.4 fF (the macro's 32.3 fF and eight CLK lanes of 10.1 fF)
-xcclk clki 0 sky130_fd_pr__cap_mim_m3_1 W=7.38 L=7.38 MF=1
-xcwr wr 0 sky130_fd_pr__cap_mim_m3_1 W=4.22 L=4.22 MF=1
-xcsae sae 0 sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61 MF=1
-xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 W=2.93 L=2.93 MF=1
+* these columns are schematic: RWL 21.1 fF, WWL 19.6 fF, SAE 50.6 fF, VREF 19.5 fF, WR 62.6 fF,
+* CLKI 94.5 fF (the macro's 32.3 fF and eight CLK lanes of 7.8 fF)
+xcclk clki 0 sky130_fd_pr__cap_mim_m3_1 W=6.72 L=6.72 MF=1
+xcwr wr 0 sky130_fd_pr__cap_mim_m3_1 W=5.44 L=5.44 MF=1
+xcsae sae 0 sky130_fd_pr__cap_mim_m3_1 W=4.88 L=4.88 MF=1
+xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 W=2.98 L=2.98 MF=1
 xcr0 rwl0 0 sky130_fd_pr__cap_mim_m3_1 W=3.10 L=3.10 MF=1
 xcw0 wwl0 0 sky130_fd_pr__cap_mim_m3_1 W=2.98 L=2.98 MF=1
 xcr1 rwl1 0 sky130_fd_pr__cap_mim_m3_1 W=3.10 L=3.10 MF=1

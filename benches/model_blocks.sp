@@ -33,9 +33,9 @@ xtim clki rd sae vddl vddm 0 revlo_timer
 
 * the macro's own wire loads, as in revlo_macro
 xcclk clki 0 sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1
-xcwr wr 0 sky130_fd_pr__cap_mim_m3_1 W=3.50 L=3.50 MF=1
-xcsae sae 0 sky130_fd_pr__cap_mim_m3_1 W=2.57 L=2.57 MF=1
-xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 W=2.39 L=2.39 MF=1
+xcwr wr 0 sky130_fd_pr__cap_mim_m3_1 W=4.49 L=4.49 MF=1
+xcsae sae 0 sky130_fd_pr__cap_mim_m3_1 W=3.16 L=3.16 MF=1
+xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 W=2.50 L=2.50 MF=1
 xcr0 rwl0 0 sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
 xcw0 wwl0 0 sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
 

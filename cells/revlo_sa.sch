@@ -47,10 +47,10 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l_MSW_-200 lab=CLKM}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l_MSW_2030 lab=REF}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l_MSW_200 lab=VDDM}
 T {VREF sampling switch, on while CLK is low; p-channel passes VREF (VDDM - 0.15 V)} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 450 0 0 {name=CREF W=3.61 L=3.61 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 450 0 0 {name=CREF W=3.43 L=3.43 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 420 0 1 {name=l_CREF_t lab=REF}
 C {devices/lab_pin.sym} 0 480 0 1 {name=l_CREF_b lab=VSS}
-T {REF load: 28.3 fF kit MIM (area counts W + 0.15 by L + 0.15) for the drawn RBL's 28.3 fF of wire, so that REF and RBL carry alike; a REF 32 fF lighter than RBL (9.2 fF against 41.5) left a -90 mV offset at ss} 60 440 0 0 0.2 0.2 {}
+T {REF load: 25.6 fF kit MIM (area counts W + 0.15 by L + 0.15) for the drawn RBL's 25.7 fF of wire, so that REF and RBL carry alike; a REF 32 fF lighter than RBL (9.2 fF against 41.5) left a -90 mV offset at ss} 60 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MN3 L=1.0 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l_MN3_20-30 lab=S1}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l_MN3_-200 lab=RBL}

@@ -27,7 +27,7 @@ array set prewd {
 }
 
 # the sense amplifier's REF capacitor (W, L in um)
-set cref {3.61 3.61}
+set cref {3.43 3.43}
 
 units microns
 snap internal
@@ -569,14 +569,15 @@ proc draw_bitcell {} {
 # ntap. A net on more than one track rises on metal3: a column net on its lane, any other in a
 # free slot. Ports are labelled at the left end of their lowest track.
 
-# Rows from the bottom: clock and VREF switch; the input pair, split in halves and placed A B B A
-# between dummies that are all VSS; tail and latch n side with the output pull-downs; latch p
-# side and output pull-ups.
+# Rows from the bottom: clock inverters and VREF switch; the input pair, split in halves and
+# placed A B B A between dummies that are all VSS; tail and latch n side with the output
+# pull-downs; latch p side and output pull-ups. The latch rows are mirror images about x = 5.92,
+# between two slots, so that X and XB carry the same wiring.
 set rows(revlo_sa) {
     {
         ptap
         {MNC1 nfet_01v8 0.42 0.15 CLK VSS CLKB}
-        {MNC2 nfet_01v8 0.42 0.15 CLKB CLKM VSS}
+        {MNC2 nfet_01v8 0.42 0.15 CLKB VSS CLKM}
         {space 0.3}
         ntap
         {MPC1 pfet_01v8 0.42 0.2 CLK CLKB VDDM}
@@ -592,43 +593,46 @@ set rows(revlo_sa) {
         {MND2 nfet_01v8 0.5 1.0 VSS VSS VSS}
     }
     {
+        {space 2.335}
         ptap
-        {MN5 nfet_01v8 1.0 0.15 SAE VSS T}
-        {MN1 nfet_01v8 0.84 0.3 XB S1 X}
-        {MN2 nfet_01v8 0.84 0.3 X XB S2}
         {MNO1 nfet_01v8 0.42 0.15 X SO VSS}
+        {MN1 nfet_01v8 0.84 0.3 XB S1 X}
+        {MN5 nfet_01v8 1.0 0.15 SAE VSS T}
+        {MN2 nfet_01v8 0.84 0.3 X XB S2}
         {MNO2 nfet_01v8 0.42 0.15 XB VSS SOB}
+        ptap
     }
     {
+        {space 1.37}
         ntap
         {MPO1 pfet_01v8_lvt 1.26 0.35 X SO VDDM}
-        {MPO2 pfet_01v8_lvt 1.26 0.35 XB VDDM SOB}
         {MP3 pfet_01v8_lvt 0.42 0.35 SAE VDDM X}
-        {MP1 pfet_01v8_lvt 0.84 0.35 XB X VDDM}
-        {MP2 pfet_01v8_lvt 0.84 0.35 X VDDM XB}
+        {MP1 pfet_01v8_lvt 0.84 0.35 XB VDDM X}
+        {MP2 pfet_01v8_lvt 0.84 0.35 X XB VDDM}
         {MP4 pfet_01v8_lvt 0.42 0.35 SAE XB VDDM}
+        {MPO2 pfet_01v8_lvt 1.26 0.35 XB VDDM SOB}
+        ntap
     }
 }
 set port_nets(revlo_sa) {VREF SAE SO SOB}
+set axis(revlo_sa) 5.92
 
-# Rows from the bottom, with sizes from the table: WR and D inputs; WBL driver down (one device
-# a finger), clock and NAND n side; WBL driver up; precharge, clock and NAND p side.
+# Rows from the bottom, with sizes from the table: the n side and the p side of the logic, each
+# input's inverter pair beside the NAND gate that its output drives, and the WBL driver. CLKM
+# also drives the precharge, at the RBL end of the p row.
 set rows(revlo_prewd) {
     {
-        ptap {MNW1 WR VSS WRB} {MNW2 WRB WRM VSS} {MND1 D VSS DB} {MNB1 DB DM VSS}
-        {space 0.3}
-        ntap {MPW1 WR WRB VDDM} {MPW2 WRB VDDM WRM} {MPD1 D DB VDDM} {MPB1 DB VDDM DM}
+        ptap {MND1 D VSS DB} {MNB1 DB VSS DM} {MNN3 DM VSS N2}
+        {MNW1 WR VSS WRB} {MNW2 WRB VSS WRM} {MNN2 WRM N2 N1}
+        {MNC1 CLK VSS CLKB} {MNC2 CLKB VSS CLKM} {MNN1 CLKM N1 WBN}
     }
     {
-        ptap {MNB2 WBN WBL VSS} {MNC1 CLK VSS CLKB} {MNC2 CLKB CLKM VSS}
-        {MNN1 CLKM WBN N1} {MNN2 WRM N1 N2} {MNN3 DM N2 VSS}
+        ntap {MPD1 D VDDM DB} {MPB1 DB VDDM DM} {MPN3 DM VDDM WBN}
+        {MPW1 WR VDDM WRB} {MPW2 WRB VDDM WRM} {MPN2 WRM VDDM WBN}
+        {MPC1 CLK VDDM CLKB} {MPC2 CLKB VDDM CLKM} {MPN1 CLKM VDDM WBN} {MPRE CLKM VDDM RBL}
     }
     {
-        ntap {MPB2 WBN WBL VDDM}
-    }
-    {
-        ntap {MPRE CLKM RBL VDDM} {MPC1 CLK CLKB VDDM} {MPC2 CLKB VDDM CLKM}
-        {MPN1 CLKM VDDM WBN} {MPN2 WRM WBN VDDM} {MPN3 DM VDDM WBN}
+        ptap {MNB2 WBN WBL VSS} {space 0.3} ntap {MPB2 WBN WBL VDDM}
     }
 }
 set port_nets(revlo_prewd) {WR D}
@@ -647,6 +651,7 @@ proc sized {item} {
 # Nets that switch most, in order: they are given their slots first and the tracks nearest the
 # devices, so that their stubs and tracks stay short.
 set switching {CLKB CLKM WRB WRM DB DM WBN X XB CLK WR D SAE REF S1 S2 T N1 N2}
+set mirrored {X XB}
 
 # One row of a block, in a cell of its own with the diffusion from y = 0: devices, taps and
 # wells. Returns the s/d points (top) and gate points (bottom) of each net, the diffusion's top
@@ -719,20 +724,32 @@ proc place_row {row_cell items} {
     return [dict create top $top_points bottom $bottom_points row_top $row_top pad_low $pad_low]
 }
 
-# nets in the order of the switching list, the others after them as they came
-proc by_switching {nets} {
-    global switching
-    set first [lmap net $switching {expr {$net in $nets ? $net : [continue]}}]
+# nets in the order of the switching list, the others after them as they came; swap puts each
+# mirrored pair's second net first
+proc by_switching {nets {swap 0}} {
+    global switching mirrored
+    set order $switching
+    if {$swap} {
+        foreach {one other} $mirrored {
+            set i [lsearch $order $one]
+            set j [lsearch $order $other]
+            lset order $i $other
+            lset order $j $one
+        }
+    }
+    set first [lmap net $order {expr {$net in $nets ? $net : [continue]}}]
     return [concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
 }
 
 # Tracks of one side of a row. A net's track spans its points and its vertical; nets share a
-# track where their spans keep 0.3 um apart, and a port keeps a track of its own, which a copy
-# for wire loads may run the full width. Returns each net's track index from the devices out.
-proc pack_tracks {points_of vertical ports} {
+# track where their via pads keep 0.15 um apart, and a port keeps a track of its own, which a
+# copy for wire loads may run the full width. Where a mirrored pair cannot share a track, the
+# rows take turns at giving the nearer one to each net. Returns each net's track index from the
+# devices out.
+proc pack_tracks {points_of vertical ports swap} {
     set used {}
     set index_of [dict create]
-    foreach net [by_switching [dict keys $points_of]] {
+    foreach net [by_switching [dict keys $points_of] $swap] {
         set xs [lmap point [dict get $points_of $net] {lindex $point 0}]
         if {[dict exists $vertical $net]} {
             lappend xs [dict get $vertical $net]
@@ -750,7 +767,7 @@ proc pack_tracks {points_of vertical ports} {
             set clear 1
             foreach span [lindex $used $index] {
                 lassign $span a b
-                if {$x1 < $b + 0.3 && $a < $x2 + 0.3} {
+                if {$x1 < $b + 0.15 && $a < $x2 + 0.15} {
                     set clear 0
                     break
                 }
@@ -768,30 +785,68 @@ proc pack_tracks {points_of vertical ports} {
 # Slots for the block's own vertical nets. Each net takes the free slot that adds the least
 # track to its row sides, switching nets first; a slot is shared by nets whose row sides lie at
 # least one side apart. Spans are net, lowest and highest side (2 x row, + 1 for the top), and
-# the x extent of the net's points on each side.
-proc assign_slots {spans} {
+# the x extent of the net's points on each side. A slot beside another net's, over the same
+# rows, costs as much as 2 um of track, to keep switching nets off each other. A mirrored pair
+# takes two slots mirrored about the block's axis.
+proc slot_cost {users x low high extents} {
     global slot_x
+    foreach other $slot_x {
+        if {abs($other - $x) > 0.7 || ![dict exists $users $other]} {
+            continue
+        }
+        foreach user [dict get $users $other] {
+            lassign $user other_low other_high
+            set overlap [expr {!($other_high + 1 < $low || $high + 1 < $other_low)}]
+            if {$other == $x && $overlap} {
+                return ""
+            }
+            if {$overlap} {
+                set penalty 2.0
+            }
+        }
+    }
+    set cost [expr {[info exists penalty] ? $penalty : 0.0}]
+    foreach {x1 x2} $extents {
+        set cost [expr {$cost + max(0.0, $x1 - $x, $x - $x2)}]
+    }
+    return $cost
+}
+
+proc assign_slots {spans axis} {
+    global slot_x mirrored
     set users [dict create]
     set placed [dict create]
     set nets [dict keys $spans]
     foreach net [by_switching $nets] {
+        if {[dict exists $placed $net]} {
+            continue
+        }
         lassign [dict get $spans $net] low high extents
-        set best ""
-        foreach x $slot_x {
-            set clear 1
-            foreach user [expr {[dict exists $users $x] ? [dict get $users $x] : {}}] {
-                lassign $user other_low other_high
-                if {!($other_high + 1 < $low || $high + 1 < $other_low)} {
-                    set clear 0
-                    break
+        set partner ""
+        if {$axis ne ""} {
+            foreach {one other} $mirrored {
+                if {$net eq $one && [dict exists $spans $other]} {
+                    set partner $other
                 }
             }
-            if {!$clear} {
+        }
+        set best ""
+        foreach x $slot_x {
+            set cost [slot_cost $users $x $low $high $extents]
+            if {$cost eq ""} {
                 continue
             }
-            set cost 0.0
-            foreach {x1 x2} $extents {
-                set cost [expr {$cost + max(0.0, $x1 - $x, $x - $x2)}]
+            if {$partner ne ""} {
+                set mirror [format %.3f [expr {2 * $axis - $x}]]
+                if {[lsearch -exact -real $slot_x $mirror] < 0 || $mirror == $x} {
+                    continue
+                }
+                lassign [dict get $spans $partner] partner_low partner_high partner_extents
+                set partner_cost [slot_cost $users $mirror $partner_low $partner_high $partner_extents]
+                if {$partner_cost eq ""} {
+                    continue
+                }
+                set cost [expr {$cost + $partner_cost}]
             }
             if {$best eq "" || $cost < $best_cost} {
                 set best $x
@@ -803,6 +858,13 @@ proc assign_slots {spans} {
         }
         dict set placed $net $best
         dict lappend users $best [list $low $high]
+        if {$partner ne ""} {
+            set mirror [expr {2 * $axis - $best}]
+            set mirror [lindex $slot_x [lsearch -exact -real $slot_x [format %.3f $mirror]]]
+            dict set placed $partner $mirror
+            lassign [dict get $spans $partner] partner_low partner_high
+            dict lappend users $mirror [list $partner_low $partner_high]
+        }
     }
     return $placed
 }
@@ -810,7 +872,7 @@ proc assign_slots {spans} {
 # A block: its rows stacked one track pitch apart, tracks and verticals in the block's own cell.
 # Returns the y of the block's via on each lane net.
 proc draw_block {block} {
-    global rows pitch lane_x column_width full_tracks port_nets port_at cref
+    global rows pitch lane_x column_width full_tracks port_nets port_at cref axis
 
     # devices, and the sides of rows that each net reaches
     set index 1
@@ -833,7 +895,7 @@ proc draw_block {block} {
                 [concat {*}[lmap {level x1 x2} $sides {list $x1 $x2}]]]
         }
     }
-    set slots [assign_slots $spans]
+    set slots [assign_slots $spans [expr {[info exists axis($block)] ? $axis($block) : ""}]]
     set vertical [dict merge $slots [dict filter $lane_x script {net x} {dict exists $sides_of $net}]]
 
     # each row's tracks and stubs, then the row in the block
@@ -849,7 +911,7 @@ proc draw_block {block} {
         set vias {}
         foreach side {top bottom} {
             set points_of [dict get $placed($index) $side]
-            set track_of [pack_tracks $points_of $vertical $port_nets($block)]
+            set track_of [pack_tracks $points_of $vertical $port_nets($block) [expr {$index % 2 == 0}]]
             dict for {net points} $points_of {
                 set track [dict get $track_of $net]
                 if {$side eq "top"} {
@@ -933,8 +995,9 @@ proc draw_block {block} {
     }
 
     # REF's capacitor below the rows, 1.34 um clear of every foreign metal3: bottom plate merged
-    # into the VSS lane, top plate up to REF's slot on metal4. It is centred under the slot where
-    # its plate still reaches the VSS lane and keeps 3.0 um in from the left edge.
+    # into the VSS lane, top plate up to REF's slot on metal4, jogging above the capacitor. It is
+    # centred under the slot where its plate still reaches the VSS lane and keeps 3.0 um in from
+    # the left edge.
     if {$block eq "revlo_sa"} {
         set low [tcl::mathfunc::min {*}[lmap track $all_tracks {lindex $track 1}]]
         set boxes [capacitor $block XCREF cap_mim_m3_1 {*}$cref 0 0]
@@ -952,10 +1015,12 @@ proc draw_block {block} {
         rect m3 $px2 $py1 [expr {[dict get $lane_x VSS] + 0.17}] $py2
         set ref_y [tcl::mathfunc::min {*}[dict get $ys_of REF]]
         set top_y [expr {($cy1 + $cy2) / 2.0}]
-        set drop_x [expr {min(max($ref_x, $cx1 + 0.5), $cx2 - 0.5)}]
-        rect m4 [expr {$ref_x - 0.15}] [expr {$top_y - 0.15}] [expr {$ref_x + 0.15}] [expr {$ref_y + 0.2}]
-        rect m4 [expr {min($ref_x, $drop_x) - 0.15}] [expr {$top_y - 0.15}] \
-            [expr {max($ref_x, $drop_x) + 0.15}] [expr {$top_y + 0.15}]
+        set centre_x [expr {($cx1 + $cx2) / 2.0}]
+        set jog_y [expr {$cy2 + 0.5}]
+        rect m4 [expr {$ref_x - 0.15}] [expr {$jog_y - 0.15}] [expr {$ref_x + 0.15}] [expr {$ref_y + 0.2}]
+        rect m4 [expr {min($ref_x, $centre_x) - 0.15}] [expr {$jog_y - 0.15}] \
+            [expr {max($ref_x, $centre_x) + 0.15}] [expr {$jog_y + 0.15}]
+        rect m4 [expr {$centre_x - 0.15}] [expr {$top_y - 0.15}] [expr {$centre_x + 0.15}] [expr {$jog_y + 0.15}]
         via3 $ref_x $ref_y
     }
     return $lane_ys

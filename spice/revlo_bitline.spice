@@ -3,8 +3,8 @@
 * capacitance that `signoff extract signoff/revlo_column.toml revlo_column` puts on the net, to
 * ground and to every other net, as kit MIM at 2 fF/um2 on (W + 0.15) x (L + 0.15).
 .subckt revlo_bitline RBL WBL VSS
-* RBL wiring 28.3 fF: REF in the sense amplifier is loaded to match it
-xcrbl RBL VSS sky130_fd_pr__cap_mim_m3_1 W=3.61 L=3.61 MF=1
-* WBL wiring 42.7 fF
-xcwbl WBL VSS sky130_fd_pr__cap_mim_m3_1 W=4.47 L=4.47 MF=1
+* RBL wiring 25.7 fF: REF in the sense amplifier is loaded to match it
+xcrbl RBL VSS sky130_fd_pr__cap_mim_m3_1 W=3.43 L=3.43 MF=1
+* WBL wiring 37.9 fF
+xcwbl WBL VSS sky130_fd_pr__cap_mim_m3_1 W=4.20 L=4.20 MF=1
 .ends revlo_bitline

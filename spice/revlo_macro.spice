@@ -19,15 +19,15 @@ xtim CLKI RD SAE VDDL VDDM VSS revlo_timer
 * cells on both sides.
 *   RWL     8 x (2.641 - 0.392) fF    18.0 fF
 *   WWL     8 x (2.447 - 0.564) fF    15.1 fF
-*   SAE     8 x (5.671 - 3.816) fF    14.8 fF
-*   VREF    8 x (2.379 - 0.763) fF    12.9 fF
-*   WR      8 x (2.355 - 1.449) fF, and 150 um up the decoder's last NANDs at 0.129 fF/um   26.6 fF
+*   SAE     8 x (6.321 - 3.587) fF    21.9 fF
+*   VREF    8 x (2.442 - 0.691) fF    14.0 fF
+*   WR      8 x (5.405 - 2.439) fF, and 150 um up the decoder's last NANDs at 0.129 fF/um   43.1 fF
 *   CLKI    100 um along the columns and 150 um up the decoder at 0.129 fF/um          32.3 fF
 * The 0.129 fF/um is what the WR track gains per um across the column.
 xcclk CLKI VSS sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1
-xcwr WR VSS sky130_fd_pr__cap_mim_m3_1 W=3.50 L=3.50 MF=1
-xcsae SAE VSS sky130_fd_pr__cap_mim_m3_1 W=2.57 L=2.57 MF=1
-xcvref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=2.39 L=2.39 MF=1
+xcwr WR VSS sky130_fd_pr__cap_mim_m3_1 W=4.49 L=4.49 MF=1
+xcsae SAE VSS sky130_fd_pr__cap_mim_m3_1 W=3.16 L=3.16 MF=1
+xcvref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=2.50 L=2.50 MF=1
 xcr0 RWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
 xcw0 WWL0 VSS sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59 MF=1
 xcr1 RWL1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
