@@ -221,7 +221,7 @@ traffic start 0.774 V. Single-cell bench at ss (schematic): every case right, wr
 the column and the timer below were run with attempt 2 and the 9.2 fF REF capacitor, and were not
 rerun with attempt 3.
 
-## Average VDDM current over its limit with the capacitor on A (open)
+## Average VDDM current over its limit with the capacitor on A (met in attempt 3, below)
 Power bench at tt, 1.2 V, extracted column, every write flipping its word: 194.1 uA with attempt 2
 (commit 3efd101) and 197.1 uA with attempt 3 (`signoff sim signoff/revlo.toml power --corner tt`,
 commit e0dd53e, 140 s), against 150 uA. The first-cut cell, with no capacitor on A, took 23.4 uA.
@@ -724,6 +724,145 @@ or N6/N7.
   the edge that closes it, and the path out of the latch as its own endpoint.
 - The flow's one conb_1 breaks npc.2 without one site of padding on each side (the closing notes'
   setting, applied before every legalisation).
+
+## The kit varactor on A stops the cell bench
+Cell bench at tt, VDDM 1.14 V, on a scratch copy of commit 678561c with CA1 and CA2 replaced by
+one sky130_fd_pr__cap_var_lvt (W 10, L 12, about 1 pF at its maximum; gate terminal on A, well
+and body on VSS): ngspice stopped with "-11405 out of range for cosh" in the first analysis, the
+DC sweep that finds A's level under write-1 traffic, and the bench gave no figure. Cause: the
+model's charge is written with log(cosh(V/0.125)), which overflows once a Newton step visits a
+node voltage beyond about 88 V, and the sweep's first iterations do. Fix: the capacitor on A is
+the gate of a kit nfet_01v8 (CA, W 60, L 2, source, drain and body on VSS), whose BSIM4 model
+simulates; its capacitance also steps up at about 0.45 V instead of the varactor's 0.2 to 0.3 V,
+which costs less charge per write of a 1.
+
+## MOS capacitance on A: sizes that failed
+Cell bench, every case at tt, ss, ff, fs and sf, VDDM 1.14 V (scratch copies of commit 9303acb's
+netlist, schematic; about 20 s of CPU a corner):
+- CA W 50 with P5 lvt 0.42/2.0: QB2 struck low in a stored 0 from the write-1 traffic start read
+  1 at ss (RBL 1.161 V at the read against a VREF of 0.99 V). With less capacitance A rises faster
+  through P5 and turns P2 off before it has restored QB2. The same case left 0.590 V at fs.
+- CA W 50 with P2 at W 2.5: the ss case then read right, but A struck low in a stored 1 flipped
+  the cell at ff. The wider P2 lifts QB2 faster while A is low, which turns P5 off before it has
+  recharged A.
+- CA W 50 with P1 and P2 at L 0.35 (W 2.0 or 3.0): QB2 struck low in a stored 0 read wrong at ss,
+  fs and tt (1 or 2 of its 3 cases), since the longer P2 restores QB2 too slowly.
+So CA is W 60 (about 1 pF in inversion) with P5 at L 2.0 and P1/P2 unchanged; every case then reads
+right at all five corners, and the closest case, QB2 struck low from the traffic start at ss,
+leaves RBL at 0.556 V at the read. Its critical charge is about 2 pC; A struck low in a stored 1
+is the weakest case, at 671 fC (ss) and 593 fC (ff) (doc/records/critical_charge.md).
+
+## Average VDDM current, attempt 3: MOS capacitance on A and a periphery that switches less
+Power bench at tt, 1.2 V, extracted column, every write flipping its word: 141.5 uA against
+150 uA (`signoff sim signoff/revlo.toml power --corner tt`, commit a6514e0, 68 s of CPU), from
+198.1 uA in CI run 16. Steps, each on the power bench at tt, 1.2 V:
+
+| step | commit | columns | VDDM current |
+|---|---|---|---|
+| attempt 2 cell, 0.86 pF of MIM on A | 678561c | extracted (run 16) | 198.1 uA |
+| same | 678561c | schematic leaves with the drawn bit-line wiring | 155.9 uA |
+| CA, a 120 um2 nfet_01v8 gate on A, P5 at L 2.0 | 9303acb | schematic leaves with bit-line wiring | 130.5 uA |
+| write driver 16/8 um, NAND3 1/2 um, CLKM inverter halved | 13b1916 | schematic leaves with bit-line wiring | 125.2 uA |
+| compact column, first drawing (old write driver) | 456dd59 | extracted | 155.6 uA |
+| compact column with A's plate over CA (old write driver) | a82182f | extracted | 157.4 uA |
+| new write driver sizes in that drawing, periphery not yet redrawn | scratch run | extracted | 150.5 uA |
+| periphery redrawn, each inverter pair beside its load | a6514e0 | extracted | 141.5 uA |
+
+Cause of the gap between schematic and extraction: wiring. On run 16's extraction (scratch copies,
+power bench with the extracted netlist edited), dropping every wire capacitance took the figure
+from 198.1 to 145.4 uA; the wiring of the prewd and sense-amplifier nets alone was 28.1 uA, the
+cells' Q, QB1, QB2 and B 9.9 uA, and A's 9.1 uA. Most of the periphery's share sits on nets that
+switch every cycle in all eight columns (CLKB and CLKM in prewd and in the sense amplifier, and
+WRB and WRM under alternating write and read), where each fF costs about 0.5 uA. The redrawn
+periphery has 4.1 and 4.7 fF on prewd's CLKB and CLKM (9.2 and 9.9 fF in the first compact
+drawing), 2.3 and 2.4 fF on the sense amplifier's, 4.0 and 3.9 fF on WRB and WRM, 4.0 and 3.6 fF
+on DB and DM, and WBL and RBL carry 37.9 and 25.7 fF.
+
+Charge by block (`make charge`, doc/records/charge.md; schematic leaves with the drawn bit-line
+wiring, tt 1.2 V, the power bench's stimulus; uA summed over the eight columns):
+
+| block | before (678561c) | after (a6514e0) |
+|---|---|---|
+| read timer | 4.87 | 4.67 |
+| cells | 20.45 | 15.98 |
+| write driver output (MPB2: WBL, and A of each cell written to 1) | 104.43 | 80.83 |
+| rest of revlo_prewd | 19.78 | 13.30 |
+| sense amplifier | 6.34 | 6.33 |
+| all | 155.88 | 121.11 |
+
+A column written to 1 now takes 0.82 pC through MPB2 (1.06 pC with MIM on A). A's charge,
+about 0.75 pC a bit written to 1, is still the largest share, about 75 uA of the row: the strike on
+A sets CA at about 1 pF in inversion (see the sizes that failed, above), and the floor of an ideal
+step capacitor would be about 0.55 pC.
+
+Not built: the return of A's charge through the WBLs, joined between the falling and the rising
+bits while WWL is high. The row is met without it, and it gains only on writes that flip as many
+bits down as up. With every written column joined, a bit that keeps a 1 gives charge away that
+VDDM must then restore, so for random data the charge drawn is the same on average (about two
+bits' worth of A's charge a write, with or without the join), and a rewrite of unchanged mixed data
+costs about half a word's worth more than without it.
+
+## The strike bench's stored 1 fell to 0 at sf with the new cell
+Strike bench at sf, VDDM 1.14 V (first compact drawing, commit 456dd59, on a copy): every read
+returned 0, on the extracted and the schematic columns. The stored-1 cells fell to 0 within 2 ns of
+the start. Cause: the bench held only Q of a stored 1 in the operating point and left QB1 and QB2
+free, so that B would start at its leakage level; with the new cell the operating point at sf put
+QB1 and QB2 where the cell falls to 0. The single-cell bench, which holds QB1 and QB2 at 0 V too,
+held at sf. Fix: the strike bench holds Q, QB1 and QB2 of every cell (commit cd976f1), as the other
+macro benches already did; at sf it then reads every case right (110 s of CPU).
+
+## Compact column: failures on the way
+Column configuration and strike bench on the redrawn column (commits 456dd59 to a6514e0):
+- QB2 struck low in a stored 0 from the write-1 traffic start read 1 on the drawn column at ss
+  (RBL 1.17 V at the read). Only P2 restores QB2, with about 10 uA at ss, and QB2 carried 5.3 fF of
+  wiring, which alone delayed Q's return by 4.5 ns in single-cell runs of the extracted cell.
+  Fix: QB2 reaches all its gates on poly (3.7 fF), and A gets a metal1 plate under a VSS plate on
+  metal2 over CA (about 16 fF more on A), which slows A's rise through P5; RBL at that read then
+  fell to 0.884 V, 106 mV below VREF.
+- KLayout psdm.2 at every cell boundary, where CA's butted tap met the tap of the cell above.
+  Fix: the bottom tap starts 1.1 um in; shortening the butted tap broke psd.5b instead.
+- Magic metal2 notch where a via2 pad sat next to a via1 pad on one track, fixed by a metal2 fill;
+  wide-metal spacing at the first plate draft, fixed by pulling the plates back; poly and contact
+  spacing in the first cell rows, fixed by raising the p row to 3.8 um.
+- Metal4 spacing at REF (met4.2, met4.5b) once slots went to the nearest free position: CREF is
+  centred under REF's slot with its strap jogged above it.
+- No slot was found for X: a mirrored slot lookup used glob matching, so 7.220 never matched 7.22.
+  Fixed with an exact real comparison.
+- X and XB 19% apart after the first periphery redraw. Fix: the latch rows are mirror images with
+  mirrored slots, 5.90 and 5.85 fF (0.9% apart).
+- One extraction read the full-width copy made for the wire loads, since `make all` did not rebuild
+  the GDS after `REVLO_FULL_TRACKS=... make -B layout`. Every figure is from the normal build.
+- The measured WR wire across the columns rose from 26.6 to 43.1 fF, because WR's n and p gates
+  now sit in two rows and the full-width copy runs both tracks across the column, where the real
+  wire needs one. The committed load is the measured one, and probably overstates WR.
+
+## The tenfold clock wire slip is no longer caught (listed miss)
+The planted fault clock_wire_slip types the macro's clock wire load ten times too wide. On the
+12.5 um column the wire is 32 fF, and its tenfold slip (0.31 pF) lengthened the transistor access
+from 3.00 to 3.27 ns at tt and 5.04 to 5.68 ns at ss (model bench on the first compact drawing),
+so the model's access error went from 3.3 to 5.0% and from 4.8 to 7.2%, under the row's 15%. The
+fault stays in as a listed miss (signoff/pending). A second planted fault on the same line, its
+decimal point dropped (3.1 pF), moved the model's error to 46.6% at tt on that drawing and is
+planted beside it as clock_wire_point_dropped.
+
+## Charge and critical-charge benches: failures on the way
+- The charge bench's 0 V source on each block stalled KLU: the operating point fell back to source
+  stepping and the transient stopped at 4.39 ns on a time step too small (425 s of CPU). Fix:
+  `.option sparse` in that deck, which then takes 47 s; the same macro without the block sources
+  on KLU gives the same current within 0.009%.
+- The charge per cycle first ended each cycle on the value after a breakpoint written twice,
+  mixing in the next cycle's current (0.06 pC where a test wave had 0.04). It integrates segment
+  by segment now.
+- The critical-charge runs first named every per-case charge in the run folder's name, over 255
+  characters, and signoff stopped. Fix: short parameter names and whole-fC values. A midpoint that
+  could not narrow its bracket made the search loop, so the search has a fixed run count.
+
+## Read timer's replica loads from the old column (open)
+The read timer's replica word line, replica cells and dummy bit line still carry the loads of the
+54.1 um column (replica word line 71.8 fF, Q 10.8 fF, B 13.4 fF, dummy RBL 28.5 fF), where the
+compact column's are 21.1, 3.6, 3.9 and 25.7 fF. SAE therefore fires later than the drawn column
+needs. That is safe for the read margin, and the access row is met with it, but it costs access
+time. Open: the replica loads taken from the new extraction.
 
 ## CI runs 1 to 16
 Each run is `.ci/run` on a clean clone beside the project with an empty HOME, on this project's
