@@ -5,9 +5,9 @@ Written by `make charge` (benches/charge_record.tcl) from the charge bench's run
 | | |
 |---|---|
 | command | `signoff sim signoff/revlo.toml charge --corner tt --out build/charge/sim` |
-| date | 2026-12-25 10:59 UTC |
-| run at | commit ef0704b, with changes in `doc/failures.md` |
-| CPU time | 53 s (user and system, the whole command) |
+| date | 2026-12-25 11:03 UTC |
+| run at | commit 41d187b |
+| CPU time | 55 s (user and system, the whole command) |
 | netlist | columns on the schematic leaves with the drawn bit-line wiring (spice/revlo_bitline.spice); timer, decoder, logic and level shifters as in the power bench |
 | reads | 4 reads checked, 0 wrong |
 
@@ -41,5 +41,5 @@ A cycle runs from one falling clock edge to the next, as in the stimulus, so the
 
 ## Power row at this commit
 
-141.52 uA from the power bench on the extracted column (`signoff sim signoff/revlo.toml power --corner tt`, 66 s of CPU).
+141.52 uA from the power bench on the extracted column (`signoff sim signoff/revlo.toml power --corner tt`, 68 s of CPU).
 
