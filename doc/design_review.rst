@@ -5,7 +5,8 @@ Revlo's blocks, rails, cycle, benches and budgets were reviewed against the Revl
 before the first cut was built (R1 to R15), again once the first-cut cell existed (R16 to R20,
 worked on single-cell decks), a second reading of the blocks and benches gave two more cases
 (C1, C2), and a third reading of the macro as built gave R21 to R25. Each row gives the failing
-case, its severity, the fix, and the bench, test or row that shows it. Run 14 is the whole CI run named in the README. Figures are in the README's results table and in
+case, its severity, the fix, and the bench, test or row that shows it. Run 18 is the whole CI
+run named in the README. Figures are in the README's results table and in
 the failures log; ``signoff/pending`` lists what is still open.
 
 Severity: *high* breaks a binding row, *medium* hides a failure from a row, *low* costs margin or
@@ -116,25 +117,25 @@ CPU time.
        bench. Looser Newton tolerances and bypass were tried and failed the macro and March
        benches at ff, so the default tolerances stay. The model bench runs its block runs in one
        ngspice session a corner and fails its planted fault's runs within the run it measures.
-       Run 14 fits both budgets on this machine, but a slow day has taken twice as long
-       (pending: ci-budget).
-     - CI log totals and per-bench CPU times (run 14)
+       Run 16 fitted both budgets on this machine; runs 17 and 18, with the compact column and a
+       second model fault, are over both on a slow day (pending: ci-budget).
+     - CI log totals and per-bench CPU times (runs 16 to 18)
    * - R16
      - After a long hold B in a stored 1 sits at 0.14 V (ss 0 C) to 0.23 V (ff 70 C), so N1/N2
        restore nothing, and A in a stored 0 at 0.56 V with WBL idling at VDDM; at ss the first cut
        flipped on QB1 and QB2 struck up in a stored 1, QB2 struck down and A struck down.
      - high
      - WBL idles at 0 V; P3/P4 (hvt 6.0/0.15) much stronger than N3/N4 (0.42/2.5); P5 lvt
-       0.42/0.8; 0.86 pF on A and 20 fF on B.
-     - strike rows at every corner, both starts, drawn and schematic columns (run 10); cell bench
+       0.42/2.0; CA (about 1 pF above 0.45 V) on A and 20 fF on B.
+     - strike rows at every corner, both starts, drawn and schematic columns (run 18); cell bench
        at each corner
    * - R17
      - At fs, 1.89 / 1.62 V, N6 lifts A only to about 0.75 V, so P1/P2 beat N1/N2 and a 1 is not
        written in strike-hard sizings.
      - high
-     - N1/N2 2.0/0.15 against P1/P2 2.0/0.25 with A still low; N5 0.42/2.0; a 24 um WBL pull-up,
+     - N1/N2 2.0/0.15 against P1/P2 2.0/0.25 with A still low; N5 0.42/2.0; a 16 um WBL pull-up,
        since A must be charged through N6.
-     - function and march rows at fs (run 10); cell bench at fs, VDDM 1.89 V (write1_ns)
+     - function and march rows at fs (run 18); cell bench at fs, VDDM 1.89 V (write1_ns)
    * - R18
      - Wide standard P3/P4 leak 15.9 nA per bit at ff 1.2 V 70 C; hvt P1 to P4 lose QB1 struck in
        a stored 0 at ff.
@@ -145,20 +146,16 @@ CPU time.
    * - R19
      - 2 pF through an lvt 0.84/0.15 N6 took 9.4 ns to write a 0 at ss.
      - high
-     - 0.86 pF through N6 lvt 2.0/0.15 and a 10 um WBL pull-down.
-     - write_time rows over 60 samples (run 10)
+     - CA through N6 lvt 2.0/0.15 and an 8 um WBL pull-down (4.4 ns at ss on the cell bench).
+     - write_time rows over 60 samples (run 18)
    * - R20
-     - Every bit written from 0 to 1 charges the capacitor on A from VDDM, about 120 uA per pF in
-       the power row.
+     - Every bit written from 0 to 1 charges the capacitor on A from VDDM, about 120 uA per pF of
+       MIM in the power row.
      - high
-     - None: the A strike needs about 0.86 pF (0.63 pF flipped the cell at ff), and the macro then
-       draws 197 uA, 103 uA of it A's own charge. Sharing that charge between falling and rising
-       bits through the WBLs for 1.5 to 2 ns, measured with ideal switches on a scratch deck,
-       would leave about 148 to 149 uA before the switches' own charge, and needs a tri-state
-       write driver and a redrawn column; not built (pending, with the charge by block in the
-       failures log).
-     - vddm_current row on a power bench whose every write flips its word (run 10); cell bench
-       prints the charge of each write
+     - CA, a MOS gate on A whose capacitance sits above its threshold, costs 0.82 pC a column
+       written to 1 where 0.86 pF of MIM cost 1.06 pC; the rest of the macro's charge is cut (R24).
+     - vddm_current row (run 18); ``make charge`` (charge by block); cell bench prints the charge
+       of each write
    * - C1
      - Write traffic to another word moves A and B; a strike bench that starts only from the hold
        never sees it.
@@ -211,14 +208,21 @@ CPU time.
        about 500 fC between VDDM and 0.45 to 0.55 V: the linear 0.86 pF costs 1.03 pC per bit
        written to 1, and the rest of the macro draws about 94 uA at the power row.
      - high
-     - Not fixed yet: MOS capacitance on A and the rest of the macro's charge cut are the next
-       change to the cell; the power row stays open.
-     - vddm_current row (pending)
+     - CA, an nfet_01v8 gate of 60 / 2.0 um on A (five fingers, source, drain and body on VSS),
+       with P5 at L 2.0; the kit varactor stopped the cell bench on a cosh overflow, and W 50 lost
+       QB2 struck low at ss. The write driver (16 / 8 um), its NAND3 and CLKM inverter were cut,
+       and the periphery redrawn so that the nets switching every cycle carry 2 to 5 fF. Charge by
+       block, schematic leaves: 155.9 uA before, 121.1 uA after; on the extraction 198.1 uA
+       before, 141.5 uA after (runs 17 and 18). The return of A's charge through the WBLs was not
+       built: it gains nothing on random data (failures log).
+     - vddm_current row (run 18); ``make charge``; cell bench at every corner; strike rows at every
+       corner; ``make critical-charge`` (as1 671 fC at ss, 593 fC at ff)
    * - R25
      - 991 um2 a bit: the cell's devices are drawn in one row and its three MIM plates lie side by
        side.
      - low
-     - Not fixed yet: a compact cell with MOS capacitance under stacked MIM is the next change to
-       the cell.
-     - column area in the column configuration (pending: cell-area)
-
+     - The cell is redrawn with its transistors in an n row and a p row and CA's five fingers
+       under CB: 12.5 x 18.8 um, 235 um2 a bit; the sense amplifier and write driver are drawn in
+       rows at the same 12.5 um pitch.
+     - column configuration: DRC, LVS and column_function on the extraction (run 18); README
+       layout table

@@ -45,12 +45,15 @@ review findings and how each is shown), `doc/failures.md` (design failures, caus
 ## The bitcell
 
 The cell keeps the 13 transistors of the dual-driven separated-feedback cell and their roles. In
-hold one of the feedback nodes floats: B in a stored 1 settles at 2 to 17 mV, and A in a stored 0
+hold one of the feedback nodes floats: B in a stored 1 settles at 2 to 13 mV, and A in a stored 0
 at a few millivolts with WBL idling at 0 V, or at 54 to 88 mV under continuous writes of a 1 to
-another word (start state of the strike bench in run 10, VDDM 1.14 V, extracted and
-schematic columns). So the cell is sized for N1/N2 off in a stored 1, and a MIM capacitor on A keeps a
-500 fC strike from pulling A far enough to turn P1/P2 on. The sizes came from three attempts,
-which `doc/failures.md` records case by case.
+another word (cell bench, VDDM 1.14 V, schematic). So the cell is sized for N1/N2 off in a stored
+1, and a capacitor on A keeps a 500 fC strike from pulling A far enough to turn P1/P2 on. That
+capacitor, CA, is the gate of a kit n-channel device with its source, drain and body on VSS. Above
+its threshold of about 0.45 V it holds about 1 pF, so a 500 fC strike leaves A at about 0.58 V;
+below it CA holds little, so a write of a 1, which charges A from 0 V, costs about 0.8 pC where
+0.86 pF of MIM cost 1.03 pC. The sizes came from three attempts at the strike rows and a fourth at
+the VDDM current, which `doc/failures.md` records case by case.
 
 | device | type | W / L (um) | role |
 |---|---|---|---|
@@ -58,17 +61,33 @@ which `doc/failures.md` records case by case.
 | N1, N2 | nfet_01v8 | 2.0 / 0.15 | pull QB1, QB2 down from B; win the write of a 1 |
 | P3, P4 | pfet_01v8_hvt | 6.0 / 0.15 | hold Q high against a QB node left high by a strike |
 | N3, N4 | nfet_01v8 | 0.42 / 2.5 | pull Q down; long, so a stuck QB node costs Q little |
-| P5 | pfet_01v8_lvt | 0.42 / 0.8 | ties A to Q; slow, so that a QB2 struck low is restored first |
+| P5 | pfet_01v8_lvt | 0.42 / 2.0 | ties A to Q; slow, so that a QB2 struck low is restored first |
 | N5 | nfet_01v8 | 0.42 / 2.0 | ties B to Q |
 | N6, N7 | nfet_01v8_lvt | 2.0 / 0.15, 1.26 / 0.15 | write A and B from WBL |
 | N8 | nfet_01v8 | 0.42 / 0.15 | read Q onto RBL |
-| CA1, CA2 | MIM m3, m4 | 15.5 x 11.5, 15.5 x 15.5 | 0.86 pF on A |
+| CA | nfet_01v8 gate | 60 / 2.0, five fingers | about 1 pF on A above 0.45 V |
 | CB | MIM m3 | 3.0 x 3.0 | 20 fF on B |
 
-The capacitor is the price of the hardness. Drawn, the cell with its capacitors is 50.37 x 16.31
-um, and its pitch in the column is 54.1 x 18.31 um (991 um2 a bit, of which 427 um2 is MIM
-dielectric). It also costs current: every bit written from 0 to 1 charges the 0.86 pF from VDDM,
-which keeps the average VDDM current above its limit (below).
+Drawn, the cell is 12.5 x 18.8 um, 235 um2 a bit, and cells abut along the column. CA sets that
+size: its five fingers of 12 x 2 um take 11.8 x 12 um, with CB in MIM above them, and the other
+thirteen transistors lie in an n row and a p row in the remaining 6.55 um.
+
+### Hardness margin
+
+`make critical-charge` bisects, for each of the cell bench's twelve cases, the charge at which the
+case first reads wrong (a wrong read one cycle after the strike, or Q changed at the end of a 1 ms
+hold), to 25 fC between 0 and 2 pC, at ss and ff with VDDM at 1.14 V (schematic,
+`doc/records/critical_charge.md`, commit 53e7b0b, 176 and 386 s of CPU):
+
+| case | ss | ff |
+|---|---|---|
+| A struck low, stored 1, hold start | 671 fC | 593 fC |
+| QB2 struck low, stored 0, write-1 traffic start | 2000 fC (read wrong) | above 2 pC |
+| the other ten: QB1 and B in every case, QB2 in a stored 1 and from the hold, A in a stored 0 | above 2 pC | above 2 pC |
+
+So the cell takes 19% more than the specified 500 fC on its weakest node at ff, and the other
+nodes take at least four times it. A strike on A in a stored 1 fails late: the read one cycle after
+the strike is right, but A stays low long enough for P1/P2 to lift QB1 and QB2 within the hold.
 
 ## Pins
 
@@ -120,22 +139,22 @@ violations. Parasitics are the flow's one nominal extraction at both corners.
 
 ## Results
 
-Run 14 is the CI run of commit 239cad2 (`.ci/run` on a clean clone beside the project, empty
-HOME, 2026-12-25, this project's 8-core machine). `signoff run signoff/revlo.toml` ended SIGNOFF OPEN in 1239 s with
-7,209 + 117 s of CPU, vddm_current its one failed row and all three planted faults caught, and
-`signoff run signoff/revlo_column.toml` ended SIGNOFF PASS in 36 s with 168 s of CPU. CI took
-1285 s and 7,505 s of CPU in all. Run 15, of commit 38d688c (documents and the long records
-since), gave the same figures line for line in 1224 s and 7,216 s of CPU, and so did run 16, of commit
-c4f675e (the model's testbenches sharing one include, the model bench reading the access schedule
-with the access bench's reader), in 1117 s and 6,419 s of CPU. The macro benches simulate the drawn
-column extracted (capacitance only) with every other block from its schematic, the margin and
-leakage benches use the schematic leaves, the model row compares the model with the extracted
-macro, and the logic and flow rows judge the RTL and the routed logic. Figures are the worst over
-each row's corners. The datasheet (`doc/datasheet.md`) gives the same table with its sources, the
-model's terms at each corner and the curves. The history of runs 1 to 16 is in `doc/failures.md`
-("CI runs 1 to 16"); runs 10 to 13 gave the same row figures.
+Run 18 is the CI run of commit 9a19b20 (`.ci/run` on a clean clone beside the project, empty
+HOME, 2026-12-25, this project's 8-core machine). `signoff run signoff/revlo.toml` ended SIGNOFF
+OPEN in 1836 s with 11,827 + 183 s of CPU: every row of the specification is met, and
+its one open check is the planted faults, of which the two on the clock wire are listed misses
+(below). `signoff run signoff/revlo_column.toml` ended SIGNOFF PASS in 59 s with
+261 + 4 s of CPU. CI took 1909 s and 12,290 s of CPU in all, over both budgets on this
+machine today (below). Run 17, of commit 01056b3, gave the same row figures and ended SIGNOFF FAIL
+on the faults check, before the second clock wire fault was listed. The macro benches simulate
+the drawn column extracted (capacitance only) with every other block from its schematic, the
+margin and leakage benches use the schematic leaves, the model row compares the model with the
+extracted macro, and the logic and flow rows judge the RTL and the routed logic. Figures are the
+worst over each row's corners. The datasheet (`doc/datasheet.md`) gives the same table with its
+sources, the model's terms at each corner and the curves. The history of the CI runs is in
+`doc/failures.md` ("CI runs 1 to 18").
 
-| row | figure | limit | run 14 | where | state |
+| row | figure | limit | run 18 | where | state |
 |---|---|---|---|---|---|
 | function_typical | checkerboard and inverse, wrong bits | 0 | 0 | tt 1.2 / 1.8 V, 27 C | met |
 | function | same, every corner at its rails | 0 | 0 | tt, ss, ff, fs, sf | met |
@@ -145,18 +164,18 @@ model's terms at each corner and the curves. The history of runs 1 to 16 is in `
 | strike_qb2 | 500 fC on QB2: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
 | strike_a | 500 fC on A: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
 | strike_b | 500 fC on B: wrong bits | 0 | 0 | all five corners, VDDM 1.14 V | met |
-| access | clock edge to valid Q | 8 ns | 4.73 ns (VDDL 1.62 V), 3.98 ns (1.98 V) | ss 1.14 V, 0 C | met |
-| read_margin_ratio / _mean | 60 mismatch samples: sigma/mean, mean | 1/6, 0 mV | 0.092, 156.5 mV | ss 1.14 V, 0 C | met |
-| write_time_ratio / _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.055, 3.46 ns | ss 1.14 V, 0 C | met |
-| leakage | array VDDM current in hold, per bit | 4 nA | 0.643 nA | ff 1.2 V, 70 C | met |
-| vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 198.1 uA | tt 1.2 V, 27 C | not met |
-| model_access | model access against the extracted macro's | 15% | 3.4% | tt; 0.9 to 3.4% at the five corners | met |
+| access | clock edge to valid Q | 8 ns | 4.36 ns (VDDL 1.62 V), 3.67 ns (1.98 V) | ss 1.14 V, 0 C | met |
+| read_margin_ratio / _mean | 60 mismatch samples: sigma/mean, mean | 1/6, 0 mV | 0.097, 163.0 mV | ss 1.14 V, 0 C | met |
+| write_time_ratio / _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.055, 3.80 ns | ss 1.14 V, 0 C | met |
+| leakage | array VDDM current in hold, per bit | 4 nA | 0.639 nA | ff 1.2 V, 70 C | met |
+| vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 141.5 uA | tt 1.2 V, 27 C | met |
+| model_access | model access against the extracted macro's | 15% | 7.4% | tt; 1.5 to 7.4% at the five corners | met |
 | logic_bench | failed checks of the logic's testbench | 0 | 0 | Icarus | met |
 | logic_reset | unknown outputs after reset | 0 | 0 | Icarus | met |
 | flow_setup | worst setup slack, slow and fast, 5% derate | 0 ns | 1.46 ns | slow Liberty | met |
 | flow_hold | worst hold slack, slow and fast, 5% derate | 0 ns | 0.27 ns | fast Liberty | met |
 | flow_violations | routing and antenna violations | 0 | 0 | routed logic | met |
-| pattern_1v08 (stretch) | checkerboard and inverse at VDDM 1.08 V | 0 | 104 at ss, 0 elsewhere | all five corners | not met |
+| pattern_1v08 (stretch) | checkerboard and inverse at VDDM 1.08 V | 0 | 0 | all five corners | met |
 | model_strike_recovery (stretch) | struck node back on its side | 2 ns | not within 1 ms | ss 1.14 V | not met |
 
 The function and pattern rows count 26 reads each: the checkerboard and its inverse, Q strobed
@@ -168,75 +187,88 @@ the schematic leaves. The struck words hold 5a, a5, 6a and 95, so that a read th
 was fails. Each is read one cycle after its strikes and again after a 50 s hold with the clock
 stopped, and Q is strobed at the end of that hold.
 
-The average VDDM current misses because every bit written from 0 to 1 charges the 0.86 pF on A
-from VDDM, about 103 uA of the figure (charge by block on scratch decks of the extracted column,
-tt 1.2 V, commit 6eea047, in the failures log). A cell with MOS capacitance on A and a smaller
-share for the rest of the macro are the next change to the cell, and the failures log has the
-analysis. At 1.08 V and ss a write of a 1 does not complete in the high phase (stretch row). A
-struck QB1 of a stored 1 or A of a stored 0 floats on the wrong side of mid-rail for over 1 ms
-while Q holds, so the model's strike recovery row is missed by far.
+The average VDDM current is 141.5 uA against 150 uA. Its largest share is still A's charge: each
+bit written from 0 to 1 charges CA through the write driver, about 0.8 pC and 80 uA of the figure
+in the power bench, whose writes flip every bit. The rest is cut from 94 uA to about 60 uA by a
+smaller write driver and a periphery redrawn so that the nets that switch every cycle carry 2 to 5
+fF. `make charge` gives the charge by block (`doc/records/charge.md`, schematic leaves with the
+drawn bit-line wiring), and the failures log has the steps from 198.1 uA. With the faster write
+of CA, the stretch row at VDDM 1.08 V is now met at ss as well. A struck QB1 of a stored 1 or A of
+a stored 0 still floats on the wrong side of mid-rail for over 1 ms while Q holds, so the model's
+strike recovery row is missed by far.
 
-The planted faults are each caught: ls_inputs_crossed (bit 0's shifter inputs crossed) by
-function_typical, bist_fa_not_first (FA loaded on every miscompare) by logic_bench, and
-clock_wire_slip (the clock wire load at ten times its width in the macro netlist) by model_access.
-The column's layout fault is caught by LVS in `signoff/revlo_column.toml`.
+Planted faults: ls_inputs_crossed (bit 0's shifter inputs crossed) is caught by function_typical,
+and bist_fa_not_first (FA loaded on every miscompare) by logic_bench. The two faults on the macro's
+clock wire load, which the model row is meant to catch, are listed misses in `signoff/pending`. On
+the 12.5 um column the wire is 32 fF: typed ten times too wide (clock_wire_slip) it moves the
+model's access error to 2.1 to 12.9%, under the row's 15%, and with its decimal point dropped
+(clock_wire_point_dropped, 3.1 pF) to 46 to 64% at four corners, but at ss the macro's sense output
+then never rises within the read, so that corner gives no figure and the fault does not count as
+caught. The column's layout fault is caught by LVS in `signoff/revlo_column.toml`.
 
-CPU time per bench in run 14, from the start and end of each run folder's files:
+CPU time per bench in run 18, from the start and end of each run folder's files:
 
 | bench | runs | CPU (s) |
 |---|---|---|
-| macro | 20 | 2,745 |
-| March | 5 | 1,474 |
-| margin | 60 samples | 951 |
-| model | 6 (five corners, and ss again for the strike recovery row) | 757 |
-| strike | 5 | 485 |
-| access | 2 | 105 |
-| flow | 1 | 77 (wall time, up to two cores) |
-| power | 1 | 53 |
-| leakage | 1 | 10 |
+| macro | 20 | 4,700 |
+| March | 5 | 2,411 |
+| margin | 60 samples | 1,219 |
+| model | 6 (five corners, and ss again for the strike recovery row) | 990 |
+| strike | 5 | 577 |
+| access | 2 | 178 |
+| flow | 1 | 84 (wall time, up to two cores) |
+| power | 1 | 69 |
+| leakage | 1 | 11 |
 | logic | 1 | under 1 |
-| column configuration | DRC, LVS, column bench | 168 |
+| column configuration | DRC, LVS, column bench | 265 |
 
-The fault runs took 127 s (ls_inputs_crossed), 330 s (clock_wire_slip, the model bench at five
-corners) and 1 s (bist_fa_not_first) at the end.
+The fault runs took 472 s at the end, side by side: ls_inputs_crossed 205 s, clock_wire_slip
+470 s and clock_wire_point_dropped 462 s (the model bench at five corners each), and
+bist_fa_not_first 1 s.
 
-The budgets of 1800 s on 8 cores and 10,000 s of CPU are in `signoff/pending`: run 14 is within
-both on this machine, whose speed varies up to twofold from day to day, so a slow day or another
-machine can miss them. The macro and March runs hold most of the CPU; a macro run spends three
-quarters of it evaluating some 1,830 kit transistors at every Newton iteration (failures log,
-"Where a macro run spends its CPU").
+The budgets of 1800 s on 8 cores and 10,000 s of CPU are in `signoff/pending`: runs 17 and 18 are
+over both on this machine today. Every bench took about 1.9 times its CPU of run 16; about 1.35 of
+that is the machine's speed on the day (the old design's power bench took 63.7 s today against
+47 s in run 16), and the rest the five fingers of CA in each of the 64 cells and the second model
+fault run. A macro run spends most of its CPU evaluating the kit transistors at every Newton iteration
+(failures log, "Where a macro run spends its CPU").
 
 ## Layout
 
 One bit column is drawn (`layout/revlo_column.tcl`) and the macro places it eight times side by
-side. From the bottom it holds the sense amplifier, the precharge and write driver, and words 0 to
-7. Each block is one row of the kit's device generators, with its nets on horizontal metal2
-tracks, and RBL, WBL, CLK, VDDM and VSS run up the left edge on metal1. The sense amplifier's input
-pair is split in halves, placed A B B A between two dummies tied to VSS. In each bitcell the three
-MIM capacitors lie side by side over the devices (CA2 and CA1 on A, CB on B). They are not
-stacked, because the kit keeps a capm2 contact off a capm contact (cap2m.8), and a stacked pair
-with its contacts moved aside has not been drawn, so the capacitors set the cell's size.
+side, at a 12.5 um pitch. From the bottom it holds the sense amplifier, the precharge and write
+driver, and words 0 to 7. The bitcell is drawn by hand in the script: an n row and a p row of its
+thirteen transistors, then CA's five fingers with CB stacked above them in MIM, and A carries a
+metal1 plate under a VSS plate over CA. RBL, WBL, CLK, VDDM and VSS run straight up the column on
+metal3 lanes, and the word lines cross it on metal2. The sense amplifier and the precharge and
+write driver are built from the kit's device generators in rows at the column's width: each
+inverter pair that takes a VDDL input sits beside the gate it drives, because CLKB and CLKM switch
+every cycle in every column and each fF on them costs about 0.5 uA of the VDDM current. The sense
+amplifier's input pair is split in halves, placed A B B A between two dummies tied to VSS, and its
+latch rows are mirror images so that X and XB carry the same wiring (5.90 and 5.85 fF).
 
 | item | size |
 |---|---|
-| bitcell with its capacitors | 50.37 x 16.31 um |
-| bit pitch in the column | 54.1 x 18.31 um (991 um2) |
-| MIM dielectric per bit | 427 um2 |
-| column | 54.95 x 178.51 um (9809 um2) |
+| bitcell, cells abutting | 12.5 x 18.8 um (235 um2 a bit) |
+| CA, gate on A | five fingers of 12 x 2 um, 11.8 x 12 um drawn |
+| MIM dielectric per bit (CB) | 9 um2 |
+| sense amplifier, precharge and write driver | 12.5 um wide, rows at the column's pitch |
+| column | 12.5 x 200.68 um (2,509 um2) |
 
 The column's own configuration, `signoff/revlo_column.toml`, checks DRC, LVS and the column bench
 on the extraction (capacitance only). The column bench writes and reads a 0 and a 1 in each of the
 eight cells through the write driver and the sense amplifier, with the wordlines driven from
 VDDL through kit buffers. The planted layout fault (one gate of the input pair on RBL instead of
 REF) is caught by LVS. The macro benches simulate the extracted column. The drawn RBL carries
-41.5 fF of wiring, and the read timer's dummy bit line and replica wordline copy the drawn loads
-(`doc/revlo_timer.md`).
+25.7 fF of wiring and WBL 37.9 fF, and REF in the sense amplifier is loaded to match RBL. The read
+timer's dummy bit line and replica wordline still copy the loads of the earlier 54.1 um column
+(`doc/revlo_timer.md`), so SAE fires later than the drawn column needs (failures log).
 
 ![Drawn column](doc/revlo_column.png)
 
 The picture is made by `make layout-png` (`layout/revlo_column_png.py`, KLayout) from the GDS that
-`make layout` writes (`make layout-png` was run on commit e2dbd13). It shows wells, diffusion, poly, local interconnect, the metals and the MIM
-layers, with the sense amplifier at the bottom.
+`make layout` writes (`make layout-png` was run on commit fddd700). It shows wells, diffusion,
+poly, local interconnect, the metals and the MIM layers, with the sense amplifier at the bottom.
 
 ## Commands
 
@@ -245,6 +277,8 @@ From a fresh clone, on a machine with the tools below:
     make sim-macro     # builds, then runs the main bench (macro) at the typical corner
     make test          # the measurement scripts' tcltest tests: last line 'N passed, N failed'
     make flow          # the logic through the stock OpenROAD flow, and its slack and violations
+    make charge        # VDDM charge by block at the power row's conditions (doc/records/charge.md)
+    make critical-charge   # the cell's critical charge per strike case at ss and ff
     make march-sweep PARAMS_DIR=build/signoff/revlo/spec/model       # long record, in the model
     make strike-campaign PARAMS_DIR=build/signoff/revlo/spec/model   # long record, in the model
     make plots SPEC=build/signoff/revlo/spec                          # the datasheet's curves

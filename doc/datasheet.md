@@ -2,8 +2,8 @@
 
 Revlo is a 64-bit static memory, 8 words of 8 bits, on SKY130 for the always-on domain of an
 implantable or wearable monitor. Each bit is a 13-transistor dual-driven separated-feedback cell
-with 0.86 pF of MIM on its feedback node A, so that a 500 fC strike on any internal feedback node
-leaves the stored bit readable. The array runs from its own rail VDDM (1.14 to 1.89 V); the
+with a MOS capacitor of about 1 pF on its feedback node A, so that a 500 fC strike on any internal
+feedback node leaves the stored bit readable. The array runs from its own rail VDDM (1.14 to 1.89 V); the
 decoder, the logic and the outputs run from VDDL (1.62 to 1.98 V). One access is made per clock
 cycle, in the high phase. A test mode runs a March C- self-test for a production tester.
 
@@ -63,8 +63,8 @@ The falling edge ends the access and precharges the read bit lines.
 
 | parameter | value | condition |
 |---|---|---|
-| read access, CLK rise to Q | 4.73 ns | ss, 0 C, VDDM 1.14 V, VDDL 1.62 V (limit 8 ns); CI run 14, extracted |
-| write completion, CLK rise | 6.54 ns mean | ss, 0 C, VDDM 1.14 V, 60 samples (limit 10 ns); CI run 14, schematic |
+| read access, CLK rise to Q | 4.36 ns | ss, 0 C, VDDM 1.14 V, VDDL 1.62 V (limit 8 ns); CI run 18, extracted |
+| write completion, CLK rise | 6.20 ns mean | ss, 0 C, VDDM 1.14 V, 60 samples (limit 10 ns); CI run 18, schematic |
 | input settle | 3 ns after CLK falls | the logic's timing constraints (`flow/revlo_ctrl.sdc`) |
 
 In test mode the self-test presents one operation a cycle through the same latches and compares Q
@@ -73,7 +73,7 @@ last element ends. Taking TM low resets the self-test and clears DONE, FAIL and 
 
 ## Results
 
-Every figure below is from CI run 14 (`.ci/run` on a clean clone of commit 239cad2, this
+Every figure below is from CI run 18 (`.ci/run` on a clean clone of commit 9a19b20, this
 project's 8-core machine, 2026-12-25), the worst over the row's corners unless a corner is named.
 "Extracted" means the drawn column extracted (capacitance only) with every other block from its
 schematic; "schematic" means the schematic leaves with estimated wire loads; "model" means the
@@ -87,22 +87,22 @@ Icarus and the routed logic.
 | pattern_1v14 | same, VDDM 1.14 V, VDDL 1.62 and 1.98 V | 0 | 0 | all five corners | extracted |
 | march | March C- self-test passes | 1 | 1 | all five corners | extracted, logic in d_cosim |
 | strike_qb1, _qb2, _a, _b | wrong bits after 500 fC on the node | 0 | 0 each | all five corners, VDDM 1.14 V | extracted and schematic columns |
-| access | CLK rise to Q | 8 ns | 4.73 ns (VDDL 1.62 V), 3.98 ns (1.98 V) | ss 1.14 V, 0 C | extracted |
-| read_margin_ratio, _mean | sigma/mean, mean over 60 samples | 1/6, 0 mV | 0.092, 156.5 mV | ss 1.14 V, 0 C | schematic |
-| write_time_ratio, _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.055, 3.46 ns | ss 1.14 V, 0 C | schematic |
-| leakage | array VDDM current in hold, per bit | 4 nA | 0.643 nA | ff 1.2 V, 70 C | schematic |
-| vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 198.1 uA | tt 1.2 V, 27 C | extracted |
-| model_access | model access against the transistors' | 15% | 3.4% | tt (0.9 to 3.4% over the five) | model against extracted |
+| access | CLK rise to Q | 8 ns | 4.36 ns (VDDL 1.62 V), 3.67 ns (1.98 V) | ss 1.14 V, 0 C | extracted |
+| read_margin_ratio, _mean | sigma/mean, mean over 60 samples | 1/6, 0 mV | 0.097, 163.0 mV | ss 1.14 V, 0 C | schematic |
+| write_time_ratio, _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.055, 3.80 ns | ss 1.14 V, 0 C | schematic |
+| leakage | array VDDM current in hold, per bit | 4 nA | 0.639 nA | ff 1.2 V, 70 C | schematic |
+| vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 141.5 uA | tt 1.2 V, 27 C | extracted |
+| model_access | model access against the transistors' | 15% | 7.4% | tt (1.5 to 7.4% over the five) | model against extracted |
 | logic_bench | failed checks of the logic's testbench | 0 | 0 | | logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | logic |
 | flow_setup | worst setup slack, slow and fast, 5% derate | 0 ns | +1.46 ns | slow Liberty | flow |
 | flow_hold | worst hold slack, slow and fast, 5% derate | 0 ns | +0.27 ns | fast Liberty | flow |
 | flow_violations | routing and antenna violations | 0 | 0 | | flow |
-| pattern_1v08 (stretch) | wrong bits with VDDM at 1.08 V | 0 | 104 at ss, 0 elsewhere | all five corners | extracted |
+| pattern_1v08 (stretch) | wrong bits with VDDM at 1.08 V | 0 | 0 | all five corners | extracted |
 | model_strike_recovery (stretch) | struck node back on its side | 2 ns | not within 1 ms | ss 1.14 V | model |
 
-Q holds its last read through writes, idle cycles and a 1 s stopped clock (0 wrong bits in all 19
-runs of the function and pattern rows at their rails). The strike rows count eight cases a node
+Q holds its last read through writes, idle cycles and a 1 s stopped clock (0 wrong bits in all 20
+runs of the function and pattern rows). The strike rows count eight cases a node
 (both stored values, from the hold state and under write traffic to another word), read one cycle
 after the strike and again after a 50 s hold.
 
@@ -130,31 +130,33 @@ with the other seven columns' devices and extracted wiring as load, over VDDM 1.
 1.5 and 1.89 V and VDDL 1.62 and 1.98 V. The table (`params.txt` in each run folder) is read with
 `+revlo_params=FILE`, and values between points are interpolated bilinearly.
 
-The model bench's figures at each corner's own rails (CI run 14; transistor figures from the
+The model bench's figures at each corner's own rails (CI run 18; transistor figures from the
 whole macro on the extracted column, the worst of 24 reads):
 
 | corner | VDDM / VDDL (V) | model access (ns) | transistor (ns) | error | t_sae model / tr. | t_sense model / tr. | t_shift model / tr. |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2 / 1.8 | 2.948 | 2.852 | 3.4% | 1.387 / 1.297 | 1.191 / 1.172 | 0.370 / 0.382 |
-| ss | 1.14 / 1.62 | 4.790 | 4.729 | 1.3% | 2.346 / 2.283 | 1.891 / 1.843 | 0.554 / 0.603 |
-| ff | 1.89 / 1.62 | 1.716 | 1.698 | 1.1% | 1.079 / 1.063 | 0.446 / 0.457 | 0.191 / 0.177 |
-| fs | 1.89 / 1.62 | 2.034 | 2.016 | 0.9% | 1.384 / 1.361 | 0.425 / 0.439 | 0.225 / 0.217 |
-| sf | 1.14 / 1.98 | 3.020 | 2.962 | 2.0% | 1.264 / 1.232 | 1.369 / 1.352 | 0.387 / 0.378 |
+| tt | 1.2 / 1.8 | 2.883 | 2.684 | 7.4% | 1.355 / 1.238 | 1.116 / 1.073 | 0.412 / 0.374 |
+| ss | 1.14 / 1.62 | 4.448 | 4.357 | 2.1% | 2.195 / 2.165 | 1.733 / 1.610 | 0.520 / 0.582 |
+| ff | 1.89 / 1.62 | 1.641 | 1.563 | 5.0% | 1.039 / 1.011 | 0.412 / 0.372 | 0.189 / 0.180 |
+| fs | 1.89 / 1.62 | 1.945 | 1.884 | 3.2% | 1.334 / 1.303 | 0.392 / 0.360 | 0.218 / 0.220 |
+| sf | 1.14 / 1.98 | 2.803 | 2.761 | 1.5% | 1.224 / 1.176 | 1.241 / 1.213 | 0.338 / 0.372 |
 
-At the same points the model gives a read margin of 157 to 207 mV (nominal devices, no mismatch)
-and a write completion of 3.2 to 9.1 ns, the slowest at ss. Its hold current per bit counts the
+At the same points the model gives a read margin of 142 to 164 mV (nominal devices, no mismatch)
+and a write completion of 2.8 to 7.6 ns, the slowest at ss. Its hold current per bit counts the
 cells, the precharge and write driver and the sense amplifier of a column, so it is larger than
-the leakage row's array figure: 0.83 nA at tt, 1.2 V and 55 nA at ff, 1.2 V, 70 C, where nearly all
-of it is the sense amplifiers' low-Vt output stage (failures log).
+the leakage row's array figure: 0.83 nA at tt, 1.2 V and 81 nA at ff, 1.89 V, 70 C, where nearly
+all of it is the sense amplifiers' low-Vt output stage (failures log).
 
-Long records in the model, outside CI, on run 14's tables: `make march-sweep` runs the self-test
+Long records in the model, outside CI, on run 18's tables: `make march-sweep` runs the self-test
 at 980 points over VDDM 1.08 to 1.89 V and VDDL 1.62 to 1.98 V at each corner
 (`doc/records/march_sweep.md`), and `make strike-campaign` runs 10,000 LFSR-driven strikes a
-corner at VDDM 1.14 V (`doc/records/strike_campaign.md`). The sweep passes at 966 points and
-fails at the 14 points of ss with VDDM at 1.08 and 1.11 V, every VDDL: the write of a 1 does not
-complete there (at 1.11 V the model interpolates between 1.08 and 1.14 V, which was not simulated
-itself). The campaign found no error in its 50,000 strikes. The campaign reads each struck word once
-its Q is back, so it checks the model's bookkeeping of strikes against the transistor strike
+corner at VDDM 1.14 V (`doc/records/strike_campaign.md`). The sweep passes at 967 points and
+fails at 13 points of ss, VDDM 1.08 V at every VDDL and 1.11 V above VDDL 1.62 V. There the
+block runs on the extracted column put the write of a 1 at 12.3 to 17.0 ns (VDDM 1.08 V), past
+the high phase, because they wait for Q, QB1 and QB2 to settle within 10% of their rails; the
+transistor macro at ss and 1.08 V reads every bit right (pattern_1v08), so the model is
+pessimistic there. The campaign found no error in its 50,000 strikes. It reads each struck word
+once its Q is back, so it checks the model's bookkeeping of strikes against the transistor strike
 results, not the cell again.
 
 ## Area
@@ -169,38 +171,46 @@ by the stock flow.
 | bit pitch in the column (cells abut) | 12.5 x 18.8 um, 235 um2 | drawn |
 | CA, MOS gate on A | five fingers of 12 x 2 um, 120 um2 of gate | drawn |
 | MIM dielectric per bit (CB) | 9 um2 | drawn |
-| column (8 bits, precharge and write driver, sense amplifier) | 12.5 x 213.4 um, 2,667 um2 | drawn |
-| eight columns side by side | 100.0 x 213.4 um, 21,340 um2 | drawn column, placed |
+| column (8 bits, precharge and write driver, sense amplifier) | 12.5 x 200.68 um, 2,509 um2 | drawn |
+| eight columns side by side | 100.0 x 200.68 um, 20,068 um2 | drawn column, placed |
 | logic (latches, decode, March C-) | 2,016 um2 of cells in a 4,384 um2 core (46%), die 4,862 um2 | flow, sky130hd, CI run 16 |
 
-So the macro is at least 26,200 um2 before the decoder, the timer, the shifters and the wiring
-between them, about 410 um2 a bit. CA sets the cell's size: its fingers take 11.8 x 12 um of the
+So the macro is at least 24,930 um2 before the decoder, the timer, the shifters and the wiring
+between them, about 390 um2 a bit. CA sets the cell's size: its fingers take 11.8 x 12 um of the
 cell, with CB stacked above them in MIM, and the other thirteen transistors lie in an n row and a
-p row below. The sense amplifier and the precharge and write driver are drawn in four rows each
-at the column's width, 30.3 and 30.7 um tall.
+p row below. The sense amplifier and the precharge and write driver are drawn in rows at the
+column's width, with each inverter pair that takes a VDDL input beside the gate it drives.
 
 ## Not met
 
-- The average VDDM current is 198.1 uA at tt, 1.2 V, against 150 uA. Every bit written from 0 to
-  1 charges the 0.86 pF on A from VDDM, about 103 uA of it. MOS capacitance on A and a smaller
-  share for the rest of the macro are the next change to the cell.
-- With VDDM at 1.08 V (below the specified range) a write of a 1 does not complete at ss, 0 C, and
-  the model loses that write there, as the transistors do (stretch row).
 - A struck floating node does not return to its side of mid-rail for over 1 ms in some cases (QB1
   of a stored 1, A of a stored 0), while Q stays within 6% of its rail and reads right. The stretch
   row's 2 ns is missed, and a second strike on the same cell inside that time is not covered.
-- On the extracted column the model bench's write completion at ss, 1.14 V, VDDL 1.62 V is 9.06 ns
-  for nominal devices, against a mean of 6.54 ns over the margin bench's 60 samples on the
-  schematic. The write rows are specified on the schematic and met there; on the extracted column
-  the slack is about 0.9 ns, and its spread under mismatch has not been run.
-- The hold current of the macro at ff, 70 C is about 3.5 uA, nearly all in the sense amplifiers.
-  No row covers it.
+- The hold current of the macro at ff, 70 C is about 3.5 uA, nearly all in the sense amplifiers'
+  low-Vt output stages. No row covers it.
+- The read timer's replica loads are still those of the earlier 54.1 um column, so SAE fires later
+  than the drawn column needs; the access row is met with it.
+- The VDDM current row is met for the power bench's writes, which raise four bits of each word.
+  A write that raises all eight bits (0x00 to 0xff) charges twice as many capacitors on A, about
+  6.5 pC, so the same traffic with such writes would draw about 80 uA more.
 - Power-up and multi-bit strikes have not been simulated.
+
+## Hardness
+
+The critical charge of each strike case (`make critical-charge`, the cell bench at VDDM 1.14 V,
+schematic, commit 53e7b0b; `doc/records/critical_charge.md`) is the least charge, to 25 fC, at
+which the case reads wrong one cycle after the strike or has lost its state after a 1 ms hold:
+
+| node struck | stored | start | ss, 0 C | ff, 70 C |
+|---|---|---|---|---|
+| A, pulled low | 1 | hold | 671 fC | 593 fC |
+| QB2, pulled low | 0 | write-1 traffic | 2000 fC (read) | above 2 pC |
+| every other case (ten: QB1 and B in every case, QB2 from the hold, A in a stored 0) | | | above 2 pC | above 2 pC |
 
 ## Curves
 
-Made by `make plots SPEC=build/signoff/revlo/spec` (`benches/plots.tcl`, gnuplot) from CI run
-13's spec folder (commit fa67ac4), whose values are line for line those of run 14.
+Made by `make plots SPEC=../ci-clone/build/signoff/revlo/spec` (`benches/plots.tcl`, gnuplot)
+from CI run 18's spec folder (commit 9a19b20).
 
 ![Read access against VDDM](access_vddm.png)
 

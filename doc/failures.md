@@ -273,7 +273,7 @@ driver are counted; at ss it would cost 1.5 to 2 ns of the 3.53 ns mean write sl
 scheme reaches the limit only with ideal switches and about 1 uA to spare, and it holds only for
 writes that flip as many bits down as up. Not built; the row stays pending.
 
-## Write of a 1 fails at ss with VDDM 1.08 V on the drawn column (open, stretch row)
+## Write of a 1 fails at ss with VDDM 1.08 V on the drawn column (met since CI run 17)
 Macro bench at ss, VDDM 1.08 V, VDDL 1.62 V (extracted column; attempt 2, commit 3efd101, and
 attempt 3, commit e0dd53e): 72 wrong bits, every read returning 0. A copy of the deck that
 writes the cell's nodes (attempt 2) shows word 6 bit 0 written 1: WBL starts to rise 2.5 ns after WWL and
@@ -282,6 +282,10 @@ pulls Q to 0.64 V and RBL to 0.68 V, below VREF. At ss 1.14 V the same bench rea
 right, and fs and sf read right at 1.08 V. Cause: the WBL pull-up charges the 0.86 pF on A
 through N6 at about 0.1 V/ns at ss 1.08 V, too slowly for the 10 ns high phase. Next: an earlier
 or stronger WBL pull-up. pattern_1v08 is a stretch row and gates nothing.
+With CA on A (CI runs 17 and 18) the macro bench at ss, VDDM 1.08 V reads every bit right, so the
+stretch row is met at all five corners. The model's block runs still put that write at 12.3 to
+17.0 ns there, because they wait for Q, QB1 and QB2 to settle within 10% of their rails, so the
+model's March sweep fails at ss, 1.08 V (doc/records/march_sweep.md).
 
 ## REF loaded for the undrawn bit line
 Margin bench at ss, VDDM 1.14 V, schematic leaves with the drawn column's RBL wiring of 41.5 fF
@@ -695,7 +699,7 @@ point, ff netlist of the model run). Cause: the low-Vt output pull-ups (1.26/0.3
 but the macro's hold current at ff and 70 C is about 3.5 uA, nearly all of it in the eight sense
 amplifiers. Open: a regular-Vt output stage with a longer or gated pull-up is the candidate.
 
-## Write on the extracted column near the high phase at ss
+## Write on the extracted column near the high phase at ss (eased by the MOS capacitor)
 The model bench's block runs (CI run 12, ss, 0 C, VDDM 1.14 V, VDDL 1.62 V, nominal devices) put
 the write of a 0 at 8.92 ns and of a 1 at 9.06 ns on the extracted column, where the margin bench's
 60 samples on the schematic leaves average 6.54 ns for the worse of the two. The write rows are
@@ -703,6 +707,9 @@ specified on the schematic and met there, but the extracted column leaves about 
 high phase. Cause not found yet: the extracted write bit line, A's wiring and the MIM plates' own
 parasitics are the candidates. Open: a margin run on the extracted column, then the write driver
 or N6/N7.
+With CA on A and the compact column, the same block runs in CI run 18 put the write of a 0 at 5.80
+ns and of a 1 at 7.56 ns at ss, leaving about 2.4 ns of the high phase; the spread under mismatch
+on the extracted column has still not been run.
 
 ## Model, logic and flow: smaller failures on the way
 - The model's first hold current per bit was the column's VDDM current in the 1.5 ns before the
@@ -836,14 +843,20 @@ Column configuration and strike bench on the redrawn column (commits 456dd59 to 
   now sit in two rows and the full-width copy runs both tracks across the column, where the real
   wire needs one. The committed load is the measured one, and probably overstates WR.
 
-## The tenfold clock wire slip is no longer caught (listed miss)
+## The clock wire faults are no longer caught (listed misses)
 The planted fault clock_wire_slip types the macro's clock wire load ten times too wide. On the
 12.5 um column the wire is 32 fF, and its tenfold slip (0.31 pF) lengthened the transistor access
-from 3.00 to 3.27 ns at tt and 5.04 to 5.68 ns at ss (model bench on the first compact drawing),
-so the model's access error went from 3.3 to 5.0% and from 4.8 to 7.2%, under the row's 15%. The
-fault stays in as a listed miss (signoff/pending). A second planted fault on the same line, its
-decimal point dropped (3.1 pF), moved the model's error to 46.6% at tt on that drawing and is
-planted beside it as clock_wire_point_dropped.
+from 3.00 to 3.27 ns at tt and 5.04 to 5.68 ns at ss (model bench on the first compact drawing).
+In CI run 17 the model's access error with the slip was 2.1, 10.1, 11.1, 12.9 and 6.8% at tt, ss,
+ff, fs and sf, under the row's 15% at every corner. A second fault on the same line, its decimal
+point dropped (clock_wire_point_dropped, 3.1 pF), moved the error to 47.9, 62.9, 63.8 and 46.1% at
+tt, ff, fs and sf in that run, but at ss the transistor macro's sense output never rose within the
+read (`the sense output v(xdut.so0) does not rise through 0.570 V between 77.984 and 80.000 ns`),
+so the model bench gave no value there. The sign-off command counts a fault as caught only when
+the row fails with a value at every corner, so run 17 ended SIGNOFF FAIL on its faults check.
+Both faults stay in as listed misses in signoff/pending. A planted circuit fault that the model
+row catches on the compact column at every corner is still to be found: a slip that slows the
+read by 15% at ss without stopping it.
 
 ## Charge and critical-charge benches: failures on the way
 - The charge bench's 0 V source on each block stalled KLU: the operating point fell back to source
@@ -864,7 +877,7 @@ compact column's are 21.1, 3.6, 3.9 and 25.7 fF. SAE therefore fires later than 
 needs. That is safe for the read margin, and the access row is met with it, but it costs access
 time. Open: the replica loads taken from the new extraction.
 
-## CI runs 1 to 16
+## CI runs 1 to 18
 Each run is `.ci/run` on a clean clone beside the project with an empty HOME, on this project's
 own 8-core machine. Runs 1 to 5 are in the entries above: run 1 ended FAIL on a margin check and
 on a planted fault that no longer reached the macro, run 2 was the first OPEN, runs 3 and 4 tried
@@ -924,8 +937,15 @@ Runs 10 to 14, on the same machine (`.ci/run` on a clean clone, empty HOME):
 | 14 | 239cad2 | OPEN, 1239 s | 1285 s | 7,505 s | the clock wire fault, caught |
 | 15 | 38d688c | OPEN, 1182 s | 1224 s | 7,216 s | documents and the long records |
 | 16 | c4f675e | OPEN, 1073 s | 1117 s | 6,419 s | one include for the model's testbenches, one schedule reader |
+| 17 | 01056b3 | FAIL, 2062 s | 2134 s | 13,309 s | MOS capacitor on A, compact column, a second clock wire fault not caught |
+| 18 | 9a19b20 | OPEN, 1836 s | 1909 s | 12,290 s | both clock wire faults listed as misses |
 
 Every row figure of runs 10 to 16 is the same, line for line in `spec/values.csv` where both runs
-have the row. Runs 13 and 14 shared the machine with other simulations (the long records, scratch
+have the row. Runs 17 and 18 hold the new cell and the compact column, and give the same row
+figures as each other, line for line; every row of the specification is met in both, and the
+stretch row pattern_1v08 too. Both took about 1.9 times run 16's CPU bench by bench, over both CI
+budgets: about 1.35 of it is the machine's speed that day (the old design's power bench took 63.7 s
+against 47 s in run 16), the rest CA's five fingers in each of the 64 cells and the second model
+fault run. The column configuration passed in both (59 and 60 s). Runs 13 and 14 shared the machine with other simulations (the long records, scratch
 fault runs) for a few minutes each.
 

@@ -3,9 +3,9 @@
 | | |
 |---|---|
 | command | `make march-sweep PARAMS_DIR=../ci-clone/build/signoff/revlo/spec/model` |
-| date | 2026-12-25 06:53 UTC |
-| run at | commit 4a545e4 |
-| tables | `../ci-clone/build/signoff/revlo/spec/model`, not in git; the folder of a sign-off run, newest table 2026-12-25 06:32 UTC |
+| date | 2026-12-25 12:13 UTC |
+| run at | commit 9a19b20 with uncommitted changes |
+| tables | `../ci-clone/build/signoff/revlo/spec/model`, not in git; the folder of a sign-off run, newest table 2026-12-25 11:59 UTC |
 | corner ff | model parameters from the block runs at corner ff |
 | corner fs | model parameters from the block runs at corner fs |
 | corner sf | model parameters from the block runs at corner sf |
@@ -118,7 +118,7 @@ Each point runs the self-test once in model/revlo_model.sv, VREF at VDDM - 0.15 
 | VDDM (V) | 1.62 | 1.68 | 1.74 | 1.80 | 1.86 | 1.92 | 1.98 |
 |---|---|---|---|---|---|---|---|
 | 1.08 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 |
-| 1.11 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 |
+| 1.11 | pass | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 | FAIL, FA 0 |
 | 1.14 | pass | pass | pass | pass | pass | pass | pass |
 | 1.17 | pass | pass | pass | pass | pass | pass | pass |
 | 1.20 | pass | pass | pass | pass | pass | pass | pass |
@@ -192,7 +192,6 @@ In the order they fell:
 | ss | 1.08 | 1.86 | FAIL, FA 0 |
 | ss | 1.08 | 1.92 | FAIL, FA 0 |
 | ss | 1.08 | 1.98 | FAIL, FA 0 |
-| ss | 1.11 | 1.62 | FAIL, FA 0 |
 | ss | 1.11 | 1.68 | FAIL, FA 0 |
 | ss | 1.11 | 1.74 | FAIL, FA 0 |
 | ss | 1.11 | 1.80 | FAIL, FA 0 |

@@ -3,9 +3,9 @@
 | | |
 |---|---|
 | command | `make strike-campaign PARAMS_DIR=../ci-clone/build/signoff/revlo/spec/model` |
-| date | 2026-12-25 06:53 UTC |
-| run at | commit 4a545e4 with uncommitted changes |
-| tables | `../ci-clone/build/signoff/revlo/spec/model`, not in git; the folder of a sign-off run, newest table 2026-12-25 06:32 UTC |
+| date | 2026-12-25 12:13 UTC |
+| run at | commit 9a19b20 with uncommitted changes |
+| tables | `../ci-clone/build/signoff/revlo/spec/model`, not in git; the folder of a sign-off run, newest table 2026-12-25 11:59 UTC |
 | corner ff | model parameters from the block runs at corner ff |
 | corner fs | model parameters from the block runs at corner fs |
 | corner sf | model parameters from the block runs at corner sf |
