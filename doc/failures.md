@@ -877,6 +877,17 @@ compact column's are 21.1, 3.6, 3.9 and 25.7 fF. SAE therefore fires later than 
 needs. That is safe for the read margin, and the access row is met with it, but it costs access
 time. Open: the replica loads taken from the new extraction.
 
+## Crossings of the cell with CA
+Run once outside CI (cell bench decks of commit 1016ae9 with the corner's parameter includes
+swapped, schematic, VDDM 1.14 V, about 40 s of CPU each). Slow and cold is the ss corner (0 C)
+and fast and hot at low supply the ff corner (70 C, VDDL 1.62 V), both in the cell bench runs
+above. Passives against transistors: ss devices with res and cap low, and ff devices with res and
+cap high (CB is the cell's one passive, and the wiring of the bit-line stand-ins): every one of
+the twelve cases reads right in both. The closest is QB2 struck low in a stored 0 from the write-1
+traffic start at ss with low passives, RBL 0.446 V at the read against a VREF of 0.99 V. Writes
+there: 4.29 / 5.29 ns (ss, low) and 2.84 / 1.76 ns (ff, high) for a 0 / a 1. The crossings of the
+column and the timer were not run again with this cell.
+
 ## CI runs 1 to 18
 Each run is `.ci/run` on a clean clone beside the project with an empty HOME, on this project's
 own 8-core machine. Runs 1 to 5 are in the entries above: run 1 ended FAIL on a margin check and
