@@ -57,7 +57,7 @@ build/rtl/revlo_cosim.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-stim: build/stim/macro.spice build/stim/revlo_macro_strike.spice build/stim/revlo_macro_charge.spice
+stim: build/stim/macro.spice build/stim/revlo_macro_strike.spice
 
 build/stim/macro.spice: benches/stim.tcl signoff/revlo.toml
 	tclsh benches/stim.tcl build/stim
@@ -101,7 +101,7 @@ critical-charge: cells
 # extraction is otherwise stale.
 CHARGE := build/charge
 
-charge: all
+charge: all build/stim/revlo_macro_charge.spice
 	@mkdir -p $(CHARGE)
 	@rm -f $(CHARGE)/sim.cpu $(CHARGE)/extract.rc $(CHARGE)/extract.log $(CHARGE)/power.rc \
 	  $(CHARGE)/power.cpu $(CHARGE)/power.log

@@ -47,10 +47,10 @@ review findings and how each is shown), `doc/failures.md` (design failures, caus
 The cell keeps the 13 transistors of the dual-driven separated-feedback cell and their roles. In
 hold one of the feedback nodes floats: B in a stored 1 settles at 2 to 13 mV, and A in a stored 0
 at a few millivolts with WBL idling at 0 V, or at 54 to 88 mV under continuous writes of a 1 to
-another word (cell bench, VDDM 1.14 V, schematic). So the cell is sized for N1/N2 off in a stored
+another word (cell bench at the five corners, VDDM 1.14 V, schematic, commit 9303acb). So the cell is sized for N1/N2 off in a stored
 1, and a capacitor on A keeps a 500 fC strike from pulling A far enough to turn P1/P2 on. That
 capacitor, CA, is the gate of a kit n-channel device with its source, drain and body on VSS. Above
-its threshold of about 0.45 V it holds about 1 pF, so a 500 fC strike leaves A at about 0.58 V;
+its threshold of about 0.45 V it holds about 1 pF, so a 500 fC strike leaves A at about 0.58 V (cell bench, schematic, commit 9303acb);
 below it CA holds little, so a write of a 1, which charges A from 0 V, costs about 0.8 pC where
 0.86 pF of MIM cost 1.03 pC. The sizes came from three attempts at the strike rows and a fourth at
 the VDDM current, which `doc/failures.md` records case by case.
@@ -189,7 +189,7 @@ stopped, and Q is strobed at the end of that hold.
 
 The average VDDM current is 141.5 uA against 150 uA. Its largest share is still A's charge: each
 bit written from 0 to 1 charges CA through the write driver, about 0.8 pC and 80 uA of the figure
-in the power bench, whose writes flip every bit. The rest is cut from 94 uA to about 60 uA by a
+in the power bench, whose writes flip every bit (charge bench, schematic leaves, commit 41d187b). The rest is cut from 94 uA to about 60 uA by a
 smaller write driver and a periphery redrawn so that the nets that switch every cycle carry 2 to 5
 fF. `make charge` gives the charge by block (`doc/records/charge.md`, schematic leaves with the
 drawn bit-line wiring), and the failures log has the steps from 198.1 uA. With the faster write
@@ -245,7 +245,8 @@ write driver are built from the kit's device generators in rows at the column's 
 inverter pair that takes a VDDL input sits beside the gate it drives, because CLKB and CLKM switch
 every cycle in every column and each fF on them costs about 0.5 uA of the VDDM current. The sense
 amplifier's input pair is split in halves, placed A B B A between two dummies tied to VSS, and its
-latch rows are mirror images so that X and XB carry the same wiring (5.90 and 5.85 fF).
+latch rows are mirror images so that X and XB carry the same wiring (5.90 and 5.85 fF, extracted,
+commit fddd700).
 
 | item | size |
 |---|---|
@@ -260,7 +261,7 @@ on the extraction (capacitance only). The column bench writes and reads a 0 and 
 eight cells through the write driver and the sense amplifier, with the wordlines driven from
 VDDL through kit buffers. The planted layout fault (one gate of the input pair on RBL instead of
 REF) is caught by LVS. The macro benches simulate the extracted column. The drawn RBL carries
-25.7 fF of wiring and WBL 37.9 fF, and REF in the sense amplifier is loaded to match RBL. The read
+25.7 fF of wiring and WBL 37.9 fF (extracted, commit fddd700), and REF in the sense amplifier is loaded to match RBL. The read
 timer's dummy bit line and replica wordline still copy the loads of the earlier 54.1 um column
 (`doc/revlo_timer.md`), so SAE fires later than the drawn column needs (failures log).
 
@@ -297,4 +298,5 @@ configuration in `signoff/`, and prints `signoff/pending`.
   `$PDK_ROOT`.
 - OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with its OpenROAD and Yosys
   (read_slang built in), for the `flow` bench.
-- gnuplot (Debian's `gnuplot-nox`) for `make plots` alone; CI does not draw the plots.
+- gnuplot (Debian's `gnuplot-nox`) for `make plots` alone, and GNU time (`/usr/bin/time`) for
+  `make charge` alone; CI runs neither.

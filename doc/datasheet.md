@@ -192,7 +192,8 @@ column's width, with each inverter pair that takes a VDDL input beside the gate 
   than the drawn column needs; the access row is met with it.
 - The VDDM current row is met for the power bench's writes, which raise four bits of each word.
   A write that raises all eight bits (0x00 to 0xff) charges twice as many capacitors on A, about
-  6.5 pC, so the same traffic with such writes would draw about 80 uA more.
+  6.5 pC, so the same traffic with such writes would draw about 80 uA more (estimated from the
+  charge bench's 0.82 pC a column written to 1, schematic leaves, commit 41d187b; not simulated).
 - Power-up and multi-bit strikes have not been simulated.
 
 ## Hardness

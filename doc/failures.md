@@ -877,6 +877,11 @@ compact column's are 21.1, 3.6, 3.9 and 25.7 fF. SAE therefore fires later than 
 needs. That is safe for the read margin, and the access row is met with it, but it costs access
 time. Open: the replica loads taken from the new extraction.
 
+## A met row left in the pending list
+The first CI run of commit 41d187b's successor was stopped within a minute: the power row was met
+(141.5 uA) while its pending row was still listed, and the sign-off command fails a pending row
+under which nothing fails. Fix: the row was removed (commit 01056b3) before run 17 started.
+
 ## Crossings of the cell with CA
 Run once outside CI (cell bench decks of commit 1016ae9 with the corner's parameter includes
 swapped, schematic, VDDM 1.14 V, about 40 s of CPU each). Slow and cold is the ss corner (0 C)
