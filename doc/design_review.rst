@@ -119,7 +119,7 @@ CPU time.
        ngspice session a corner and fails its planted fault's runs within the run it measures.
        Run 16 fitted both budgets on this machine; runs 17 and 18, with the compact column and a
        second model fault, are over both on a slow day (pending: ci-budget).
-     - CI log totals and per-bench CPU times (runs 16 to 18)
+     - CI log totals and per-bench CPU times (runs 16 to 19)
    * - R16
      - After a long hold B in a stored 1 sits at 0.14 V (ss 0 C) to 0.23 V (ff 70 C), so N1/N2
        restore nothing, and A in a stored 0 at 0.56 V with WBL idling at VDDM; at ss the first cut

@@ -145,7 +145,9 @@ OPEN in 1836 s with 11,827 + 183 s of CPU: every row of the specification is met
 its one open check is the planted faults, of which the two on the clock wire are listed misses
 (below). `signoff run signoff/revlo_column.toml` ended SIGNOFF PASS in 59 s with
 261 + 4 s of CPU. CI took 1909 s and 12,290 s of CPU in all, over both budgets on this
-machine today (below). Run 17, of commit 01056b3, gave the same row figures and ended SIGNOFF FAIL
+machine today (below). Run 19, of commit 681c133 (the charge bench's netlist built by `make
+charge` alone, and documents), gave the same figures line for line in 1812 s with 11,504 s of CPU.
+Run 17, of commit 01056b3, gave the same row figures and ended SIGNOFF FAIL
 on the faults check, before the second clock wire fault was listed. The macro benches simulate
 the drawn column extracted (capacitance only) with every other block from its schematic, the
 margin and leakage benches use the schematic leaves, the model row compares the model with the

@@ -955,9 +955,10 @@ Runs 10 to 14, on the same machine (`.ci/run` on a clean clone, empty HOME):
 | 16 | c4f675e | OPEN, 1073 s | 1117 s | 6,419 s | one include for the model's testbenches, one schedule reader |
 | 17 | 01056b3 | FAIL, 2062 s | 2134 s | 13,309 s | MOS capacitor on A, compact column, a second clock wire fault not caught |
 | 18 | 9a19b20 | OPEN, 1836 s | 1909 s | 12,290 s | both clock wire faults listed as misses |
+| 19 | 681c133 | OPEN, 1753 s | 1812 s | 11,504 s | review mends: the charge netlist built by make charge only, documents |
 
 Every row figure of runs 10 to 16 is the same, line for line in `spec/values.csv` where both runs
-have the row. Runs 17 and 18 hold the new cell and the compact column, and give the same row
+have the row. Runs 17 to 19 hold the new cell and the compact column, and give the same row
 figures as each other, line for line; every row of the specification is met in both, and the
 stretch row pattern_1v08 too. Both took about 1.9 times run 16's CPU bench by bench, over both CI
 budgets: about 1.35 of it is the machine's speed that day (the old design's power bench took 63.7 s
