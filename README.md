@@ -169,7 +169,7 @@ sources, the model's terms at each corner and the curves. The history of the CI 
 | access | clock edge to valid Q | 8 ns | 4.36 ns (VDDL 1.62 V), 3.67 ns (1.98 V) | ss 1.14 V, 0 C | met |
 | read_margin_ratio / _mean | 60 mismatch samples: sigma/mean, mean | 1/6, 0 mV | 0.097, 163.0 mV | ss 1.14 V, 0 C | met |
 | write_time_ratio / _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.055, 3.80 ns | ss 1.14 V, 0 C | met |
-| leakage | array VDDM current in hold, per bit | 4 nA | 0.639 nA | ff 1.2 V, 70 C | met |
+| leakage | bitcell array leakage in hold, per bit (cells and precharge) | 4 nA | 0.639 nA | ff 1.2 V, 70 C | met |
 | vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 141.5 uA | tt 1.2 V, 27 C | met |
 | model_access | model access against the extracted macro's | 15% | 7.4% | tt; 1.5 to 7.4% at the five corners | met |
 | logic_bench | failed checks of the logic's testbench | 0 | 0 | Icarus | met |
@@ -263,9 +263,12 @@ on the extraction (capacitance only). The column bench writes and reads a 0 and 
 eight cells through the write driver and the sense amplifier, with the wordlines driven from
 VDDL through kit buffers. The planted layout fault (one gate of the input pair on RBL instead of
 REF) is caught by LVS. The macro benches simulate the extracted column. The drawn RBL carries
-25.7 fF of wiring and WBL 37.9 fF (extracted, commit fddd700), and REF in the sense amplifier is loaded to match RBL. The read
-timer's dummy bit line and replica wordline still copy the loads of the earlier 54.1 um column
-(`doc/revlo_timer.md`), so SAE fires later than the drawn column needs (failures log).
+25.7 fF of wiring and WBL 37.9 fF (extracted, commit fddd700), and REF in the sense amplifier is
+loaded to match RBL. spice/revlo_column.spice is the LVS netlist and carries no wiring, so a
+simulation on the schematic leaves must add spice/revlo_bitline.spice on RBL and WBL; without it
+a read of a 1 fails (failures log). The read timer's dummy bit line and replica wordline still
+copy the loads of the earlier 54.1 um column (`doc/revlo_timer.md`), so SAE fires later than the
+drawn column needs (failures log).
 
 ![Drawn column](doc/revlo_column.png)
 

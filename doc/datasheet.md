@@ -90,7 +90,7 @@ Icarus and the routed logic.
 | access | CLK rise to Q | 8 ns | 4.36 ns (VDDL 1.62 V), 3.67 ns (1.98 V) | ss 1.14 V, 0 C | extracted |
 | read_margin_ratio, _mean | sigma/mean, mean over 60 samples | 1/6, 0 mV | 0.097, 163.0 mV | ss 1.14 V, 0 C | schematic |
 | write_time_ratio, _mean | write slack to 10 ns: sigma/mean, mean | 1/6, 0 ns | 0.055, 3.80 ns | ss 1.14 V, 0 C | schematic |
-| leakage | array VDDM current in hold, per bit | 4 nA | 0.639 nA | ff 1.2 V, 70 C | schematic |
+| leakage | bitcell array leakage in hold, per bit (cells and precharge) | 4 nA | 0.639 nA | ff 1.2 V, 70 C | schematic |
 | vddm_current | average VDDM current, write and read at 50 MHz | 150 uA | 141.5 uA | tt 1.2 V, 27 C | extracted |
 | model_access | model access against the transistors' | 15% | 7.4% | tt (1.5 to 7.4% over the five) | model against extracted |
 | logic_bench | failed checks of the logic's testbench | 0 | 0 | | logic |
@@ -186,8 +186,8 @@ column's width, with each inverter pair that takes a VDDL input beside the gate 
 - A struck floating node does not return to its side of mid-rail for over 1 ms in some cases (QB1
   of a stored 1, A of a stored 0), while Q stays within 6% of its rail and reads right. The stretch
   row's 2 ns is missed, and a second strike on the same cell inside that time is not covered.
-- The hold current of the macro at ff, 70 C is about 3.5 uA, nearly all in the sense amplifiers'
-  low-Vt output stages. No row covers it.
+- The eight columns draw about 3.5 uA in hold at ff, 70 C, VDDM 1.2 V, nearly all in the sense
+  amplifiers' low-Vt output stages. The read timer's share is not included. No row covers it.
 - The read timer's replica loads are still those of the earlier 54.1 um column, so SAE fires later
   than the drawn column needs; the access row is met with it.
 - The VDDM current row is met for the power bench's writes, which raise four bits of each word.

@@ -696,8 +696,9 @@ The model bench's hold runs gave 55 nA a bit at ff, 70 C, VDDM 1.2 V, where the 
 0.64 nA (array and precharge only). A sense amplifier alone in reset drew 438 nA there (operating
 point, ff netlist of the model run). Cause: the low-Vt output pull-ups (1.26/0.35), drawn for access
 (R22), leak with their gates at VDDM at ff and 70 C. No row covers it, and the leakage row is met,
-but the macro's hold current at ff and 70 C is about 3.5 uA, nearly all of it in the eight sense
-amplifiers. Open: a regular-Vt output stage with a longer or gated pull-up is the candidate.
+but the eight columns draw about 3.5 uA in hold at ff, 70 C, VDDM 1.2 V, nearly all of it in the
+sense amplifiers; the read timer's share is not included. Open: a regular-Vt output stage with a
+longer or gated pull-up is the candidate.
 
 ## Write on the extracted column near the high phase at ss (eased by the MOS capacitor)
 The model bench's block runs (CI run 12, ss, 0 C, VDDM 1.14 V, VDDL 1.62 V, nominal devices) put
