@@ -186,7 +186,8 @@ column's width, with each inverter pair that takes a VDDL input beside the gate 
 - A struck floating node does not return to its side of mid-rail for over 1 ms in some cases (QB1
   of a stored 1, A of a stored 0), while Q stays within 6% of its rail and reads right. The stretch
   row's 2 ns is missed, and a second strike on the same cell inside that time is not covered.
-- The eight columns draw about 3.5 uA in hold at ff, 70 C, VDDM 1.2 V, nearly all in the sense
+- The eight columns draw about 3.5 uA in hold at ff, 70 C, VDDM 1.2 V (55.1 nA a bit, the model
+  bench's hold run of the extracted column, CI run 20 of commit 0f49b68), nearly all in the sense
   amplifiers' low-Vt output stages. The read timer's share is not included. No row covers it.
 - The read timer's replica loads are still those of the earlier 54.1 um column, so SAE fires later
   than the drawn column needs; the access row is met with it.
